@@ -1,0 +1,286 @@
+#!/usr/bin/env python3
+"""One die's column under mismatch: calibration, write and read margins."""
+
+import os
+import sys
+from pathlib import Path
+
+from krecalram import calibration, sequences
+from krecalram.deck import OPTIONS, bench_deck, cell_ic, latch_ic, pin_waves
+from krecalram.measure import (MeasureError, pulse_ratio, pulse_width, split_at_sae,
+                               tdr_from_read, worst)
+from krecalram.readback import check_reads
+from krecalram.spice import parse_figures, read_wrdata, run_ngspice
+from krecalram.stimulus import EDGE, ROWS, WORD_BITS, Access, format_pwl
+
+ROOT = Path.cwd()
+# The access is self-timed and ends within 3 ns at every corner, so a 10 ns
+# cycle shows the same margins as 20 ns at half the simulation time.
+PERIOD = 10e-9
+CAL_SAMPLE = PERIOD - 0.2e-9
+COLUMN = "xcol"
+TDW_ROWS = (0, 7, 15)
+
+# Loads of the 15 other columns, from their gate widths at about 2.3 fF/um plus
+# 1 fF of wire a column
+OTHER_COLUMNS = {"PRE_B": 70e-15, "SAE": 108e-15, "WE_INT": 70e-15,
+                 "COLLAPSE": 77e-15, "SKEW": 63e-15}
+WL_LOAD_PER_COLUMN = 1.25e-15
+DATA_LOAD = 6e-15
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def includes():
+    return [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+
+
+def column_and_rows():
+    """The column and its WL drivers, always first so that their mismatch draws agree in every deck."""
+    out = ["* column under test at the far end of the row",
+           f"{COLUMN} " + " ".join(f"WL{r}_FAR" for r in range(ROWS))
+           + " PRE_B WE_INT COLLAPSE SAE SKEW DR0 Q0 VDD 0 sram_column",
+           "xdec AR0 AR1 AR2 AR3 PULSE " + " ".join(f"WL{r}" for r in range(ROWS)) + " VDD 0 row_decoder",
+           "", "* WL wire and the gates of the other 15 columns"]
+    for r in range(ROWS):
+        out.append(f"Rwl{r} WL{r} WL{r}_FAR 6")
+        out.append(f"Cwl_near{r} WL{r} 0 {8 * WL_LOAD_PER_COLUMN:.4g}")
+        out.append(f"Cwl_far{r} WL{r}_FAR 0 {7 * WL_LOAD_PER_COLUMN:.4g}")
+    return out
+
+
+def other_column_loads():
+    out = ["", "* control lines to the other 15 columns"]
+    out += [f"Cload_{net} {net} 0 {value:.4g}" for net, value in OTHER_COLUMNS.items()]
+    out += [f"Cload_DR{c} DR{c} 0 {DATA_LOAD:.4g}" for c in range(1, WORD_BITS)]
+    return out
+
+
+def slice_body():
+    """Column, decoder, pulse generator and control: one column of a die."""
+    ctl = (["CLK", "EN", "WE", "CAL"] + [f"A{i}" for i in range(4)] + [f"CODE{i}" for i in range(3)]
+           + [f"D{i}" for i in range(WORD_BITS)] + ["PEND"] + [f"AR{i}" for i in range(4)]
+           + [f"CR{i}" for i in range(3)] + [f"DR{i}" for i in range(WORD_BITS)]
+           + ["ACT", "START", "PRE_B", "WE_INT", "COLLAPSE", "SAE", "SKEW", "VDD", "0"])
+    return (column_and_rows()
+            + ["", "* pulse generator and control",
+               "xpg START ACT BIAS_EN CR0 CR1 CR2 PULSE PEND VDD 0 pulse_gen",
+               "xctl " + " ".join(ctl) + " control"]
+            + other_column_loads())
+
+
+def alias(waves, saves):
+    waves.update({name[2:-1]: waves[name] for name in saves if name.startswith("v(")})
+    return waves
+
+
+def run_slice(name, accesses, contents, saves, folder):
+    """Simulate accesses on the slice from the given row contents (bit 0 of each word)."""
+    start_state = (cell_ic(contents, COLUMN, columns=[0]) + latch_ic(0, COLUMN, columns=[0]))
+    deck = folder / f"{name}.sp"
+    deck.write_text(bench_deck(f"column margin, {name}", includes(), slice_body(), accesses,
+                               start_state, saves, period=PERIOD, q_columns=[0]))
+    run_ngspice(deck, folder)
+    waves = alias(read_wrdata(folder / "waves.txt", saves), saves)
+    (folder / "waves.txt").rename(folder / f"{name}.waves.txt")
+    log(f"{name}: {len(accesses)} cycles simulated")
+    return waves
+
+
+def calibrate(folder, vdd, contents):
+    cal_nodes = [f"v({COLUMN}.xcell{r}.q)" for r in (0, 15)]
+
+    def run_code(code, accesses, contents):
+        waves = run_slice(f"search_code{code}", accesses, contents, pin_waves([0]) + cal_nodes, folder)
+        result = check_reads(waves, accesses, vdd, period=PERIOD, sample_delay=CAL_SAMPLE, columns=[0])
+        after = list(contents)
+        for r in (0, 15):
+            after[r] = int(waves[f"{COLUMN}.xcell{r}.q"][-1] > 0.5 * vdd)
+        return result["bit_errors"], after
+
+    return calibration.search(run_code, contents,
+                              lambda code, errors: log(f"code {code}: {errors} calibration read errors"))
+
+
+def margin_accesses(code):
+    """Rows 1 to 14 written with collapse and read with the skew off, in both values."""
+    cycles = [sequences.IDLE]
+    for word in (0xFFFF, 0x0000):
+        cycles += [sequences.write(r, word, code) for r in range(1, ROWS - 1)]
+        cycles += [sequences.read(r, word, code) for r in range(1, ROWS - 1)]
+    return cycles + [sequences.IDLE]
+
+
+def margins(folder, vdd, code):
+    """Failed accesses, the smallest split at SAE and the WL width at the kept code."""
+    accesses = margin_accesses(code)
+    saves = pin_waves([0]) + [f"v({COLUMN}.bl)", f"v({COLUMN}.blb)", "v(sae)", "v(wl1_far)"]
+    contents = [0] * ROWS
+    waves = run_slice("margins", accesses, contents, saves, folder)
+    result = check_reads(waves, accesses, vdd, period=PERIOD, columns=[0])
+    splits = []
+    for k, access in enumerate(accesses):
+        if access.is_read:
+            edge = (k + 1) * PERIOD
+            split = split_at_sae(waves["time"], waves[f"{COLUMN}.bl"], waves[f"{COLUMN}.blb"], waves["sae"], vdd, edge)
+            splits.append(split if access.expect & 1 else -split)
+    pulse = pulse_width(waves["time"], waves["wl1_far"], 0.5 * vdd, 1.5 * PERIOD)
+    return result["bit_errors"], min(splits), pulse
+
+
+def driven_lines(sources, vdd_net="VDDIO"):
+    """Nets of the column and decoder driven from PWL sources through kit buffers."""
+    out = ["", "* column inputs from sources through kit buffers"]
+    for net, points in sources.items():
+        out.append(f"Vsrc_{net} src_{net} 0 {format_pwl(points)}")
+        out.append(f"Xbuf_{net} {net} src_{net} {vdd_net} 0 sg13g2_buf_4")
+    return out
+
+
+def step(points, t, value):
+    """Append a 0/1 level change at time t to a PWL point list."""
+    points += [(t, points[-1][1]), (t + EDGE, value)]
+
+
+def tdr_deck(stored, vdd):
+    """One long read of every cell of the column holding `stored`."""
+    slot = 4e-9
+    begin = 2e-9
+    sources = {net: [(0.0, 0)] for net in ("PULSE", "WE_INT", "COLLAPSE", "SAE", "SKEW", "DR0",
+                                           "AR0", "AR1", "AR2", "AR3")}
+    sources["PRE_B"] = [(0.0, 0)]
+    for r in range(ROWS):
+        t = begin + r * slot
+        for bit in range(4):
+            if ((r >> bit) & 1) != sources[f"AR{bit}"][-1][1]:
+                step(sources[f"AR{bit}"], t, (r >> bit) & 1)
+        step(sources["PRE_B"], t + 0.4e-9, 1)
+        step(sources["PULSE"], t + 0.7e-9, 1)
+        step(sources["PULSE"], t + 2.2e-9, 0)
+        step(sources["PRE_B"], t + 2.8e-9, 0)
+    stop = begin + ROWS * slot
+    saves = [f"v({COLUMN}.bl)", f"v({COLUMN}.blb)"] + [f"v(wl{r}_far)" for r in range(ROWS)]
+    contents = [0xFFFF if stored else 0] * ROWS
+    out = [f"column long reads, cells at {stored}"] + [f".include {p}" for p in includes()]
+    out += [".include sg13g2_stdcell.spice", OPTIONS, "", "VVDD VDD 0 {vdd}", "VDDIO VDDIO 0 {vdd}", ""]
+    out += column_and_rows() + other_column_loads() + driven_lines(sources)
+    out += ["", "* cells"] + cell_ic(contents, COLUMN, columns=[0])
+    out += ["", ".control", "save " + " ".join(saves), f"tran 5p {stop * 1e9:.1f}n",
+            "set wr_singlescale", "set wr_vecnames", "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
+    return "\n".join(out) + "\n", saves, begin, slot
+
+
+def tdr_all(folder, vdd):
+    values = []
+    for stored in (1, 0):
+        text, saves, begin, slot = tdr_deck(stored, vdd)
+        deck = folder / f"tdr{stored}.sp"
+        deck.write_text(text)
+        run_ngspice(deck, folder)
+        waves = alias(read_wrdata(folder / "waves.txt", saves), saves)
+        for r in range(ROWS):
+            values.append(tdr_from_read(waves["time"], waves[f"wl{r}_far"], waves[f"{COLUMN}.bl"],
+                                        waves[f"{COLUMN}.blb"], vdd, stored, after=begin + r * slot))
+        log(f"TDR, cells at {stored}: worst {max(values) * 1e12:.1f} ps")
+    return values
+
+
+def tdw_deck(row, value, vdd):
+    """A write of `value` into `row` without collapse, the PULSE width a parameter bisected in ngspice."""
+    begin = 1e-9
+    sources = {net: [(0.0, 0)] for net in ("COLLAPSE", "SAE", "SKEW", "AR0", "AR1", "AR2", "AR3", "PRE_B", "WE_INT")}
+    sources["DR0"] = [(0.0, value)]
+    for bit in range(4):
+        sources[f"AR{bit}"] = [(0.0, (row >> bit) & 1)]
+    step(sources["PRE_B"], begin, 1)
+    step(sources["WE_INT"], begin, 1)
+    stop = begin + 3.5e-9
+    # PULSE width param; WE_INT and precharge stay until well after the widest pulse
+    out = [f"column write time, row {row}, value {value}"] + [f".include {p}" for p in includes()]
+    out += [".include sg13g2_stdcell.spice", OPTIONS, ".param width=1n", "",
+            "VVDD VDD 0 {vdd}", "VDDIO VDDIO 0 {vdd}", ""]
+    out += column_and_rows() + other_column_loads() + driven_lines(sources)
+    rise = begin + 0.4e-9
+    out += [f"Vsrc_PULSE src_PULSE 0 pwl(0 0 {rise:.4g} 0 {rise + EDGE:.4g} {{vdd}} "
+            f"{{{rise + EDGE:.4g}+width}} {{vdd}} {{{rise + 2 * EDGE:.4g}+width}} 0)",
+            "Xbuf_PULSE PULSE src_PULSE VDDIO 0 sg13g2_buf_4"]
+    contents = [0] * ROWS
+    contents[row] = 0 if value else 0xFFFF
+    out += ["", "* the cell under test starts at the other value"] + cell_ic(contents, COLUMN, columns=[0])
+
+    node = f"v({COLUMN}.xcell{row}.q)"
+    flipped = f"qend > {0.5 * vdd:.4f}" if value else f"qend < {0.5 * vdd:.4f}"
+    half = 0.5 * vdd
+    out += ["", ".control", f"save {node} v(wl{row}_far)",
+            "let low = 5e-12", "let high = 2e-9", "let count = 0",
+            "alterparam width = 2e-9", "reset", f"tran 5p {stop * 1e9:.2f}n",
+            f"meas tran qend find {node} at={stop * 1e9 - 0.05:.2f}n",
+            f"if {flipped}", "  let good = 1", "else", "  let good = 0", "end",
+            "echo \"top_flips = $&good\"",
+            "while count < 30",
+            "  if (high - low) < 0.005 * high", "    break", "  end",
+            "  let middle = (low + high) / 2",
+            "  alterparam width = $&middle", "  reset", f"  tran 5p {stop * 1e9:.2f}n",
+            f"  meas tran qend find {node} at={stop * 1e9 - 0.05:.2f}n",
+            f"  if {flipped}", "    let high = middle", "  else", "    let low = middle", "  end",
+            "  let count = count + 1",
+            "end",
+            "alterparam width = $&high", "reset", f"tran 5p {stop * 1e9:.2f}n",
+            f"meas tran wl_width trig v(wl{row}_far) val={half:.4f} rise=1 targ v(wl{row}_far) val={half:.4f} fall=1",
+            "echo \"steps = $&count\"",
+            "echo \"tdw_s = $&wl_width\"",
+            ".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def tdw_all(folder, vdd):
+    values = []
+    for row in TDW_ROWS:
+        for value in (1, 0):
+            deck = folder / f"tdw_row{row}_{value}.sp"
+            deck.write_text(tdw_deck(row, value, vdd))
+            figures = parse_figures(run_ngspice(deck, folder))
+            if figures.get("top_flips") != [1.0]:
+                raise MeasureError(f"row {row} never takes {value} even at a 2 ns pulse")
+            values.append(figures["tdw_s"][-1])
+            log(f"TDW row {row} to {value}: {values[-1] * 1e12:.1f} ps in {figures['steps'][-1]:.0f} steps")
+    return values
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # calibration of this die on rows 0 and 15
+    contents = [0] * ROWS
+    first_pass, _ = calibrate(folder, vdd, contents)
+    code, fail, guard_lost = sequences.keep_code(first_pass)
+    log(f"kept code {code}")
+
+    # rows 1 to 14, skew off, collapse on
+    failures, split, pulse = margins(folder, vdd, code)
+
+    # the need: TDR from long reads, TDW without collapse by bisection
+    tdr = tdr_all(folder, vdd)
+    tdw = tdw_all(folder, vdd)
+
+    print(f"rw_fail = {failures}")
+    print(f"pulse_ratio = {pulse_ratio(pulse, tdw, tdr):.4f}")
+    print(f"first_pass_code = {8 if first_pass is None else first_pass}")
+    print(f"cal_fail = {fail}")
+    print(f"guard_lost = {guard_lost}")
+    print(f"cal_code = {code}")
+    print(f"split_mv = {split * 1e3:.2f}")
+    print(f"pulse_ps = {pulse * 1e12:.2f}")
+    print(f"tdw_ps = {worst(tdw) * 1e12:.2f}")
+    print(f"tdr_ps = {worst(tdr) * 1e12:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        log(f"measurement failed: {error}")
+        sys.exit(1)

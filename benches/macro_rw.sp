@@ -1,0 +1,390 @@
+krecalram writes and reads every row at code 4
+* Written by tools/gen_benches.py; edit the script, not this file.
+
+.include ../spice/krecalram.sp
+.include sg13g2_stdcell.spice
+.option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5
+
+* supplies, the input buffers on their own
+VVDD VDD 0 {vdd}
+VDDIO VDDIO 0 {vdd}
+
+* macro
+Xmac CLK EN WE CAL BIAS_EN A0 A1 A2 A3 CODE0 CODE1 CODE2 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 krecalram
+
+* input pins through kit buffers, changing 0.3 ns after CLK
+Vsrc_EN src_EN 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 680.3000n {vdd} 680.3600n 0 700.0000n 0)
+Xbuf_EN EN src_EN VDDIO 0 sg13g2_buf_2
+Vsrc_WE src_WE 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 360.3000n {vdd} 360.3600n 0 700.0000n 0)
+Xbuf_WE WE src_WE VDDIO 0 sg13g2_buf_2
+Vsrc_CAL src_CAL 0 pwl(0.0000n 0 700.0000n 0)
+Xbuf_CAL CAL src_CAL VDDIO 0 sg13g2_buf_2
+Vsrc_A0 src_A0 0 pwl(0.0000n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 340.3000n 0 340.3600n {vdd} 360.3000n {vdd} 360.3600n 0 380.3000n 0 380.3600n {vdd} 400.3000n {vdd} 400.3600n 0 420.3000n 0 420.3600n {vdd} 440.3000n {vdd} 440.3600n 0 460.3000n 0 460.3600n {vdd} 480.3000n {vdd} 480.3600n 0 500.3000n 0 500.3600n {vdd} 520.3000n {vdd} 520.3600n 0 540.3000n 0 540.3600n {vdd} 560.3000n {vdd} 560.3600n 0 580.3000n 0 580.3600n {vdd} 600.3000n {vdd} 600.3600n 0 620.3000n 0 620.3600n {vdd} 640.3000n {vdd} 640.3600n 0 660.3000n 0 660.3600n {vdd} 680.3000n {vdd} 680.3600n 0 700.0000n 0)
+Xbuf_A0 A0 src_A0 VDDIO 0 sg13g2_buf_2
+Vsrc_A1 src_A1 0 pwl(0.0000n 0 80.3000n 0 80.3600n {vdd} 120.3000n {vdd} 120.3600n 0 160.3000n 0 160.3600n {vdd} 200.3000n {vdd} 200.3600n 0 240.3000n 0 240.3600n {vdd} 280.3000n {vdd} 280.3600n 0 320.3000n 0 320.3600n {vdd} 360.3000n {vdd} 360.3600n 0 400.3000n 0 400.3600n {vdd} 440.3000n {vdd} 440.3600n 0 480.3000n 0 480.3600n {vdd} 520.3000n {vdd} 520.3600n 0 560.3000n 0 560.3600n {vdd} 600.3000n {vdd} 600.3600n 0 640.3000n 0 640.3600n {vdd} 680.3000n {vdd} 680.3600n 0 700.0000n 0)
+Xbuf_A1 A1 src_A1 VDDIO 0 sg13g2_buf_2
+Vsrc_A2 src_A2 0 pwl(0.0000n 0 120.3000n 0 120.3600n {vdd} 200.3000n {vdd} 200.3600n 0 280.3000n 0 280.3600n {vdd} 360.3000n {vdd} 360.3600n 0 440.3000n 0 440.3600n {vdd} 520.3000n {vdd} 520.3600n 0 600.3000n 0 600.3600n {vdd} 680.3000n {vdd} 680.3600n 0 700.0000n 0)
+Xbuf_A2 A2 src_A2 VDDIO 0 sg13g2_buf_2
+Vsrc_A3 src_A3 0 pwl(0.0000n 0 200.3000n 0 200.3600n {vdd} 360.3000n {vdd} 360.3600n 0 520.3000n 0 520.3600n {vdd} 680.3000n {vdd} 680.3600n 0 700.0000n 0)
+Xbuf_A3 A3 src_A3 VDDIO 0 sg13g2_buf_2
+Vsrc_CODE0 src_CODE0 0 pwl(0.0000n 0 700.0000n 0)
+Xbuf_CODE0 CODE0 src_CODE0 VDDIO 0 sg13g2_buf_2
+Vsrc_CODE1 src_CODE1 0 pwl(0.0000n 0 700.0000n 0)
+Xbuf_CODE1 CODE1 src_CODE1 VDDIO 0 sg13g2_buf_2
+Vsrc_CODE2 src_CODE2 0 pwl(0.0000n {vdd} 700.0000n {vdd})
+Xbuf_CODE2 CODE2 src_CODE2 VDDIO 0 sg13g2_buf_2
+Vsrc_D0 src_D0 0 pwl(0.0000n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 340.3000n 0 340.3600n {vdd} 360.3000n {vdd} 360.3600n 0 700.0000n 0)
+Xbuf_D0 D0 src_D0 VDDIO 0 sg13g2_buf_2
+Vsrc_D1 src_D1 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
+Xbuf_D1 D1 src_D1 VDDIO 0 sg13g2_buf_2
+Vsrc_D2 src_D2 0 pwl(0.0000n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 340.3000n 0 340.3600n {vdd} 360.3000n {vdd} 360.3600n 0 700.0000n 0)
+Xbuf_D2 D2 src_D2 VDDIO 0 sg13g2_buf_2
+Vsrc_D3 src_D3 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
+Xbuf_D3 D3 src_D3 VDDIO 0 sg13g2_buf_2
+Vsrc_D4 src_D4 0 pwl(0.0000n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 340.3000n 0 340.3600n {vdd} 360.3000n {vdd} 360.3600n 0 700.0000n 0)
+Xbuf_D4 D4 src_D4 VDDIO 0 sg13g2_buf_2
+Vsrc_D5 src_D5 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
+Xbuf_D5 D5 src_D5 VDDIO 0 sg13g2_buf_2
+Vsrc_D6 src_D6 0 pwl(0.0000n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 340.3000n 0 340.3600n {vdd} 360.3000n {vdd} 360.3600n 0 700.0000n 0)
+Xbuf_D6 D6 src_D6 VDDIO 0 sg13g2_buf_2
+Vsrc_D7 src_D7 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
+Xbuf_D7 D7 src_D7 VDDIO 0 sg13g2_buf_2
+Vsrc_D8 src_D8 0 pwl(0.0000n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 340.3000n 0 340.3600n {vdd} 360.3000n {vdd} 360.3600n 0 700.0000n 0)
+Xbuf_D8 D8 src_D8 VDDIO 0 sg13g2_buf_2
+Vsrc_D9 src_D9 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
+Xbuf_D9 D9 src_D9 VDDIO 0 sg13g2_buf_2
+Vsrc_D10 src_D10 0 pwl(0.0000n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 340.3000n 0 340.3600n {vdd} 360.3000n {vdd} 360.3600n 0 700.0000n 0)
+Xbuf_D10 D10 src_D10 VDDIO 0 sg13g2_buf_2
+Vsrc_D11 src_D11 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
+Xbuf_D11 D11 src_D11 VDDIO 0 sg13g2_buf_2
+Vsrc_D12 src_D12 0 pwl(0.0000n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 340.3000n 0 340.3600n {vdd} 360.3000n {vdd} 360.3600n 0 700.0000n 0)
+Xbuf_D12 D12 src_D12 VDDIO 0 sg13g2_buf_2
+Vsrc_D13 src_D13 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
+Xbuf_D13 D13 src_D13 VDDIO 0 sg13g2_buf_2
+Vsrc_D14 src_D14 0 pwl(0.0000n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 340.3000n 0 340.3600n {vdd} 360.3000n {vdd} 360.3600n 0 700.0000n 0)
+Xbuf_D14 D14 src_D14 VDDIO 0 sg13g2_buf_2
+Vsrc_D15 src_D15 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
+Xbuf_D15 D15 src_D15 VDDIO 0 sg13g2_buf_2
+Vsrc_BIAS_EN src_BIAS_EN 0 pwl(0.0000n {vdd} 700.0000n {vdd})
+Xbuf_BIAS_EN BIAS_EN src_BIAS_EN VDDIO 0 sg13g2_buf_2
+Vsrc_CLK src_CLK 0 pwl(0.0000n 0 20.0000n 0 20.0600n {vdd} 30.0000n {vdd} 30.0600n 0 40.0000n 0 40.0600n {vdd} 50.0000n {vdd} 50.0600n 0 60.0000n 0 60.0600n {vdd} 70.0000n {vdd} 70.0600n 0 80.0000n 0 80.0600n {vdd} 90.0000n {vdd} 90.0600n 0 100.0000n 0 100.0600n {vdd} 110.0000n {vdd} 110.0600n 0 120.0000n 0 120.0600n {vdd} 130.0000n {vdd} 130.0600n 0 140.0000n 0 140.0600n {vdd} 150.0000n {vdd} 150.0600n 0 160.0000n 0 160.0600n {vdd} 170.0000n {vdd} 170.0600n 0 180.0000n 0 180.0600n {vdd} 190.0000n {vdd} 190.0600n 0 200.0000n 0 200.0600n {vdd} 210.0000n {vdd} 210.0600n 0 220.0000n 0 220.0600n {vdd} 230.0000n {vdd} 230.0600n 0 240.0000n 0 240.0600n {vdd} 250.0000n {vdd} 250.0600n 0 260.0000n 0 260.0600n {vdd} 270.0000n {vdd} 270.0600n 0 280.0000n 0 280.0600n {vdd} 290.0000n {vdd} 290.0600n 0 300.0000n 0 300.0600n {vdd} 310.0000n {vdd} 310.0600n 0 320.0000n 0 320.0600n {vdd} 330.0000n {vdd} 330.0600n 0 340.0000n 0 340.0600n {vdd} 350.0000n {vdd} 350.0600n 0 360.0000n 0 360.0600n {vdd} 370.0000n {vdd} 370.0600n 0 380.0000n 0 380.0600n {vdd} 390.0000n {vdd} 390.0600n 0 400.0000n 0 400.0600n {vdd} 410.0000n {vdd} 410.0600n 0 420.0000n 0 420.0600n {vdd} 430.0000n {vdd} 430.0600n 0 440.0000n 0 440.0600n {vdd} 450.0000n {vdd} 450.0600n 0 460.0000n 0 460.0600n {vdd} 470.0000n {vdd} 470.0600n 0 480.0000n 0 480.0600n {vdd} 490.0000n {vdd} 490.0600n 0 500.0000n 0 500.0600n {vdd} 510.0000n {vdd} 510.0600n 0 520.0000n 0 520.0600n {vdd} 530.0000n {vdd} 530.0600n 0 540.0000n 0 540.0600n {vdd} 550.0000n {vdd} 550.0600n 0 560.0000n 0 560.0600n {vdd} 570.0000n {vdd} 570.0600n 0 580.0000n 0 580.0600n {vdd} 590.0000n {vdd} 590.0600n 0 600.0000n 0 600.0600n {vdd} 610.0000n {vdd} 610.0600n 0 620.0000n 0 620.0600n {vdd} 630.0000n {vdd} 630.0600n 0 640.0000n 0 640.0600n {vdd} 650.0000n {vdd} 650.0600n 0 660.0000n 0 660.0600n {vdd} 670.0000n {vdd} 670.0600n 0 680.0000n 0 680.0600n {vdd} 690.0000n {vdd} 690.0600n 0)
+Xbuf_CLK CLK src_CLK VDDIO 0 sg13g2_buf_8
+
+* Q loads
+Vclk_load clk_load 0 0
+Vreset_load reset_load 0 {vdd}
+Xload0 load_q0 load_qn0 clk_load Q0 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload0 Q0 0 10f
+Xload1 load_q1 load_qn1 clk_load Q1 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload1 Q1 0 10f
+Xload2 load_q2 load_qn2 clk_load Q2 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload2 Q2 0 10f
+Xload3 load_q3 load_qn3 clk_load Q3 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload3 Q3 0 10f
+Xload4 load_q4 load_qn4 clk_load Q4 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload4 Q4 0 10f
+Xload5 load_q5 load_qn5 clk_load Q5 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload5 Q5 0 10f
+Xload6 load_q6 load_qn6 clk_load Q6 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload6 Q6 0 10f
+Xload7 load_q7 load_qn7 clk_load Q7 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload7 Q7 0 10f
+Xload8 load_q8 load_qn8 clk_load Q8 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload8 Q8 0 10f
+Xload9 load_q9 load_qn9 clk_load Q9 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload9 Q9 0 10f
+Xload10 load_q10 load_qn10 clk_load Q10 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload10 Q10 0 10f
+Xload11 load_q11 load_qn11 clk_load Q11 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload11 Q11 0 10f
+Xload12 load_q12 load_qn12 clk_load Q12 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload12 Q12 0 10f
+Xload13 load_q13 load_qn13 clk_load Q13 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload13 Q13 0 10f
+Xload14 load_q14 load_qn14 clk_load Q14 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload14 Q14 0 10f
+Xload15 load_q15 load_qn15 clk_load Q15 reset_load VDDIO 0 sg13g2_dfrbp_1
+Cload15 Q15 0 10f
+
+* start state
+.ic v(xmac.xcol0.xcell0.q)={vdd} v(xmac.xcol0.xcell0.qb)=0
+.ic v(xmac.xcol1.xcell0.qb)={vdd} v(xmac.xcol1.xcell0.q)=0
+.ic v(xmac.xcol2.xcell0.q)={vdd} v(xmac.xcol2.xcell0.qb)=0
+.ic v(xmac.xcol3.xcell0.qb)={vdd} v(xmac.xcol3.xcell0.q)=0
+.ic v(xmac.xcol4.xcell0.q)={vdd} v(xmac.xcol4.xcell0.qb)=0
+.ic v(xmac.xcol5.xcell0.qb)={vdd} v(xmac.xcol5.xcell0.q)=0
+.ic v(xmac.xcol6.xcell0.q)={vdd} v(xmac.xcol6.xcell0.qb)=0
+.ic v(xmac.xcol7.xcell0.qb)={vdd} v(xmac.xcol7.xcell0.q)=0
+.ic v(xmac.xcol8.xcell0.q)={vdd} v(xmac.xcol8.xcell0.qb)=0
+.ic v(xmac.xcol9.xcell0.qb)={vdd} v(xmac.xcol9.xcell0.q)=0
+.ic v(xmac.xcol10.xcell0.q)={vdd} v(xmac.xcol10.xcell0.qb)=0
+.ic v(xmac.xcol11.xcell0.qb)={vdd} v(xmac.xcol11.xcell0.q)=0
+.ic v(xmac.xcol12.xcell0.q)={vdd} v(xmac.xcol12.xcell0.qb)=0
+.ic v(xmac.xcol13.xcell0.qb)={vdd} v(xmac.xcol13.xcell0.q)=0
+.ic v(xmac.xcol14.xcell0.q)={vdd} v(xmac.xcol14.xcell0.qb)=0
+.ic v(xmac.xcol15.xcell0.qb)={vdd} v(xmac.xcol15.xcell0.q)=0
+.ic v(xmac.xcol0.xcell1.qb)={vdd} v(xmac.xcol0.xcell1.q)=0
+.ic v(xmac.xcol1.xcell1.q)={vdd} v(xmac.xcol1.xcell1.qb)=0
+.ic v(xmac.xcol2.xcell1.qb)={vdd} v(xmac.xcol2.xcell1.q)=0
+.ic v(xmac.xcol3.xcell1.q)={vdd} v(xmac.xcol3.xcell1.qb)=0
+.ic v(xmac.xcol4.xcell1.qb)={vdd} v(xmac.xcol4.xcell1.q)=0
+.ic v(xmac.xcol5.xcell1.q)={vdd} v(xmac.xcol5.xcell1.qb)=0
+.ic v(xmac.xcol6.xcell1.qb)={vdd} v(xmac.xcol6.xcell1.q)=0
+.ic v(xmac.xcol7.xcell1.q)={vdd} v(xmac.xcol7.xcell1.qb)=0
+.ic v(xmac.xcol8.xcell1.qb)={vdd} v(xmac.xcol8.xcell1.q)=0
+.ic v(xmac.xcol9.xcell1.q)={vdd} v(xmac.xcol9.xcell1.qb)=0
+.ic v(xmac.xcol10.xcell1.qb)={vdd} v(xmac.xcol10.xcell1.q)=0
+.ic v(xmac.xcol11.xcell1.q)={vdd} v(xmac.xcol11.xcell1.qb)=0
+.ic v(xmac.xcol12.xcell1.qb)={vdd} v(xmac.xcol12.xcell1.q)=0
+.ic v(xmac.xcol13.xcell1.q)={vdd} v(xmac.xcol13.xcell1.qb)=0
+.ic v(xmac.xcol14.xcell1.qb)={vdd} v(xmac.xcol14.xcell1.q)=0
+.ic v(xmac.xcol15.xcell1.q)={vdd} v(xmac.xcol15.xcell1.qb)=0
+.ic v(xmac.xcol0.xcell2.q)={vdd} v(xmac.xcol0.xcell2.qb)=0
+.ic v(xmac.xcol1.xcell2.qb)={vdd} v(xmac.xcol1.xcell2.q)=0
+.ic v(xmac.xcol2.xcell2.q)={vdd} v(xmac.xcol2.xcell2.qb)=0
+.ic v(xmac.xcol3.xcell2.qb)={vdd} v(xmac.xcol3.xcell2.q)=0
+.ic v(xmac.xcol4.xcell2.q)={vdd} v(xmac.xcol4.xcell2.qb)=0
+.ic v(xmac.xcol5.xcell2.qb)={vdd} v(xmac.xcol5.xcell2.q)=0
+.ic v(xmac.xcol6.xcell2.q)={vdd} v(xmac.xcol6.xcell2.qb)=0
+.ic v(xmac.xcol7.xcell2.qb)={vdd} v(xmac.xcol7.xcell2.q)=0
+.ic v(xmac.xcol8.xcell2.q)={vdd} v(xmac.xcol8.xcell2.qb)=0
+.ic v(xmac.xcol9.xcell2.qb)={vdd} v(xmac.xcol9.xcell2.q)=0
+.ic v(xmac.xcol10.xcell2.q)={vdd} v(xmac.xcol10.xcell2.qb)=0
+.ic v(xmac.xcol11.xcell2.qb)={vdd} v(xmac.xcol11.xcell2.q)=0
+.ic v(xmac.xcol12.xcell2.q)={vdd} v(xmac.xcol12.xcell2.qb)=0
+.ic v(xmac.xcol13.xcell2.qb)={vdd} v(xmac.xcol13.xcell2.q)=0
+.ic v(xmac.xcol14.xcell2.q)={vdd} v(xmac.xcol14.xcell2.qb)=0
+.ic v(xmac.xcol15.xcell2.qb)={vdd} v(xmac.xcol15.xcell2.q)=0
+.ic v(xmac.xcol0.xcell3.qb)={vdd} v(xmac.xcol0.xcell3.q)=0
+.ic v(xmac.xcol1.xcell3.q)={vdd} v(xmac.xcol1.xcell3.qb)=0
+.ic v(xmac.xcol2.xcell3.qb)={vdd} v(xmac.xcol2.xcell3.q)=0
+.ic v(xmac.xcol3.xcell3.q)={vdd} v(xmac.xcol3.xcell3.qb)=0
+.ic v(xmac.xcol4.xcell3.qb)={vdd} v(xmac.xcol4.xcell3.q)=0
+.ic v(xmac.xcol5.xcell3.q)={vdd} v(xmac.xcol5.xcell3.qb)=0
+.ic v(xmac.xcol6.xcell3.qb)={vdd} v(xmac.xcol6.xcell3.q)=0
+.ic v(xmac.xcol7.xcell3.q)={vdd} v(xmac.xcol7.xcell3.qb)=0
+.ic v(xmac.xcol8.xcell3.qb)={vdd} v(xmac.xcol8.xcell3.q)=0
+.ic v(xmac.xcol9.xcell3.q)={vdd} v(xmac.xcol9.xcell3.qb)=0
+.ic v(xmac.xcol10.xcell3.qb)={vdd} v(xmac.xcol10.xcell3.q)=0
+.ic v(xmac.xcol11.xcell3.q)={vdd} v(xmac.xcol11.xcell3.qb)=0
+.ic v(xmac.xcol12.xcell3.qb)={vdd} v(xmac.xcol12.xcell3.q)=0
+.ic v(xmac.xcol13.xcell3.q)={vdd} v(xmac.xcol13.xcell3.qb)=0
+.ic v(xmac.xcol14.xcell3.qb)={vdd} v(xmac.xcol14.xcell3.q)=0
+.ic v(xmac.xcol15.xcell3.q)={vdd} v(xmac.xcol15.xcell3.qb)=0
+.ic v(xmac.xcol0.xcell4.q)={vdd} v(xmac.xcol0.xcell4.qb)=0
+.ic v(xmac.xcol1.xcell4.qb)={vdd} v(xmac.xcol1.xcell4.q)=0
+.ic v(xmac.xcol2.xcell4.q)={vdd} v(xmac.xcol2.xcell4.qb)=0
+.ic v(xmac.xcol3.xcell4.qb)={vdd} v(xmac.xcol3.xcell4.q)=0
+.ic v(xmac.xcol4.xcell4.q)={vdd} v(xmac.xcol4.xcell4.qb)=0
+.ic v(xmac.xcol5.xcell4.qb)={vdd} v(xmac.xcol5.xcell4.q)=0
+.ic v(xmac.xcol6.xcell4.q)={vdd} v(xmac.xcol6.xcell4.qb)=0
+.ic v(xmac.xcol7.xcell4.qb)={vdd} v(xmac.xcol7.xcell4.q)=0
+.ic v(xmac.xcol8.xcell4.q)={vdd} v(xmac.xcol8.xcell4.qb)=0
+.ic v(xmac.xcol9.xcell4.qb)={vdd} v(xmac.xcol9.xcell4.q)=0
+.ic v(xmac.xcol10.xcell4.q)={vdd} v(xmac.xcol10.xcell4.qb)=0
+.ic v(xmac.xcol11.xcell4.qb)={vdd} v(xmac.xcol11.xcell4.q)=0
+.ic v(xmac.xcol12.xcell4.q)={vdd} v(xmac.xcol12.xcell4.qb)=0
+.ic v(xmac.xcol13.xcell4.qb)={vdd} v(xmac.xcol13.xcell4.q)=0
+.ic v(xmac.xcol14.xcell4.q)={vdd} v(xmac.xcol14.xcell4.qb)=0
+.ic v(xmac.xcol15.xcell4.qb)={vdd} v(xmac.xcol15.xcell4.q)=0
+.ic v(xmac.xcol0.xcell5.qb)={vdd} v(xmac.xcol0.xcell5.q)=0
+.ic v(xmac.xcol1.xcell5.q)={vdd} v(xmac.xcol1.xcell5.qb)=0
+.ic v(xmac.xcol2.xcell5.qb)={vdd} v(xmac.xcol2.xcell5.q)=0
+.ic v(xmac.xcol3.xcell5.q)={vdd} v(xmac.xcol3.xcell5.qb)=0
+.ic v(xmac.xcol4.xcell5.qb)={vdd} v(xmac.xcol4.xcell5.q)=0
+.ic v(xmac.xcol5.xcell5.q)={vdd} v(xmac.xcol5.xcell5.qb)=0
+.ic v(xmac.xcol6.xcell5.qb)={vdd} v(xmac.xcol6.xcell5.q)=0
+.ic v(xmac.xcol7.xcell5.q)={vdd} v(xmac.xcol7.xcell5.qb)=0
+.ic v(xmac.xcol8.xcell5.qb)={vdd} v(xmac.xcol8.xcell5.q)=0
+.ic v(xmac.xcol9.xcell5.q)={vdd} v(xmac.xcol9.xcell5.qb)=0
+.ic v(xmac.xcol10.xcell5.qb)={vdd} v(xmac.xcol10.xcell5.q)=0
+.ic v(xmac.xcol11.xcell5.q)={vdd} v(xmac.xcol11.xcell5.qb)=0
+.ic v(xmac.xcol12.xcell5.qb)={vdd} v(xmac.xcol12.xcell5.q)=0
+.ic v(xmac.xcol13.xcell5.q)={vdd} v(xmac.xcol13.xcell5.qb)=0
+.ic v(xmac.xcol14.xcell5.qb)={vdd} v(xmac.xcol14.xcell5.q)=0
+.ic v(xmac.xcol15.xcell5.q)={vdd} v(xmac.xcol15.xcell5.qb)=0
+.ic v(xmac.xcol0.xcell6.q)={vdd} v(xmac.xcol0.xcell6.qb)=0
+.ic v(xmac.xcol1.xcell6.qb)={vdd} v(xmac.xcol1.xcell6.q)=0
+.ic v(xmac.xcol2.xcell6.q)={vdd} v(xmac.xcol2.xcell6.qb)=0
+.ic v(xmac.xcol3.xcell6.qb)={vdd} v(xmac.xcol3.xcell6.q)=0
+.ic v(xmac.xcol4.xcell6.q)={vdd} v(xmac.xcol4.xcell6.qb)=0
+.ic v(xmac.xcol5.xcell6.qb)={vdd} v(xmac.xcol5.xcell6.q)=0
+.ic v(xmac.xcol6.xcell6.q)={vdd} v(xmac.xcol6.xcell6.qb)=0
+.ic v(xmac.xcol7.xcell6.qb)={vdd} v(xmac.xcol7.xcell6.q)=0
+.ic v(xmac.xcol8.xcell6.q)={vdd} v(xmac.xcol8.xcell6.qb)=0
+.ic v(xmac.xcol9.xcell6.qb)={vdd} v(xmac.xcol9.xcell6.q)=0
+.ic v(xmac.xcol10.xcell6.q)={vdd} v(xmac.xcol10.xcell6.qb)=0
+.ic v(xmac.xcol11.xcell6.qb)={vdd} v(xmac.xcol11.xcell6.q)=0
+.ic v(xmac.xcol12.xcell6.q)={vdd} v(xmac.xcol12.xcell6.qb)=0
+.ic v(xmac.xcol13.xcell6.qb)={vdd} v(xmac.xcol13.xcell6.q)=0
+.ic v(xmac.xcol14.xcell6.q)={vdd} v(xmac.xcol14.xcell6.qb)=0
+.ic v(xmac.xcol15.xcell6.qb)={vdd} v(xmac.xcol15.xcell6.q)=0
+.ic v(xmac.xcol0.xcell7.qb)={vdd} v(xmac.xcol0.xcell7.q)=0
+.ic v(xmac.xcol1.xcell7.q)={vdd} v(xmac.xcol1.xcell7.qb)=0
+.ic v(xmac.xcol2.xcell7.qb)={vdd} v(xmac.xcol2.xcell7.q)=0
+.ic v(xmac.xcol3.xcell7.q)={vdd} v(xmac.xcol3.xcell7.qb)=0
+.ic v(xmac.xcol4.xcell7.qb)={vdd} v(xmac.xcol4.xcell7.q)=0
+.ic v(xmac.xcol5.xcell7.q)={vdd} v(xmac.xcol5.xcell7.qb)=0
+.ic v(xmac.xcol6.xcell7.qb)={vdd} v(xmac.xcol6.xcell7.q)=0
+.ic v(xmac.xcol7.xcell7.q)={vdd} v(xmac.xcol7.xcell7.qb)=0
+.ic v(xmac.xcol8.xcell7.qb)={vdd} v(xmac.xcol8.xcell7.q)=0
+.ic v(xmac.xcol9.xcell7.q)={vdd} v(xmac.xcol9.xcell7.qb)=0
+.ic v(xmac.xcol10.xcell7.qb)={vdd} v(xmac.xcol10.xcell7.q)=0
+.ic v(xmac.xcol11.xcell7.q)={vdd} v(xmac.xcol11.xcell7.qb)=0
+.ic v(xmac.xcol12.xcell7.qb)={vdd} v(xmac.xcol12.xcell7.q)=0
+.ic v(xmac.xcol13.xcell7.q)={vdd} v(xmac.xcol13.xcell7.qb)=0
+.ic v(xmac.xcol14.xcell7.qb)={vdd} v(xmac.xcol14.xcell7.q)=0
+.ic v(xmac.xcol15.xcell7.q)={vdd} v(xmac.xcol15.xcell7.qb)=0
+.ic v(xmac.xcol0.xcell8.q)={vdd} v(xmac.xcol0.xcell8.qb)=0
+.ic v(xmac.xcol1.xcell8.qb)={vdd} v(xmac.xcol1.xcell8.q)=0
+.ic v(xmac.xcol2.xcell8.q)={vdd} v(xmac.xcol2.xcell8.qb)=0
+.ic v(xmac.xcol3.xcell8.qb)={vdd} v(xmac.xcol3.xcell8.q)=0
+.ic v(xmac.xcol4.xcell8.q)={vdd} v(xmac.xcol4.xcell8.qb)=0
+.ic v(xmac.xcol5.xcell8.qb)={vdd} v(xmac.xcol5.xcell8.q)=0
+.ic v(xmac.xcol6.xcell8.q)={vdd} v(xmac.xcol6.xcell8.qb)=0
+.ic v(xmac.xcol7.xcell8.qb)={vdd} v(xmac.xcol7.xcell8.q)=0
+.ic v(xmac.xcol8.xcell8.q)={vdd} v(xmac.xcol8.xcell8.qb)=0
+.ic v(xmac.xcol9.xcell8.qb)={vdd} v(xmac.xcol9.xcell8.q)=0
+.ic v(xmac.xcol10.xcell8.q)={vdd} v(xmac.xcol10.xcell8.qb)=0
+.ic v(xmac.xcol11.xcell8.qb)={vdd} v(xmac.xcol11.xcell8.q)=0
+.ic v(xmac.xcol12.xcell8.q)={vdd} v(xmac.xcol12.xcell8.qb)=0
+.ic v(xmac.xcol13.xcell8.qb)={vdd} v(xmac.xcol13.xcell8.q)=0
+.ic v(xmac.xcol14.xcell8.q)={vdd} v(xmac.xcol14.xcell8.qb)=0
+.ic v(xmac.xcol15.xcell8.qb)={vdd} v(xmac.xcol15.xcell8.q)=0
+.ic v(xmac.xcol0.xcell9.qb)={vdd} v(xmac.xcol0.xcell9.q)=0
+.ic v(xmac.xcol1.xcell9.q)={vdd} v(xmac.xcol1.xcell9.qb)=0
+.ic v(xmac.xcol2.xcell9.qb)={vdd} v(xmac.xcol2.xcell9.q)=0
+.ic v(xmac.xcol3.xcell9.q)={vdd} v(xmac.xcol3.xcell9.qb)=0
+.ic v(xmac.xcol4.xcell9.qb)={vdd} v(xmac.xcol4.xcell9.q)=0
+.ic v(xmac.xcol5.xcell9.q)={vdd} v(xmac.xcol5.xcell9.qb)=0
+.ic v(xmac.xcol6.xcell9.qb)={vdd} v(xmac.xcol6.xcell9.q)=0
+.ic v(xmac.xcol7.xcell9.q)={vdd} v(xmac.xcol7.xcell9.qb)=0
+.ic v(xmac.xcol8.xcell9.qb)={vdd} v(xmac.xcol8.xcell9.q)=0
+.ic v(xmac.xcol9.xcell9.q)={vdd} v(xmac.xcol9.xcell9.qb)=0
+.ic v(xmac.xcol10.xcell9.qb)={vdd} v(xmac.xcol10.xcell9.q)=0
+.ic v(xmac.xcol11.xcell9.q)={vdd} v(xmac.xcol11.xcell9.qb)=0
+.ic v(xmac.xcol12.xcell9.qb)={vdd} v(xmac.xcol12.xcell9.q)=0
+.ic v(xmac.xcol13.xcell9.q)={vdd} v(xmac.xcol13.xcell9.qb)=0
+.ic v(xmac.xcol14.xcell9.qb)={vdd} v(xmac.xcol14.xcell9.q)=0
+.ic v(xmac.xcol15.xcell9.q)={vdd} v(xmac.xcol15.xcell9.qb)=0
+.ic v(xmac.xcol0.xcell10.q)={vdd} v(xmac.xcol0.xcell10.qb)=0
+.ic v(xmac.xcol1.xcell10.qb)={vdd} v(xmac.xcol1.xcell10.q)=0
+.ic v(xmac.xcol2.xcell10.q)={vdd} v(xmac.xcol2.xcell10.qb)=0
+.ic v(xmac.xcol3.xcell10.qb)={vdd} v(xmac.xcol3.xcell10.q)=0
+.ic v(xmac.xcol4.xcell10.q)={vdd} v(xmac.xcol4.xcell10.qb)=0
+.ic v(xmac.xcol5.xcell10.qb)={vdd} v(xmac.xcol5.xcell10.q)=0
+.ic v(xmac.xcol6.xcell10.q)={vdd} v(xmac.xcol6.xcell10.qb)=0
+.ic v(xmac.xcol7.xcell10.qb)={vdd} v(xmac.xcol7.xcell10.q)=0
+.ic v(xmac.xcol8.xcell10.q)={vdd} v(xmac.xcol8.xcell10.qb)=0
+.ic v(xmac.xcol9.xcell10.qb)={vdd} v(xmac.xcol9.xcell10.q)=0
+.ic v(xmac.xcol10.xcell10.q)={vdd} v(xmac.xcol10.xcell10.qb)=0
+.ic v(xmac.xcol11.xcell10.qb)={vdd} v(xmac.xcol11.xcell10.q)=0
+.ic v(xmac.xcol12.xcell10.q)={vdd} v(xmac.xcol12.xcell10.qb)=0
+.ic v(xmac.xcol13.xcell10.qb)={vdd} v(xmac.xcol13.xcell10.q)=0
+.ic v(xmac.xcol14.xcell10.q)={vdd} v(xmac.xcol14.xcell10.qb)=0
+.ic v(xmac.xcol15.xcell10.qb)={vdd} v(xmac.xcol15.xcell10.q)=0
+.ic v(xmac.xcol0.xcell11.qb)={vdd} v(xmac.xcol0.xcell11.q)=0
+.ic v(xmac.xcol1.xcell11.q)={vdd} v(xmac.xcol1.xcell11.qb)=0
+.ic v(xmac.xcol2.xcell11.qb)={vdd} v(xmac.xcol2.xcell11.q)=0
+.ic v(xmac.xcol3.xcell11.q)={vdd} v(xmac.xcol3.xcell11.qb)=0
+.ic v(xmac.xcol4.xcell11.qb)={vdd} v(xmac.xcol4.xcell11.q)=0
+.ic v(xmac.xcol5.xcell11.q)={vdd} v(xmac.xcol5.xcell11.qb)=0
+.ic v(xmac.xcol6.xcell11.qb)={vdd} v(xmac.xcol6.xcell11.q)=0
+.ic v(xmac.xcol7.xcell11.q)={vdd} v(xmac.xcol7.xcell11.qb)=0
+.ic v(xmac.xcol8.xcell11.qb)={vdd} v(xmac.xcol8.xcell11.q)=0
+.ic v(xmac.xcol9.xcell11.q)={vdd} v(xmac.xcol9.xcell11.qb)=0
+.ic v(xmac.xcol10.xcell11.qb)={vdd} v(xmac.xcol10.xcell11.q)=0
+.ic v(xmac.xcol11.xcell11.q)={vdd} v(xmac.xcol11.xcell11.qb)=0
+.ic v(xmac.xcol12.xcell11.qb)={vdd} v(xmac.xcol12.xcell11.q)=0
+.ic v(xmac.xcol13.xcell11.q)={vdd} v(xmac.xcol13.xcell11.qb)=0
+.ic v(xmac.xcol14.xcell11.qb)={vdd} v(xmac.xcol14.xcell11.q)=0
+.ic v(xmac.xcol15.xcell11.q)={vdd} v(xmac.xcol15.xcell11.qb)=0
+.ic v(xmac.xcol0.xcell12.q)={vdd} v(xmac.xcol0.xcell12.qb)=0
+.ic v(xmac.xcol1.xcell12.qb)={vdd} v(xmac.xcol1.xcell12.q)=0
+.ic v(xmac.xcol2.xcell12.q)={vdd} v(xmac.xcol2.xcell12.qb)=0
+.ic v(xmac.xcol3.xcell12.qb)={vdd} v(xmac.xcol3.xcell12.q)=0
+.ic v(xmac.xcol4.xcell12.q)={vdd} v(xmac.xcol4.xcell12.qb)=0
+.ic v(xmac.xcol5.xcell12.qb)={vdd} v(xmac.xcol5.xcell12.q)=0
+.ic v(xmac.xcol6.xcell12.q)={vdd} v(xmac.xcol6.xcell12.qb)=0
+.ic v(xmac.xcol7.xcell12.qb)={vdd} v(xmac.xcol7.xcell12.q)=0
+.ic v(xmac.xcol8.xcell12.q)={vdd} v(xmac.xcol8.xcell12.qb)=0
+.ic v(xmac.xcol9.xcell12.qb)={vdd} v(xmac.xcol9.xcell12.q)=0
+.ic v(xmac.xcol10.xcell12.q)={vdd} v(xmac.xcol10.xcell12.qb)=0
+.ic v(xmac.xcol11.xcell12.qb)={vdd} v(xmac.xcol11.xcell12.q)=0
+.ic v(xmac.xcol12.xcell12.q)={vdd} v(xmac.xcol12.xcell12.qb)=0
+.ic v(xmac.xcol13.xcell12.qb)={vdd} v(xmac.xcol13.xcell12.q)=0
+.ic v(xmac.xcol14.xcell12.q)={vdd} v(xmac.xcol14.xcell12.qb)=0
+.ic v(xmac.xcol15.xcell12.qb)={vdd} v(xmac.xcol15.xcell12.q)=0
+.ic v(xmac.xcol0.xcell13.qb)={vdd} v(xmac.xcol0.xcell13.q)=0
+.ic v(xmac.xcol1.xcell13.q)={vdd} v(xmac.xcol1.xcell13.qb)=0
+.ic v(xmac.xcol2.xcell13.qb)={vdd} v(xmac.xcol2.xcell13.q)=0
+.ic v(xmac.xcol3.xcell13.q)={vdd} v(xmac.xcol3.xcell13.qb)=0
+.ic v(xmac.xcol4.xcell13.qb)={vdd} v(xmac.xcol4.xcell13.q)=0
+.ic v(xmac.xcol5.xcell13.q)={vdd} v(xmac.xcol5.xcell13.qb)=0
+.ic v(xmac.xcol6.xcell13.qb)={vdd} v(xmac.xcol6.xcell13.q)=0
+.ic v(xmac.xcol7.xcell13.q)={vdd} v(xmac.xcol7.xcell13.qb)=0
+.ic v(xmac.xcol8.xcell13.qb)={vdd} v(xmac.xcol8.xcell13.q)=0
+.ic v(xmac.xcol9.xcell13.q)={vdd} v(xmac.xcol9.xcell13.qb)=0
+.ic v(xmac.xcol10.xcell13.qb)={vdd} v(xmac.xcol10.xcell13.q)=0
+.ic v(xmac.xcol11.xcell13.q)={vdd} v(xmac.xcol11.xcell13.qb)=0
+.ic v(xmac.xcol12.xcell13.qb)={vdd} v(xmac.xcol12.xcell13.q)=0
+.ic v(xmac.xcol13.xcell13.q)={vdd} v(xmac.xcol13.xcell13.qb)=0
+.ic v(xmac.xcol14.xcell13.qb)={vdd} v(xmac.xcol14.xcell13.q)=0
+.ic v(xmac.xcol15.xcell13.q)={vdd} v(xmac.xcol15.xcell13.qb)=0
+.ic v(xmac.xcol0.xcell14.q)={vdd} v(xmac.xcol0.xcell14.qb)=0
+.ic v(xmac.xcol1.xcell14.qb)={vdd} v(xmac.xcol1.xcell14.q)=0
+.ic v(xmac.xcol2.xcell14.q)={vdd} v(xmac.xcol2.xcell14.qb)=0
+.ic v(xmac.xcol3.xcell14.qb)={vdd} v(xmac.xcol3.xcell14.q)=0
+.ic v(xmac.xcol4.xcell14.q)={vdd} v(xmac.xcol4.xcell14.qb)=0
+.ic v(xmac.xcol5.xcell14.qb)={vdd} v(xmac.xcol5.xcell14.q)=0
+.ic v(xmac.xcol6.xcell14.q)={vdd} v(xmac.xcol6.xcell14.qb)=0
+.ic v(xmac.xcol7.xcell14.qb)={vdd} v(xmac.xcol7.xcell14.q)=0
+.ic v(xmac.xcol8.xcell14.q)={vdd} v(xmac.xcol8.xcell14.qb)=0
+.ic v(xmac.xcol9.xcell14.qb)={vdd} v(xmac.xcol9.xcell14.q)=0
+.ic v(xmac.xcol10.xcell14.q)={vdd} v(xmac.xcol10.xcell14.qb)=0
+.ic v(xmac.xcol11.xcell14.qb)={vdd} v(xmac.xcol11.xcell14.q)=0
+.ic v(xmac.xcol12.xcell14.q)={vdd} v(xmac.xcol12.xcell14.qb)=0
+.ic v(xmac.xcol13.xcell14.qb)={vdd} v(xmac.xcol13.xcell14.q)=0
+.ic v(xmac.xcol14.xcell14.q)={vdd} v(xmac.xcol14.xcell14.qb)=0
+.ic v(xmac.xcol15.xcell14.qb)={vdd} v(xmac.xcol15.xcell14.q)=0
+.ic v(xmac.xcol0.xcell15.qb)={vdd} v(xmac.xcol0.xcell15.q)=0
+.ic v(xmac.xcol1.xcell15.q)={vdd} v(xmac.xcol1.xcell15.qb)=0
+.ic v(xmac.xcol2.xcell15.qb)={vdd} v(xmac.xcol2.xcell15.q)=0
+.ic v(xmac.xcol3.xcell15.q)={vdd} v(xmac.xcol3.xcell15.qb)=0
+.ic v(xmac.xcol4.xcell15.qb)={vdd} v(xmac.xcol4.xcell15.q)=0
+.ic v(xmac.xcol5.xcell15.q)={vdd} v(xmac.xcol5.xcell15.qb)=0
+.ic v(xmac.xcol6.xcell15.qb)={vdd} v(xmac.xcol6.xcell15.q)=0
+.ic v(xmac.xcol7.xcell15.q)={vdd} v(xmac.xcol7.xcell15.qb)=0
+.ic v(xmac.xcol8.xcell15.qb)={vdd} v(xmac.xcol8.xcell15.q)=0
+.ic v(xmac.xcol9.xcell15.q)={vdd} v(xmac.xcol9.xcell15.qb)=0
+.ic v(xmac.xcol10.xcell15.qb)={vdd} v(xmac.xcol10.xcell15.q)=0
+.ic v(xmac.xcol11.xcell15.q)={vdd} v(xmac.xcol11.xcell15.qb)=0
+.ic v(xmac.xcol12.xcell15.qb)={vdd} v(xmac.xcol12.xcell15.q)=0
+.ic v(xmac.xcol13.xcell15.q)={vdd} v(xmac.xcol13.xcell15.qb)=0
+.ic v(xmac.xcol14.xcell15.qb)={vdd} v(xmac.xcol14.xcell15.q)=0
+.ic v(xmac.xcol15.xcell15.q)={vdd} v(xmac.xcol15.xcell15.qb)=0
+.ic v(xmac.xcol0.xsense.ql)={vdd} v(xmac.xcol0.xsense.qlb)=0
+.ic v(xmac.xcol1.xsense.qlb)={vdd} v(xmac.xcol1.xsense.ql)=0
+.ic v(xmac.xcol2.xsense.ql)={vdd} v(xmac.xcol2.xsense.qlb)=0
+.ic v(xmac.xcol3.xsense.qlb)={vdd} v(xmac.xcol3.xsense.ql)=0
+.ic v(xmac.xcol4.xsense.ql)={vdd} v(xmac.xcol4.xsense.qlb)=0
+.ic v(xmac.xcol5.xsense.qlb)={vdd} v(xmac.xcol5.xsense.ql)=0
+.ic v(xmac.xcol6.xsense.ql)={vdd} v(xmac.xcol6.xsense.qlb)=0
+.ic v(xmac.xcol7.xsense.qlb)={vdd} v(xmac.xcol7.xsense.ql)=0
+.ic v(xmac.xcol8.xsense.ql)={vdd} v(xmac.xcol8.xsense.qlb)=0
+.ic v(xmac.xcol9.xsense.qlb)={vdd} v(xmac.xcol9.xsense.ql)=0
+.ic v(xmac.xcol10.xsense.ql)={vdd} v(xmac.xcol10.xsense.qlb)=0
+.ic v(xmac.xcol11.xsense.qlb)={vdd} v(xmac.xcol11.xsense.ql)=0
+.ic v(xmac.xcol12.xsense.ql)={vdd} v(xmac.xcol12.xsense.qlb)=0
+.ic v(xmac.xcol13.xsense.qlb)={vdd} v(xmac.xcol13.xsense.ql)=0
+.ic v(xmac.xcol14.xsense.ql)={vdd} v(xmac.xcol14.xsense.qlb)=0
+.ic v(xmac.xcol15.xsense.qlb)={vdd} v(xmac.xcol15.xsense.ql)=0
+
+.control
+save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+tran 5p 702.0n
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+.end

@@ -1,0 +1,69 @@
+Design review findings
+======================
+
+The plan of krecalram was reviewed once before any design work, by working concrete cases through it by hand. Every finding below was fixed in the plan before the circuits were drawn up, and no requirement was eased. The last column names the bench or run that covers each finding. Where that run does not exist yet, it says so and names the step of the work that adds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 0.7 fF skew capacitor stepped by VDD gives about 62 mV at ff, 1.32 V. A MOS capacitor that inverts scales with VDD minus Vth and spreads 37 to 73 mV over the corners.
+     - blocks skew_offset
+     - Overlap-only NMOS skew devices (gate is the step node, source and drain on the bitline), about 0.64 fF for 49 mV at tt, spread 1.40 of the 1.50 allowed.
+     - ``sa_skew`` at all five corners. The repeat with the bitline at 14 and 18 fF and the crossings are not run yet (corner work).
+   * - 2
+     - With one skew device, an amplifier with -28 mV own offset calibrates on a split that is too small for the discharging direction with the skew off, so about half its reads fail.
+     - risks mismatch_write_read
+     - Two skew devices per amplifier. On a calibration read, the one on the side that the expected data says stays high steps, and D carries the expected word.
+     - ``column_margin`` reads rows 1 to 14 in both values with the skew off at every corner. The planted unbalanced-pair fault is not built yet (corner work).
+   * - 3
+     - Equal 0.15 um access and pull-up devices give an access over pull-up current of 0.98 at sf, cold, so calibration writes without collapse fail at every code.
+     - blocks pulse_ratio
+     - Access over pull-up current at least 2 at sf_1p08V_m40C with the bitline at 0.1 VDD (longer pull-up), pull-down over access at least 1.5.
+     - ``tdw`` without collapse at sf and ss, and ``column_margin`` (every TDW finite, first passing code at most 6). ``tools/sizing.py`` prints the current ratios.
+   * - 4
+     - After FAIL the controller keeps code 7 and no locked row notices, because collapse alone passes the mismatch run and pulse_ratio drops below 1.
+     - risks calibrated_bit_errors
+     - Project rows on ``column_margin`` and ``macro_cal``: no FAIL, no GUARD_LOST, first passing code at most 6.
+     - The rows cal_fail, guard_lost and first_pass_code in ``signoff/krecalram.toml``, at all five corners.
+   * - 5
+     - Unregistered D changes 0.13 to 0.39 ns after the edge while the write driver still uses it, and the controller's outputs move inside the 0.3 ns hold.
+     - blocks calibrated_bit_errors
+     - Every input but BIAS_EN is registered, the controller launches on the falling edge, and the flow constrains its ports.
+     - ``macro_rw`` and ``macro_cal`` move every input 0.3 ns after CLK through kit buffers. The controller in d_cosim and its flow are not built yet (controller work).
+   * - 6
+     - A cell that already holds the first pattern never flips in the search, so the kept code can lie below the untried write direction and depends on power-up data.
+     - risks calibrated_bit_errors
+     - Before code 0, write the inverse of the first patterns at code 7 with collapse.
+     - ``macro_cal`` and ``column_margin`` run the preset. The controller bench with unequal TDWs is not built yet (controller work). Starts from 0x0000 and 0xFFFF in ``column_margin`` are not run yet (corner work).
+   * - 7
+     - BIAS_EN falling 0.13 to 0.39 ns after the last edge starves the legs before the pulse ends, so WL and COLLAPSE stay high and the array draws up to 1 mA.
+     - risks standby_leakage
+     - The bias is held from the access edge until precharge returns, and a bias-independent maximum width ends the pulse.
+     - ``standby`` drops BIAS_EN 0.2 ns after the last write and after the last read, at ff and tt. The same at ss is not run yet (corner work).
+   * - 8
+     - At about 19 s a cycle, macro_cal takes 42 minutes a corner and column_margin 5 to 7 minutes a sample.
+     - cost
+     - One 16-row checkerboard in ``macro_cal``, TDR from one long read, TDW bisected in one ngspice session, 240 CPU-minutes for the whole run.
+     - The CPU time of each bench, tabled in the README.
+   * - 9
+     - Steps of 1.4 and 5.5% leg mismatch put the kept pulse at 2.11 times the need at 2 sigma, and seven bisection steps resolve only 2%.
+     - risks pulse_ratio
+     - Steps centred on 1.33, leg-ratio sigma at most 1.5%, bisection to 0.5%, pulse_gen mismatch inside ``column_margin``.
+     - ``pulse_steps`` at all five corners and ``column_margin`` with 20 seeds. ``pulse_steps`` under 20 seeds is not run yet (corner work).
+   * - 10
+     - Input registers need 0.5 to 1.4 uA at ff, 85 C against 0.4 uA given to control.
+     - cost
+     - Standby budget re-split: array 2.0, column periphery 1.2, decoder 0.8, control and pulse_gen 1.3, margin 0.7 uA.
+     - ``standby`` prints each block's current at ff and tt.
+   * - 11
+     - The host port had no BIAS_EN, so after calibration the host could not reach standby with the bias off.
+     - risks standby_leakage in use
+     - BIAS_EN is passed through the host port after DONE.
+     - Not run yet: the controller and its bench are not built (controller work).

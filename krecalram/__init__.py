@@ -1,0 +1,1 @@
+"""krecalram measurement and simulation helpers."""

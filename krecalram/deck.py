@@ -1,0 +1,71 @@
+"""ngspice deck text for macro testbenches."""
+
+from .stimulus import PERIOD, WORD_BITS, edge_time, pin_list, q_load_lines, source_lines
+
+OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5"
+MACRO_COLUMN = "xmac.xcol{column}"
+
+
+def cell_ic(contents, column_path=MACRO_COLUMN, columns=range(WORD_BITS)):
+    """.ic lines that start each cell as the row words in `contents` say."""
+    lines = []
+    for row, word in enumerate(contents):
+        for column in columns:
+            cell = column_path.format(column=column) + f".xcell{row}"
+            high, low = ("q", "qb") if (word >> column) & 1 else ("qb", "q")
+            lines.append(f".ic v({cell}.{high})={{vdd}} v({cell}.{low})=0")
+    return lines
+
+
+def latch_ic(word, column_path=MACRO_COLUMN, columns=range(WORD_BITS)):
+    """.ic lines for the sense amplifiers' output latches."""
+    lines = []
+    for column in columns:
+        latch = column_path.format(column=column) + ".xsense"
+        high, low = ("ql", "qlb") if (word >> column) & 1 else ("qlb", "ql")
+        lines.append(f".ic v({latch}.{high})={{vdd}} v({latch}.{low})=0")
+    return lines
+
+
+def macro_instance(name="Xmac", top="krecalram", supplies=("VDD",)):
+    pins = pin_list()[:-2] + list(supplies) + ["0"]
+    return f"{name} " + " ".join(pins) + f" {top}"
+
+
+def pin_waves(columns=range(WORD_BITS)):
+    return ["v(clk)"] + [f"v(q{i})" for i in columns]
+
+
+def bench_deck(title, includes, body, accesses, start_state, saves, period=PERIOD,
+               supplies=("VDD",), q_columns=range(WORD_BITS), header_comment=None, step="5p"):
+    """A testbench around `body`: supplies, pin sources, Q loads, start state and a transient."""
+    stop = edge_time(len(accesses), period=period) + 2e-9
+    out = [title]
+    if header_comment:
+        out.append(header_comment)
+    out += [""] + [f".include {path}" for path in includes] + [".include sg13g2_stdcell.spice", OPTIONS, ""]
+
+    out.append("* supplies, the input buffers on their own")
+    out += [f"V{net} {net} 0 {{vdd}}" for net in supplies]
+    out += ["VDDIO VDDIO 0 {vdd}", ""] + list(body) + [""]
+
+    out.append("* input pins through kit buffers, changing 0.3 ns after CLK")
+    out += source_lines(accesses, period=period)
+    out += ["", "* Q loads"] + q_load_lines(q_columns)
+
+    out += ["", "* start state"] + list(start_state)
+
+    out += ["", ".control", "save " + " ".join(saves),
+            f"tran {step} {stop * 1e9:.1f}n",
+            "set wr_singlescale", "set wr_vecnames",
+            "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def macro_deck(title, includes, accesses, contents, latch_word, saves,
+               top="krecalram", supplies=("VDD",), header_comment=None):
+    """A whole-macro testbench."""
+    body = ["* macro", macro_instance(top=top, supplies=supplies)]
+    start_state = cell_ic(contents) + latch_ic(latch_word)
+    return bench_deck(title, includes, body, accesses, start_state, saves,
+                      supplies=supplies, header_comment=header_comment)

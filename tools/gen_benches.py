@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Macro testbench writer."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from krecalram import sequences
+from krecalram.deck import macro_deck, pin_waves
+from tools.gen_krecalram import SPLIT
+
+HEADER = "* Written by tools/gen_benches.py; edit the script, not this file."
+
+
+def macro_rw():
+    return macro_deck(
+        "krecalram writes and reads every row at code 4", ["../spice/krecalram.sp"],
+        sequences.macro_rw(code=4), sequences.initial_contents("inverse_checkerboard"),
+        0x5555, pin_waves(), header_comment=HEADER)
+
+
+def standby():
+    accesses, _ = sequences.standby(code=4)
+    supplies = list(SPLIT.values())
+    saves = pin_waves() + [f"i(v{net.lower()})" for net in supplies]
+    return macro_deck(
+        "krecalram standby current and retention", ["krecalram_supplies.sp"],
+        accesses, sequences.initial_contents("checkerboard"), 0xAAAA, saves,
+        top="krecalram_supplies", supplies=supplies,
+        header_comment=HEADER + "\n* The macro's connections with one supply pin a block split the current.")
+
+
+def main():
+    for name, text in (("macro_rw", macro_rw()), ("standby", standby())):
+        Path(f"benches/{name}.sp").write_text(text)
+        print(f"wrote benches/{name}.sp")
+
+
+if __name__ == "__main__":
+    main()
