@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """One die's column under mismatch: calibration, write and read margins."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
 
 from krecalram import calibration, sequences
-from krecalram.deck import OPTIONS, bench_deck, cell_ic, latch_ic, pin_waves
+from krecalram.deck import OPTIONS, bench_deck, cell_ic, control_ic, latch_ic, pin_waves, stdcells_path
 from krecalram.measure import (MeasureError, pulse_ratio, pulse_width, split_at_sae,
                                tdr_from_read, worst)
 from krecalram.readback import check_reads
@@ -33,8 +34,31 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
+# supply and temperature of each phase, None for the corner's own
+CONDITIONS = {"calibrate": None, "operate": None}
+PHASE = ["calibrate"]
+
+
 def includes():
-    return [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+    """Header, cells and, where a phase runs away from the corner, its supply and temperature."""
+    paths = [os.environ["SIGNOFF_HEADER"]]
+    condition = CONDITIONS[PHASE[0]]
+    if condition:
+        vdd, temp = condition
+        path = Path(os.environ["SIGNOFF_DIR"]) / f"{PHASE[0]}_conditions.spice"
+        path.write_text(f".temp {temp:g}\n.param vdd={vdd:g}\n")
+        paths.append(str(path))
+    return paths + [os.environ["SIGNOFF_NETLIST"]]
+
+
+def phase_vdd():
+    condition = CONDITIONS[PHASE[0]]
+    return condition[0] if condition else float(os.environ["SIGNOFF_VDD"])
+
+
+def condition(text):
+    vdd, temp = (float(part) for part in text.split(","))
+    return vdd, temp
 
 
 def column_and_rows():
@@ -78,10 +102,12 @@ def alias(waves, saves):
 
 def run_slice(name, accesses, contents, saves, folder):
     """Simulate accesses on the slice from the given row contents (bit 0 of each word)."""
-    start_state = (cell_ic(contents, COLUMN, columns=[0]) + latch_ic(0, COLUMN, columns=[0]))
+    start_state = (cell_ic(contents, COLUMN, columns=[0]) + latch_ic(0, COLUMN, columns=[0])
+                   + control_ic("xctl"))
     deck = folder / f"{name}.sp"
     deck.write_text(bench_deck(f"column margin, {name}", includes(), slice_body(), accesses,
-                               start_state, saves, period=PERIOD, q_columns=[0]))
+                               start_state, saves, period=PERIOD, q_columns=[0],
+                               stdcells=stdcells_path()))
     run_ngspice(deck, folder)
     waves = alias(read_wrdata(folder / "waves.txt", saves), saves)
     (folder / "waves.txt").rename(folder / f"{name}.waves.txt")
@@ -164,10 +190,10 @@ def tdr_deck(stored, vdd):
     saves = [f"v({COLUMN}.bl)", f"v({COLUMN}.blb)"] + [f"v(wl{r}_far)" for r in range(ROWS)]
     contents = [0xFFFF if stored else 0] * ROWS
     out = [f"column long reads, cells at {stored}"] + [f".include {p}" for p in includes()]
-    out += [".include sg13g2_stdcell.spice", OPTIONS, "", "VVDD VDD 0 {vdd}", "VDDIO VDDIO 0 {vdd}", ""]
+    out += [f".include {stdcells_path()}", OPTIONS, "", "VVDD VDD 0 {vdd}", "VDDIO VDDIO 0 {vdd}", ""]
     out += column_and_rows() + other_column_loads() + driven_lines(sources)
     out += ["", "* cells"] + cell_ic(contents, COLUMN, columns=[0])
-    out += ["", ".control", "save " + " ".join(saves), f"tran 5p {stop * 1e9:.1f}n",
+    out += ["", ".control", "save " + " ".join(saves), f"tran 20p {stop * 1e9:.1f}n 0 0.2n",
             "set wr_singlescale", "set wr_vecnames", "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
     return "\n".join(out) + "\n", saves, begin, slot
 
@@ -199,7 +225,7 @@ def tdw_deck(row, value, vdd):
     stop = begin + 3.5e-9
     # PULSE width param; WE_INT and precharge stay until well after the widest pulse
     out = [f"column write time, row {row}, value {value}"] + [f".include {p}" for p in includes()]
-    out += [".include sg13g2_stdcell.spice", OPTIONS, ".param width=1n", "",
+    out += [f".include {stdcells_path()}", OPTIONS, ".param width=1n", "",
             "VVDD VDD 0 {vdd}", "VDDIO VDDIO 0 {vdd}", ""]
     out += column_and_rows() + other_column_loads() + driven_lines(sources)
     rise = begin + 0.4e-9
@@ -215,19 +241,19 @@ def tdw_deck(row, value, vdd):
     half = 0.5 * vdd
     out += ["", ".control", f"save {node} v(wl{row}_far)",
             "let low = 5e-12", "let high = 2e-9", "let count = 0",
-            "alterparam width = 2e-9", "reset", f"tran 5p {stop * 1e9:.2f}n",
+            "alterparam width = 2e-9", "reset", f"tran 20p {stop * 1e9:.2f}n 0 0.1n",
             f"meas tran qend find {node} at={stop * 1e9 - 0.05:.2f}n",
             f"if {flipped}", "  let good = 1", "else", "  let good = 0", "end",
             "echo \"top_flips = $&good\"",
             "while count < 30",
             "  if (high - low) < 0.005 * high", "    break", "  end",
             "  let middle = (low + high) / 2",
-            "  alterparam width = $&middle", "  reset", f"  tran 5p {stop * 1e9:.2f}n",
+            "  alterparam width = $&middle", "  reset", f"  tran 20p {stop * 1e9:.2f}n 0 0.1n",
             f"  meas tran qend find {node} at={stop * 1e9 - 0.05:.2f}n",
             f"  if {flipped}", "    let high = middle", "  else", "    let low = middle", "  end",
             "  let count = count + 1",
             "end",
-            "alterparam width = $&high", "reset", f"tran 5p {stop * 1e9:.2f}n",
+            "alterparam width = $&high", "reset", f"tran 20p {stop * 1e9:.2f}n 0 0.1n",
             f"meas tran wl_width trig v(wl{row}_far) val={half:.4f} rise=1 targ v(wl{row}_far) val={half:.4f} fall=1",
             "echo \"steps = $&count\"",
             "echo \"tdw_s = $&wl_width\"",
@@ -250,16 +276,22 @@ def tdw_all(folder, vdd):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="One die's column under mismatch.")
+    parser.add_argument("--calibrate-at", type=condition, help="supply and temperature of the calibration, as 1.32,85")
+    parser.add_argument("--operate-at", type=condition, help="supply and temperature after calibration, as 1.08,-40")
+    arguments = parser.parse_args()
+    CONDITIONS.update(calibrate=arguments.calibrate_at, operate=arguments.operate_at)
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
 
     # calibration of this die on rows 0 and 15
     contents = [0] * ROWS
-    first_pass, _ = calibrate(folder, vdd, contents)
+    first_pass, _ = calibrate(folder, phase_vdd(), contents)
     code, fail, guard_lost = sequences.keep_code(first_pass)
     log(f"kept code {code}")
 
-    # rows 1 to 14, skew off, collapse on
+    # rows 1 to 14, skew off, collapse on, and the need, all where the die operates
+    PHASE[0] = "operate"
+    vdd = phase_vdd()
     failures, split, pulse = margins(folder, vdd, code)
 
     # the need: TDR from long reads, TDW without collapse by bisection

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from krecalram import calibration, sequences
-from krecalram.deck import macro_deck, pin_waves
+from krecalram.deck import macro_deck, pin_waves, stdcells_path
 from krecalram.measure import MeasureError, integral, pulse_width
 from krecalram.readback import check_reads, q_names
 from krecalram.spice import read_wrdata, run_ngspice
@@ -43,7 +43,8 @@ def final_rows(waves, vdd):
 
 def simulate(name, accesses, contents, saves, folder):
     deck = folder / f"{name}.sp"
-    deck.write_text(macro_deck(f"krecalram calibration, {name}", includes(), accesses, contents, 0x5555, saves))
+    deck.write_text(macro_deck(f"krecalram calibration, {name}", includes(), accesses, contents, 0x5555, saves,
+                                    stdcells=stdcells_path()))
     run_ngspice(deck, folder)
     log(f"{name}: {len(accesses)} cycles simulated")
     waves = read_wrdata(folder / "waves.txt", saves)

@@ -4,7 +4,7 @@ krecalram standby current and retention
 
 .include krecalram_supplies.sp
 .include sg13g2_stdcell.spice
-.option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5
+.option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5 klu
 
 * supplies, the input buffers on their own
 VVDD_CONTROL VDD_CONTROL 0 {vdd}
@@ -17,19 +17,19 @@ VDDIO VDDIO 0 {vdd}
 Xmac CLK EN WE CAL BIAS_EN A0 A1 A2 A3 CODE0 CODE1 CODE2 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD_CONTROL VDD_PULSE_GEN VDD_DECODER VDD_COLUMNS 0 krecalram_supplies
 
 * input pins through kit buffers, changing 0.3 ns after CLK
-Vsrc_EN src_EN 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 560.3000n 0 560.3600n {vdd} 880.3000n {vdd} 880.3600n 0 900.0000n 0)
+Vsrc_EN src_EN 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 540.3000n 0 540.3600n {vdd} 860.3000n {vdd} 860.3600n 0 900.0000n 0)
 Xbuf_EN EN src_EN VDDIO 0 sg13g2_buf_2
-Vsrc_WE src_WE 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 900.0000n 0)
+Vsrc_WE src_WE 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
 Xbuf_WE WE src_WE VDDIO 0 sg13g2_buf_2
 Vsrc_CAL src_CAL 0 pwl(0.0000n 0 900.0000n 0)
 Xbuf_CAL CAL src_CAL VDDIO 0 sg13g2_buf_2
-Vsrc_A0 src_A0 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 580.3000n 0 580.3600n {vdd} 600.3000n {vdd} 600.3600n 0 620.3000n 0 620.3600n {vdd} 640.3000n {vdd} 640.3600n 0 660.3000n 0 660.3600n {vdd} 680.3000n {vdd} 680.3600n 0 700.3000n 0 700.3600n {vdd} 720.3000n {vdd} 720.3600n 0 740.3000n 0 740.3600n {vdd} 760.3000n {vdd} 760.3600n 0 780.3000n 0 780.3600n {vdd} 800.3000n {vdd} 800.3600n 0 820.3000n 0 820.3600n {vdd} 840.3000n {vdd} 840.3600n 0 860.3000n 0 860.3600n {vdd} 880.3000n {vdd} 880.3600n 0 900.0000n 0)
+Vsrc_A0 src_A0 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 560.3000n 0 560.3600n {vdd} 580.3000n {vdd} 580.3600n 0 600.3000n 0 600.3600n {vdd} 620.3000n {vdd} 620.3600n 0 640.3000n 0 640.3600n {vdd} 660.3000n {vdd} 660.3600n 0 680.3000n 0 680.3600n {vdd} 700.3000n {vdd} 700.3600n 0 720.3000n 0 720.3600n {vdd} 740.3000n {vdd} 740.3600n 0 760.3000n 0 760.3600n {vdd} 780.3000n {vdd} 780.3600n 0 800.3000n 0 800.3600n {vdd} 820.3000n {vdd} 820.3600n 0 840.3000n 0 840.3600n {vdd} 860.3000n {vdd} 860.3600n 0 900.0000n 0)
 Xbuf_A0 A0 src_A0 VDDIO 0 sg13g2_buf_2
-Vsrc_A1 src_A1 0 pwl(0.0000n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 600.3000n 0 600.3600n {vdd} 640.3000n {vdd} 640.3600n 0 680.3000n 0 680.3600n {vdd} 720.3000n {vdd} 720.3600n 0 760.3000n 0 760.3600n {vdd} 800.3000n {vdd} 800.3600n 0 840.3000n 0 840.3600n {vdd} 880.3000n {vdd} 880.3600n 0 900.0000n 0)
+Vsrc_A1 src_A1 0 pwl(0.0000n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 580.3000n 0 580.3600n {vdd} 620.3000n {vdd} 620.3600n 0 660.3000n 0 660.3600n {vdd} 700.3000n {vdd} 700.3600n 0 740.3000n 0 740.3600n {vdd} 780.3000n {vdd} 780.3600n 0 820.3000n 0 820.3600n {vdd} 860.3000n {vdd} 860.3600n 0 900.0000n 0)
 Xbuf_A1 A1 src_A1 VDDIO 0 sg13g2_buf_2
-Vsrc_A2 src_A2 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 640.3000n 0 640.3600n {vdd} 720.3000n {vdd} 720.3600n 0 800.3000n 0 800.3600n {vdd} 880.3000n {vdd} 880.3600n 0 900.0000n 0)
+Vsrc_A2 src_A2 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 620.3000n 0 620.3600n {vdd} 700.3000n {vdd} 700.3600n 0 780.3000n 0 780.3600n {vdd} 860.3000n {vdd} 860.3600n 0 900.0000n 0)
 Xbuf_A2 A2 src_A2 VDDIO 0 sg13g2_buf_2
-Vsrc_A3 src_A3 0 pwl(0.0000n 0 720.3000n 0 720.3600n {vdd} 880.3000n {vdd} 880.3600n 0 900.0000n 0)
+Vsrc_A3 src_A3 0 pwl(0.0000n 0 700.3000n 0 700.3600n {vdd} 860.3000n {vdd} 860.3600n 0 900.0000n 0)
 Xbuf_A3 A3 src_A3 VDDIO 0 sg13g2_buf_2
 Vsrc_CODE0 src_CODE0 0 pwl(0.0000n 0 900.0000n 0)
 Xbuf_CODE0 CODE0 src_CODE0 VDDIO 0 sg13g2_buf_2
@@ -37,35 +37,35 @@ Vsrc_CODE1 src_CODE1 0 pwl(0.0000n 0 900.0000n 0)
 Xbuf_CODE1 CODE1 src_CODE1 VDDIO 0 sg13g2_buf_2
 Vsrc_CODE2 src_CODE2 0 pwl(0.0000n {vdd} 900.0000n {vdd})
 Xbuf_CODE2 CODE2 src_CODE2 VDDIO 0 sg13g2_buf_2
-Vsrc_D0 src_D0 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 900.0000n 0)
+Vsrc_D0 src_D0 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
 Xbuf_D0 D0 src_D0 VDDIO 0 sg13g2_buf_2
 Vsrc_D1 src_D1 0 pwl(0.0000n 0 900.0000n 0)
 Xbuf_D1 D1 src_D1 VDDIO 0 sg13g2_buf_2
-Vsrc_D2 src_D2 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 900.0000n 0)
+Vsrc_D2 src_D2 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
 Xbuf_D2 D2 src_D2 VDDIO 0 sg13g2_buf_2
 Vsrc_D3 src_D3 0 pwl(0.0000n 0 900.0000n 0)
 Xbuf_D3 D3 src_D3 VDDIO 0 sg13g2_buf_2
-Vsrc_D4 src_D4 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 900.0000n 0)
+Vsrc_D4 src_D4 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
 Xbuf_D4 D4 src_D4 VDDIO 0 sg13g2_buf_2
 Vsrc_D5 src_D5 0 pwl(0.0000n 0 900.0000n 0)
 Xbuf_D5 D5 src_D5 VDDIO 0 sg13g2_buf_2
-Vsrc_D6 src_D6 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 900.0000n 0)
+Vsrc_D6 src_D6 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
 Xbuf_D6 D6 src_D6 VDDIO 0 sg13g2_buf_2
 Vsrc_D7 src_D7 0 pwl(0.0000n 0 900.0000n 0)
 Xbuf_D7 D7 src_D7 VDDIO 0 sg13g2_buf_2
-Vsrc_D8 src_D8 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 900.0000n 0)
+Vsrc_D8 src_D8 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
 Xbuf_D8 D8 src_D8 VDDIO 0 sg13g2_buf_2
 Vsrc_D9 src_D9 0 pwl(0.0000n 0 900.0000n 0)
 Xbuf_D9 D9 src_D9 VDDIO 0 sg13g2_buf_2
-Vsrc_D10 src_D10 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 900.0000n 0)
+Vsrc_D10 src_D10 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
 Xbuf_D10 D10 src_D10 VDDIO 0 sg13g2_buf_2
 Vsrc_D11 src_D11 0 pwl(0.0000n 0 900.0000n 0)
 Xbuf_D11 D11 src_D11 VDDIO 0 sg13g2_buf_2
-Vsrc_D12 src_D12 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 900.0000n 0)
+Vsrc_D12 src_D12 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
 Xbuf_D12 D12 src_D12 VDDIO 0 sg13g2_buf_2
 Vsrc_D13 src_D13 0 pwl(0.0000n 0 900.0000n 0)
 Xbuf_D13 D13 src_D13 VDDIO 0 sg13g2_buf_2
-Vsrc_D14 src_D14 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 900.0000n 0)
+Vsrc_D14 src_D14 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
 Xbuf_D14 D14 src_D14 VDDIO 0 sg13g2_buf_2
 Vsrc_D15 src_D15 0 pwl(0.0000n 0 900.0000n 0)
 Xbuf_D15 D15 src_D15 VDDIO 0 sg13g2_buf_2
@@ -383,10 +383,11 @@ Cload15 Q15 0 10f
 .ic v(xmac.xcol13.xsense.ql)={vdd} v(xmac.xcol13.xsense.qlb)=0
 .ic v(xmac.xcol14.xsense.qlb)={vdd} v(xmac.xcol14.xsense.ql)=0
 .ic v(xmac.xcol15.xsense.ql)={vdd} v(xmac.xcol15.xsense.qlb)=0
+.ic v(xmac.xctl.acti)=0 v(xmac.xctl.actb)={vdd}
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vvdd_control) i(vvdd_pulse_gen) i(vvdd_decoder) i(vvdd_columns)
-tran 5p 902.0n
+tran 20p 902.0n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vvdd_control) i(vvdd_pulse_gen) i(vvdd_decoder) i(vvdd_columns)

@@ -2,8 +2,14 @@
 
 from .stimulus import PERIOD, WORD_BITS, edge_time, pin_list, q_load_lines, source_lines
 
-OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5"
+import os
+from pathlib import Path
+
+OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5 klu"
+STDCELLS = "sg13g2_stdcell.spice"
 MACRO_COLUMN = "xmac.xcol{column}"
+# access window latch of the control block, idle at power-up
+CONTROL_IDLE = {"acti": "0", "actb": "{vdd}"}
 
 
 def cell_ic(contents, column_path=MACRO_COLUMN, columns=range(WORD_BITS)):
@@ -27,6 +33,10 @@ def latch_ic(word, column_path=MACRO_COLUMN, columns=range(WORD_BITS)):
     return lines
 
 
+def control_ic(control_path="xmac.xctl"):
+    return [" ".join([".ic"] + [f"v({control_path}.{node})={value}" for node, value in CONTROL_IDLE.items()])]
+
+
 def macro_instance(name="Xmac", top="krecalram", supplies=("VDD",)):
     pins = pin_list()[:-2] + list(supplies) + ["0"]
     return f"{name} " + " ".join(pins) + f" {top}"
@@ -36,14 +46,23 @@ def pin_waves(columns=range(WORD_BITS)):
     return ["v(clk)"] + [f"v(q{i})" for i in columns]
 
 
+def stdcells_path():
+    """The kit's standard cells by full path, for decks that a script runs itself."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice" / STDCELLS
+    if not path.is_file():
+        raise FileNotFoundError(f"kit standard cells not found at {path}")
+    return str(path)
+
+
 def bench_deck(title, includes, body, accesses, start_state, saves, period=PERIOD,
-               supplies=("VDD",), q_columns=range(WORD_BITS), header_comment=None, step="5p"):
+               supplies=("VDD",), q_columns=range(WORD_BITS), header_comment=None,
+               stdcells=STDCELLS):
     """A testbench around `body`: supplies, pin sources, Q loads, start state and a transient."""
     stop = edge_time(len(accesses), period=period) + 2e-9
     out = [title]
     if header_comment:
         out.append(header_comment)
-    out += [""] + [f".include {path}" for path in includes] + [".include sg13g2_stdcell.spice", OPTIONS, ""]
+    out += [""] + [f".include {path}" for path in includes] + [f".include {stdcells}", OPTIONS, ""]
 
     out.append("* supplies, the input buffers on their own")
     out += [f"V{net} {net} 0 {{vdd}}" for net in supplies]
@@ -55,17 +74,19 @@ def bench_deck(title, includes, body, accesses, start_state, saves, period=PERIO
 
     out += ["", "* start state"] + list(start_state)
 
+    # A step limit of 0.5 ns: the default limit is the print step, which makes idle
+    # stretches as slow as edges.
     out += ["", ".control", "save " + " ".join(saves),
-            f"tran {step} {stop * 1e9:.1f}n",
+            f"tran 20p {stop * 1e9:.1f}n 0 0.5n",
             "set wr_singlescale", "set wr_vecnames",
             "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
     return "\n".join(out) + "\n"
 
 
 def macro_deck(title, includes, accesses, contents, latch_word, saves,
-               top="krecalram", supplies=("VDD",), header_comment=None):
+               top="krecalram", supplies=("VDD",), header_comment=None, stdcells=STDCELLS):
     """A whole-macro testbench."""
     body = ["* macro", macro_instance(top=top, supplies=supplies)]
-    start_state = cell_ic(contents) + latch_ic(latch_word)
+    start_state = cell_ic(contents) + latch_ic(latch_word) + control_ic()
     return bench_deck(title, includes, body, accesses, start_state, saves,
-                      supplies=supplies, header_comment=header_comment)
+                      supplies=supplies, header_comment=header_comment, stdcells=stdcells)

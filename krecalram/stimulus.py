@@ -52,12 +52,17 @@ def pin_levels(access):
     return levels
 
 
-def pwl_points(values, start, period, delay, edge):
-    """Corner points of a 0/1 PWL that moves `delay` after each clock edge."""
+def pwl_points(values, start, period, delay, edge, lead=1):
+    """Corner points of a 0/1 PWL that moves `delay` after a clock edge.
+
+    values[k] belongs to the edge of cycle k. With lead=1 it is applied after
+    the edge before (registered inputs, set up a cycle ahead); with lead=0
+    after its own edge (BIAS_EN).
+    """
     points = [(0.0, values[0])]
     for k in range(1, len(values)):
         if values[k] != values[k - 1]:
-            t = start + k * period + delay
+            t = start + (k - lead) * period + delay
             points.append((t, values[k - 1]))
             points.append((t + edge, values[k]))
     points.append((start + len(values) * period, values[-1]))
@@ -86,8 +91,10 @@ def source_lines(accesses, start=None, period=PERIOD, supply="VDDIO"):
 
     Each pin is driven by its own sg13g2_buf_2 from `supply`, so the macro
     supply carries none of the buffers' current; CLK has a sg13g2_buf_8.
-    Registered inputs move 0.3 ns after each clock edge, BIAS_EN 0.2 ns
-    after it, and the clock pulses only in cycles whose `clock` flag is set.
+    A registered input takes its value for cycle k 0.3 ns after edge k - 1
+    and holds it until 0.3 ns after edge k. BIAS_EN moves 0.2 ns after the
+    edge of its own cycle. The clock pulses only in cycles whose `clock` flag
+    is set.
     """
     if start is None:
         start = period
@@ -102,7 +109,7 @@ def source_lines(accesses, start=None, period=PERIOD, supply="VDDIO"):
         lines.append(f"Xbuf_{pin} {pin} src_{pin} {supply} 0 sg13g2_buf_2")
 
     # pulse generator bias, not registered
-    points = pwl_points([a.bias for a in accesses], start, period, BIAS_DELAY, EDGE)
+    points = pwl_points([a.bias for a in accesses], start, period, BIAS_DELAY, EDGE, lead=0)
     lines.append(f"Vsrc_BIAS_EN src_BIAS_EN 0 {format_pwl(points)}")
     lines.append(f"Xbuf_BIAS_EN BIAS_EN src_BIAS_EN {supply} 0 sg13g2_buf_2")
 

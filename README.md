@@ -1,0 +1,75 @@
+# krecalram
+
+krecalram is a 256-bit (16 words of 16 bits) single-port 6T SRAM hard macro on IHP SG13G2 for the always-on register store of a sensor-node chip. It runs from one 1.08 to 1.32 V supply at a 50 MHz clock, reads a word within 6 ns and holds its data on a few microamps at 85 C. The wordline (WL) pulse width is set by a 3-bit code. At start-up a calibration controller steps that code up from the shortest setting, tests the first and last rows with margined accesses, and keeps the first passing code plus one. Writes are helped by a brief collapse of the column cell supply, and each StrongARM sense amplifier has two overlap-coupled skew devices that add a designed offset against the expected data on calibration reads.
+
+The circuits are hand-written SPICE at transistor level in `spice/`, one block a file, sized from gm/ID and delay tables that `tools/sizing.py` sweeps in ngspice.
+
+```
+  CLK EN WE A[3:0] D[15:0] CODE[2:0] CAL            BIAS_EN
+   |   |  |    |      |        |      |                |
+ +-v---v--v----v------v--------v------v--+             |
+ | control: input registers (all inputs) |             |
+ | precharge, SAE, SKEW, write, collapse |             |
+ +--+------+------+-----------+------+---+             |
+    |START |code  |PRE_B      |DR    |WE_INT,COLLAPSE,SAE,SKEW
+ +--v------v---+  |           |      |                 |
+ | pulse_gen   <--|-----------|------|-----------------+
+ | bias, legs, |  |     +-----v------v---------------+
+ | max width   |  +---->| sram_column x16            |
+ +--+----------+        |  precharge and equalise    |
+    |PULSE              |  16 x sram_cell            |
+ +--v----------+        |  write_driver + collapse   |
+ | row_decoder |-WL---->|  sense_amp + skew pair     |
+ +-------------+        +-------------+--------------+
+                                      +--> Q[15:0]
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the machine's EDA tools (ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`) and the sign-off command `signoff`. The sign-off is `signoff run signoff/krecalram.toml`, and only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` passed everything except the items in `signoff/pending`.
+
+Two commands set up a fresh machine and run the macro and the tests:
+
+```
+make macro    # installs the Python packages, writes the netlists, runs macro_rw at tt_1p20V_27C
+make test     # installs the Python packages, runs the measurement code tests
+```
+
+`make signoff` runs every bench at every corner (about BENCH_TOTAL CPU-minutes), and `make bench BENCH=tdw CORNER=ss_1p08V_m40C` runs one bench at one corner.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | An access starts at the rising edge |
+| EN | input | Access in this cycle |
+| WE | input | 1 writes, 0 reads |
+| A[3:0] | input | Row address |
+| D[15:0] | input | Write data; on a calibration read, the expected data |
+| Q[15:0] | output | Read data, valid within 6 ns of the rising edge, held until the next read |
+| CODE[2:0] | input | WL pulse code, 0 is the shortest |
+| CAL | input | Calibration access: write without collapse, read with the skew on |
+| BIAS_EN | input | Pulse generator bias, high from one cycle before the first access to one cycle after the last |
+| VDD, VSS | supply | One supply for cells and periphery |
+
+Every input but BIAS_EN is registered at the rising edge of CLK (0.5 ns setup, 0.3 ns hold). In standby, CLK and EN rest low and BIAS_EN is low.
+
+## Benches
+
+BENCH_TABLE
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `spice/` | One subcircuit a block; `krecalram.sp` is written by `tools/gen_krecalram.py` |
+| `benches/` | ngspice decks and command benches; the macro decks are written by `tools/gen_benches.py` |
+| `krecalram/` | Measurement, stimulus and ngspice helpers used by the benches |
+| `tools/` | Netlist and deck writers, the gm/ID and delay sweeps |
+| `tests/` | Tests of the measurement code; their inputs are in `tests/cases/` |
+| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
+| `doc/` | Design review findings, notes on design failures, sizing plots |
