@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/krecalram.toml
 CORNER ?= tt_1p20V_27C
 
-.PHONY: setup netlists check-netlists macro test signoff sizing bench clean
+.PHONY: setup netlists check-netlists macro test pytest signoff sizing bench clean
 
 # Python packages the scripts import
 setup:
@@ -22,8 +22,14 @@ check-netlists: netlists
 macro: setup netlists
 	signoff sim $(CONFIG) macro_rw --corner $(CORNER)
 
-# Measurement code tests
-test: setup
+# Measurement code tests, then the sign-off of every bench at every corner
+test: setup netlists
+	$(PYTHON) -m pytest -v tests
+	cat signoff/pending
+	signoff run $(CONFIG)
+
+# Measurement code tests alone
+pytest: setup
 	$(PYTHON) -m pytest -v tests
 
 # One bench at one corner while working, e.g. make bench BENCH=tdw CORNER=ss_1p08V_m40C

@@ -379,7 +379,32 @@ Cload15 Q15 0 10f
 .ic v(xmac.xcol13.xsense.qlb)={vdd} v(xmac.xcol13.xsense.ql)=0
 .ic v(xmac.xcol14.xsense.ql)={vdd} v(xmac.xcol14.xsense.qlb)=0
 .ic v(xmac.xcol15.xsense.qlb)={vdd} v(xmac.xcol15.xsense.ql)=0
-.ic v(xmac.xctl.acti)=0 v(xmac.xctl.actb)={vdd}
+.ic v(xmac.xctl.xract.si)={vdd}
+.ic v(xmac.xctl.xrwe.si)={vdd}
+.ic v(xmac.xctl.xrcal.si)={vdd}
+.ic v(xmac.xctl.xra0.si)={vdd}
+.ic v(xmac.xctl.xra1.si)={vdd}
+.ic v(xmac.xctl.xra2.si)={vdd}
+.ic v(xmac.xctl.xra3.si)={vdd}
+.ic v(xmac.xctl.xrc0.si)={vdd}
+.ic v(xmac.xctl.xrc1.si)={vdd}
+.ic v(xmac.xctl.xrc2.si)={vdd}
+.ic v(xmac.xctl.xrd0.si)={vdd}
+.ic v(xmac.xctl.xrd1.si)={vdd}
+.ic v(xmac.xctl.xrd2.si)={vdd}
+.ic v(xmac.xctl.xrd3.si)={vdd}
+.ic v(xmac.xctl.xrd4.si)={vdd}
+.ic v(xmac.xctl.xrd5.si)={vdd}
+.ic v(xmac.xctl.xrd6.si)={vdd}
+.ic v(xmac.xctl.xrd7.si)={vdd}
+.ic v(xmac.xctl.xrd8.si)={vdd}
+.ic v(xmac.xctl.xrd9.si)={vdd}
+.ic v(xmac.xctl.xrd10.si)={vdd}
+.ic v(xmac.xctl.xrd11.si)={vdd}
+.ic v(xmac.xctl.xrd12.si)={vdd}
+.ic v(xmac.xctl.xrd13.si)={vdd}
+.ic v(xmac.xctl.xrd14.si)={vdd}
+.ic v(xmac.xctl.xrd15.si)={vdd}
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

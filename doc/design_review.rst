@@ -67,3 +67,21 @@ The plan of krecalram was reviewed once before any design work, by working concr
      - risks standby_leakage in use
      - BIAS_EN is passed through the host port after DONE.
      - Not run yet: the controller and its bench are not built (controller work).
+
+Supply and temperature drift after calibration
+-----------------------------------------------
+
+A second reading of the plan found one more case. The code is kept after start-up, but every bench calibrates and operates at the same corner, so no bench shows what happens when supply and temperature move after calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 28 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A die calibrates at 1.32 V and 85 C and then runs at 1.08 V and -40 C. If its TDW doubles while the resistor-set pulse grows only 1.2 times, the kept code's guard is used up and rows 1 to 14, which the search never tests, can fail to write.
+     - risks mismatch_write_read in use
+     - A project row, drift_write_read, runs the one-column bench with mismatch that calibrates at 1.32 V and 85 C, keeps the code, then writes and reads rows 1 to 14 at 1.08 V and -40 C with the same process and seed. Where it fails, pulse_gen must be sized to track the cell.
+     - ``column_drift`` (``benches/column_margin.py --calibrate-at 1.32,85 --operate-at 1.08,-40``), 5 samples at tt, ss and sf processes.

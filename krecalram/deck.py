@@ -8,8 +8,9 @@ from pathlib import Path
 OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5 klu"
 STDCELLS = "sg13g2_stdcell.spice"
 MACRO_COLUMN = "xmac.xcol{column}"
-# access window latch of the control block, idle at power-up
-CONTROL_IDLE = {"acti": "0", "actb": "{vdd}"}
+# slave latches of the control block's registers, all cleared at power-up
+CONTROL_REGISTERS = (["xract", "xrwe", "xrcal"] + [f"xra{bit}" for bit in range(4)]
+                     + [f"xrc{bit}" for bit in range(3)] + [f"xrd{bit}" for bit in range(WORD_BITS)])
 
 
 def cell_ic(contents, column_path=MACRO_COLUMN, columns=range(WORD_BITS)):
@@ -34,7 +35,8 @@ def latch_ic(word, column_path=MACRO_COLUMN, columns=range(WORD_BITS)):
 
 
 def control_ic(control_path="xmac.xctl"):
-    return [" ".join([".ic"] + [f"v({control_path}.{node})={value}" for node, value in CONTROL_IDLE.items()])]
+    """.ic lines that clear the control's registers, so that no latch starts metastable."""
+    return [f".ic v({control_path}.{register}.si)={{vdd}}" for register in CONTROL_REGISTERS]
 
 
 def macro_instance(name="Xmac", top="krecalram", supplies=("VDD",)):
