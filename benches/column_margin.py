@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 from krecalram import calibration, sequences
-from krecalram.deck import OPTIONS, bench_deck, cell_ic, control_ic, latch_ic, pin_waves, stdcells_path
+from krecalram.deck import (OPTIONS, TIMING_REGISTERS, bench_deck, cell_ic, control_ic, latch_ic, pin_waves,
+                            stdcells_path)
 from krecalram.measure import (MeasureError, pulse_ratio, pulse_width, split_at_sae,
                                tdr_from_read, worst)
 from krecalram.readback import check_reads
@@ -28,6 +29,9 @@ OTHER_COLUMNS = {"PRE_B": 70e-15, "SAE": 108e-15, "WE_INT": 70e-15,
                  "COLLAPSE": 77e-15, "SKEW": 63e-15}
 WL_LOAD_PER_COLUMN = 1.25e-15
 DATA_LOAD = 6e-15
+CLOCK_LOAD_PER_REGISTER = 3e-15
+UNUSED_PINS = [f"D{bit}" for bit in range(1, WORD_BITS)]
+SLICE_REGISTERS = [f"xctl.{name}" for name in TIMING_REGISTERS] + ["xrd0"]
 
 
 def log(message):
@@ -75,24 +79,29 @@ def column_and_rows():
     return out
 
 
-def other_column_loads():
+def other_column_loads(data=True):
+    """Loads of the other columns on the control lines, and on the control's data outputs where it is present."""
     out = ["", "* control lines to the other 15 columns"]
     out += [f"Cload_{net} {net} 0 {value:.4g}" for net, value in OTHER_COLUMNS.items()]
-    out += [f"Cload_DR{c} DR{c} 0 {DATA_LOAD:.4g}" for c in range(1, WORD_BITS)]
+    if data:
+        out += [f"Cload_DR{c} DR{c} 0 {DATA_LOAD:.4g}" for c in range(1, WORD_BITS)]
     return out
 
 
 def slice_body():
-    """Column, decoder, pulse generator and control: one column of a die."""
+    """Column, decoder, pulse generator, the control's timing and one data register: one column of a die."""
     ctl = (["CLK", "EN", "WE", "CAL"] + [f"A{i}" for i in range(4)] + [f"CODE{i}" for i in range(3)]
-           + [f"D{i}" for i in range(WORD_BITS)] + ["PEND"] + [f"AR{i}" for i in range(4)]
-           + [f"CR{i}" for i in range(3)] + [f"DR{i}" for i in range(WORD_BITS)]
-           + ["ACT", "START", "PRE_B", "WE_INT", "COLLAPSE", "SAE", "SKEW", "VDD", "0"])
+           + ["PEND"] + [f"AR{i}" for i in range(4)] + [f"CR{i}" for i in range(3)]
+           + ["CK", "CKB", "ACT", "START", "PRE_B", "WE_INT", "COLLAPSE", "SAE", "SKEW", "VDD", "0"])
     return (column_and_rows()
-            + ["", "* pulse generator and control",
+            + ["", "* pulse generator, the control's timing and this column's data register",
                "xpg START ACT BIAS_EN CR0 CR1 CR2 PULSE PEND VDD 0 pulse_gen",
-               "xctl " + " ".join(ctl) + " control"]
-            + other_column_loads())
+               "xctl " + " ".join(ctl) + " control_timing",
+               "xrd0 D0 DR0 CK CKB VDD 0 ctl_dff",
+               "", "* clock load of the other 15 data registers, four gates of 0.3u and 0.45u each",
+               f"Cload_CK CK 0 {15 * CLOCK_LOAD_PER_REGISTER:.4g}",
+               f"Cload_CKB CKB 0 {15 * CLOCK_LOAD_PER_REGISTER:.4g}"]
+            + other_column_loads(data=False))
 
 
 def alias(waves, saves):
@@ -103,11 +112,11 @@ def alias(waves, saves):
 def run_slice(name, accesses, contents, saves, folder):
     """Simulate accesses on the slice from the given row contents (bit 0 of each word)."""
     start_state = (cell_ic(contents, COLUMN, columns=[0]) + latch_ic(0, COLUMN, columns=[0])
-                   + control_ic("xctl"))
+                   + control_ic("", SLICE_REGISTERS))
     deck = folder / f"{name}.sp"
     deck.write_text(bench_deck(f"column margin, {name}", includes(), slice_body(), accesses,
                                start_state, saves, period=PERIOD, q_columns=[0],
-                               stdcells=stdcells_path()))
+                               stdcells=stdcells_path(), unused_pins=UNUSED_PINS))
     run_ngspice(deck, folder)
     waves = alias(read_wrdata(folder / "waves.txt", saves), saves)
     (folder / "waves.txt").rename(folder / f"{name}.waves.txt")
@@ -191,8 +200,8 @@ def tdr_deck(stored, vdd):
     contents = [0xFFFF if stored else 0] * ROWS
     out = [f"column long reads, cells at {stored}"] + [f".include {p}" for p in includes()]
     out += [f".include {stdcells_path()}", OPTIONS, "", "VVDD VDD 0 {vdd}", "VDDIO VDDIO 0 {vdd}", ""]
-    out += column_and_rows() + other_column_loads() + driven_lines(sources)
-    out += ["", "* cells"] + cell_ic(contents, COLUMN, columns=[0])
+    out += column_and_rows() + other_column_loads(data=False) + driven_lines(sources)
+    out += ["", "* cells and the output latch"] + cell_ic(contents, COLUMN, columns=[0]) + latch_ic(0, COLUMN, columns=[0])
     out += ["", ".control", "save " + " ".join(saves), f"tran 20p {stop * 1e9:.1f}n 0 0.2n",
             "set wr_singlescale", "set wr_vecnames", "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
     return "\n".join(out) + "\n", saves, begin, slot
@@ -227,7 +236,7 @@ def tdw_deck(row, value, vdd):
     out = [f"column write time, row {row}, value {value}"] + [f".include {p}" for p in includes()]
     out += [f".include {stdcells_path()}", OPTIONS, ".param width=1n", "",
             "VVDD VDD 0 {vdd}", "VDDIO VDDIO 0 {vdd}", ""]
-    out += column_and_rows() + other_column_loads() + driven_lines(sources)
+    out += column_and_rows() + other_column_loads(data=False) + driven_lines(sources)
     rise = begin + 0.4e-9
     out += [f"Vsrc_PULSE src_PULSE 0 pwl(0 0 {rise:.4g} 0 {rise + EDGE:.4g} {{vdd}} "
             f"{{{rise + EDGE:.4g}+width}} {{vdd}} {{{rise + 2 * EDGE:.4g}+width}} 0)",
@@ -235,12 +244,15 @@ def tdw_deck(row, value, vdd):
     contents = [0] * ROWS
     contents[row] = 0 if value else 0xFFFF
     out += ["", "* the cell under test starts at the other value"] + cell_ic(contents, COLUMN, columns=[0])
+    out += latch_ic(0, COLUMN, columns=[0])
 
     node = f"v({COLUMN}.xcell{row}.q)"
     flipped = f"qend > {0.5 * vdd:.4f}" if value else f"qend < {0.5 * vdd:.4f}"
     half = 0.5 * vdd
     out += ["", ".control", f"save {node} v(wl{row}_far)",
             "let low = 5e-12", "let high = 2e-9", "let count = 0",
+            # Vectors made before the first run live in the const plot, which every later run still sees
+            "let middle = 0", "let good = 0",
             "alterparam width = 2e-9", "reset", f"tran 20p {stop * 1e9:.2f}n 0 0.1n",
             f"meas tran qend find {node} at={stop * 1e9 - 0.05:.2f}n",
             f"if {flipped}", "  let good = 1", "else", "  let good = 0", "end",

@@ -17,6 +17,7 @@ LOW_PULSE = 35e-12
 HIGH_PULSE = 0.4e-9
 SPLIT_TOL = 0.3e-3
 OTHER_COLUMNS = 14
+TIMING_SPLIT = 0.1
 
 # Each side: column, the data that its cell stores and D expects, and the sign of BL - BLB
 SIDES = (("one", 1, 1), ("zero", 0, -1))
@@ -160,6 +161,7 @@ def deck(lines, vdd):
         "let shigh_one = 0",
         "let shigh_zero = 0",
         "let spread = 0",
+        "let wide_split = 0",
         "",
         "* check the ends of the range",
         f"let width = {HIGH_PULSE}",
@@ -231,6 +233,15 @@ def deck(lines, vdd):
         lines += [f"let width = high_{name}"]
         lines += trial_lines(vdd)
         lines += [f"wrdata plain_{name}.txt v(sae) v(xone.bl) v(xone.blb) v(xzero.bl) v(xzero.blb)", "destroy all"]
+    lines += ["", "* read without the step at twice the pulse, then where the split is 100 mV", "let width = 2 * high_one"]
+    lines += trial_lines(vdd)
+    lines += [
+        "let wide_split = split_one",
+        "destroy all",
+        f"let width = high_one + ({TIMING_SPLIT} - shigh_one) * high_one / (wide_split - shigh_one)",
+    ]
+    lines += trial_lines(vdd)
+    lines += ["wrdata timing.txt v(sae) v(xone.bl) v(xone.blb) v(xzero.bl) v(xzero.blb) v(q_one) v(q_zero)", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -282,6 +293,15 @@ def main():
         side = "BL" if data else "BLB"
         print(f"sa_skew: {side} side (D={data}): PULSE {found[f'{name}_pulse'] * 1e12:.2f} ps, split {split * 1e3:.2f} mV", flush=True)
         print(f"offset_mv = {split * 1e3:.2f}")
+
+    # Time each output from SAE, both starting from the wrong value
+    waves = read_wrdata(folder / "timing.txt", ["sae", "xone.bl", "xone.blb", "xzero.bl", "xzero.blb", "q_one", "q_zero"])
+    sae_edge = crossing(waves["time"], waves["sae"], 0.5 * vdd, "rise")
+    for name, data, sign in SIDES:
+        split = sign * split_at_sae(waves["time"], waves[f"x{name}.bl"], waves[f"x{name}.blb"], waves["sae"], vdd)
+        delay = crossing(waves["time"], waves[f"q_{name}"], 0.5 * vdd, "rise" if data else "fall", sae_edge) - sae_edge
+        print(f"sa_skew: SAE to Q {delay * 1e12:.0f} ps for a {split * 1e3:.0f} mV split, Q going to {data}", flush=True)
+
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"sa_skew: ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s", flush=True)
 

@@ -4,7 +4,7 @@ krecalram standby current and retention
 
 .include krecalram_supplies.sp
 .include sg13g2_stdcell.spice
-.option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5 klu
+.option method=gear maxord=2 reltol=2e-3 abstol=1e-10 vntol=1e-4 klu
 
 * supplies, the input buffers on their own
 VVDD_CONTROL VDD_CONTROL 0 {vdd}
@@ -383,16 +383,16 @@ Cload15 Q15 0 10f
 .ic v(xmac.xcol13.xsense.ql)={vdd} v(xmac.xcol13.xsense.qlb)=0
 .ic v(xmac.xcol14.xsense.qlb)={vdd} v(xmac.xcol14.xsense.ql)=0
 .ic v(xmac.xcol15.xsense.ql)={vdd} v(xmac.xcol15.xsense.qlb)=0
-.ic v(xmac.xctl.xract.si)={vdd}
-.ic v(xmac.xctl.xrwe.si)={vdd}
-.ic v(xmac.xctl.xrcal.si)={vdd}
-.ic v(xmac.xctl.xra0.si)={vdd}
-.ic v(xmac.xctl.xra1.si)={vdd}
-.ic v(xmac.xctl.xra2.si)={vdd}
-.ic v(xmac.xctl.xra3.si)={vdd}
-.ic v(xmac.xctl.xrc0.si)={vdd}
-.ic v(xmac.xctl.xrc1.si)={vdd}
-.ic v(xmac.xctl.xrc2.si)={vdd}
+.ic v(xmac.xctl.xtiming.xract.si)={vdd}
+.ic v(xmac.xctl.xtiming.xrwe.si)={vdd}
+.ic v(xmac.xctl.xtiming.xrcal.si)={vdd}
+.ic v(xmac.xctl.xtiming.xra0.si)={vdd}
+.ic v(xmac.xctl.xtiming.xra1.si)={vdd}
+.ic v(xmac.xctl.xtiming.xra2.si)={vdd}
+.ic v(xmac.xctl.xtiming.xra3.si)={vdd}
+.ic v(xmac.xctl.xtiming.xrc0.si)={vdd}
+.ic v(xmac.xctl.xtiming.xrc1.si)={vdd}
+.ic v(xmac.xctl.xtiming.xrc2.si)={vdd}
 .ic v(xmac.xctl.xrd0.si)={vdd}
 .ic v(xmac.xctl.xrd1.si)={vdd}
 .ic v(xmac.xctl.xrd2.si)={vdd}

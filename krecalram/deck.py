@@ -5,12 +5,13 @@ from .stimulus import PERIOD, WORD_BITS, edge_time, pin_list, q_load_lines, sour
 import os
 from pathlib import Path
 
-OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5 klu"
+OPTIONS = ".option method=gear maxord=2 reltol=2e-3 abstol=1e-10 vntol=1e-4 klu"
 STDCELLS = "sg13g2_stdcell.spice"
 MACRO_COLUMN = "xmac.xcol{column}"
 # slave latches of the control block's registers, all cleared at power-up
-CONTROL_REGISTERS = (["xract", "xrwe", "xrcal"] + [f"xra{bit}" for bit in range(4)]
-                     + [f"xrc{bit}" for bit in range(3)] + [f"xrd{bit}" for bit in range(WORD_BITS)])
+TIMING_REGISTERS = ["xract", "xrwe", "xrcal"] + [f"xra{bit}" for bit in range(4)] + [f"xrc{bit}" for bit in range(3)]
+CONTROL_REGISTERS = ([f"xtiming.{name}" for name in TIMING_REGISTERS]
+                     + [f"xrd{bit}" for bit in range(WORD_BITS)])
 
 
 def cell_ic(contents, column_path=MACRO_COLUMN, columns=range(WORD_BITS)):
@@ -34,9 +35,10 @@ def latch_ic(word, column_path=MACRO_COLUMN, columns=range(WORD_BITS)):
     return lines
 
 
-def control_ic(control_path="xmac.xctl"):
+def control_ic(control_path="xmac.xctl", registers=CONTROL_REGISTERS):
     """.ic lines that clear the control's registers, so that no latch starts metastable."""
-    return [f".ic v({control_path}.{register}.si)={{vdd}}" for register in CONTROL_REGISTERS]
+    prefix = f"{control_path}." if control_path else ""
+    return [f".ic v({prefix}{register}.si)={{vdd}}" for register in registers]
 
 
 def macro_instance(name="Xmac", top="krecalram", supplies=("VDD",)):
@@ -58,7 +60,7 @@ def stdcells_path():
 
 def bench_deck(title, includes, body, accesses, start_state, saves, period=PERIOD,
                supplies=("VDD",), q_columns=range(WORD_BITS), header_comment=None,
-               stdcells=STDCELLS):
+               stdcells=STDCELLS, unused_pins=()):
     """A testbench around `body`: supplies, pin sources, Q loads, start state and a transient."""
     stop = edge_time(len(accesses), period=period) + 2e-9
     out = [title]
@@ -71,7 +73,7 @@ def bench_deck(title, includes, body, accesses, start_state, saves, period=PERIO
     out += ["VDDIO VDDIO 0 {vdd}", ""] + list(body) + [""]
 
     out.append("* input pins through kit buffers, changing 0.3 ns after CLK")
-    out += source_lines(accesses, period=period)
+    out += source_lines(accesses, period=period, skip=unused_pins)
     out += ["", "* Q loads"] + q_load_lines(q_columns)
 
     out += ["", "* start state"] + list(start_state)

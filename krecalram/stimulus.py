@@ -86,7 +86,7 @@ def clock_points(clocked, start, period, edge):
     return points
 
 
-def source_lines(accesses, start=None, period=PERIOD, supply="VDDIO"):
+def source_lines(accesses, start=None, period=PERIOD, supply="VDDIO", skip=()):
     """PWL sources behind kit buffers for every input pin.
 
     Each pin is driven by its own sg13g2_buf_2 from `supply`, so the macro
@@ -94,7 +94,7 @@ def source_lines(accesses, start=None, period=PERIOD, supply="VDDIO"):
     A registered input takes its value for cycle k 0.3 ns after edge k - 1
     and holds it until 0.3 ns after edge k. BIAS_EN moves 0.2 ns after the
     edge of its own cycle. The clock pulses only in cycles whose `clock` flag
-    is set.
+    is set. Pins in `skip` get no source.
     """
     if start is None:
         start = period
@@ -103,6 +103,8 @@ def source_lines(accesses, start=None, period=PERIOD, supply="VDDIO"):
 
     # registered pins
     for pin in INPUT_PINS:
+        if pin in skip:
+            continue
         values = [lv[pin] for lv in levels]
         points = pwl_points(values, start, period, INPUT_DELAY, EDGE)
         lines.append(f"Vsrc_{pin} src_{pin} 0 {format_pwl(points)}")

@@ -63,9 +63,8 @@ Xsf q sf vdd vss ctl_inv wn=0.2u wp=0.2u l=0.2u
 Xsk sf si ckb ck vdd vss ctl_tg
 .ends ctl_dffr
 
-.subckt control CLK EN WE CAL A0 A1 A2 A3 CODE0 CODE1 CODE2 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 PEND
-+ AR0 AR1 AR2 AR3 CR0 CR1 CR2 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
-+ ACT START PRE_B WE_INT COLLAPSE SAE SKEW VDD VSS
+.subckt control_timing CLK EN WE CAL A0 A1 A2 A3 CODE0 CODE1 CODE2 PEND
++ AR0 AR1 AR2 AR3 CR0 CR1 CR2 CK CKB ACT START PRE_B WE_INT COLLAPSE SAE SKEW VDD VSS
 
 * clock drivers
 * 3u/6u: 26 registers, four transmission gates each, about 90 fF a phase with wire
@@ -84,22 +83,6 @@ Xra3 A3 AR3 CK CKB VDD VSS ctl_dff
 Xrc0 CODE0 CR0 CK CKB VDD VSS ctl_dff
 Xrc1 CODE1 CR1 CK CKB VDD VSS ctl_dff
 Xrc2 CODE2 CR2 CK CKB VDD VSS ctl_dff
-Xrd0 D0 DR0 CK CKB VDD VSS ctl_dff
-Xrd1 D1 DR1 CK CKB VDD VSS ctl_dff
-Xrd2 D2 DR2 CK CKB VDD VSS ctl_dff
-Xrd3 D3 DR3 CK CKB VDD VSS ctl_dff
-Xrd4 D4 DR4 CK CKB VDD VSS ctl_dff
-Xrd5 D5 DR5 CK CKB VDD VSS ctl_dff
-Xrd6 D6 DR6 CK CKB VDD VSS ctl_dff
-Xrd7 D7 DR7 CK CKB VDD VSS ctl_dff
-Xrd8 D8 DR8 CK CKB VDD VSS ctl_dff
-Xrd9 D9 DR9 CK CKB VDD VSS ctl_dff
-Xrd10 D10 DR10 CK CKB VDD VSS ctl_dff
-Xrd11 D11 DR11 CK CKB VDD VSS ctl_dff
-Xrd12 D12 DR12 CK CKB VDD VSS ctl_dff
-Xrd13 D13 DR13 CK CKB VDD VSS ctl_dff
-Xrd14 D14 DR14 CK CKB VDD VSS ctl_dff
-Xrd15 D15 DR15 CK CKB VDD VSS ctl_dff
 
 * access flag, set by a registered EN and cleared once the cycle is done
 Xract EN ACTQ CLR CLRB CK CKB VDD VSS ctl_dffr
@@ -179,4 +162,31 @@ Xcd8 CD7 CD8 VDD VSS ctl_inv wn=0.3u wp=0.6u l=0.25u
 Xclr0 ACT CD8 CLRB VDD VSS ctl_nand2 wn=0.6u wp=0.6u
 Xclr CLRB CLR VDD VSS ctl_inv wn=0.6u wp=1.2u
 
+.ends control_timing
+
+* registers and timing, with the data registers kept apart so that a one-column
+* testbench can use the timing with a single data register
+.subckt control CLK EN WE CAL A0 A1 A2 A3 CODE0 CODE1 CODE2 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 PEND
++ AR0 AR1 AR2 AR3 CR0 CR1 CR2 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
++ ACT START PRE_B WE_INT COLLAPSE SAE SKEW VDD VSS
+Xtiming CLK EN WE CAL A0 A1 A2 A3 CODE0 CODE1 CODE2 PEND AR0 AR1 AR2 AR3 CR0 CR1 CR2 CK CKB
++ ACT START PRE_B WE_INT COLLAPSE SAE SKEW VDD VSS control_timing
+
+* data registers
+Xrd0 D0 DR0 CK CKB VDD VSS ctl_dff
+Xrd1 D1 DR1 CK CKB VDD VSS ctl_dff
+Xrd2 D2 DR2 CK CKB VDD VSS ctl_dff
+Xrd3 D3 DR3 CK CKB VDD VSS ctl_dff
+Xrd4 D4 DR4 CK CKB VDD VSS ctl_dff
+Xrd5 D5 DR5 CK CKB VDD VSS ctl_dff
+Xrd6 D6 DR6 CK CKB VDD VSS ctl_dff
+Xrd7 D7 DR7 CK CKB VDD VSS ctl_dff
+Xrd8 D8 DR8 CK CKB VDD VSS ctl_dff
+Xrd9 D9 DR9 CK CKB VDD VSS ctl_dff
+Xrd10 D10 DR10 CK CKB VDD VSS ctl_dff
+Xrd11 D11 DR11 CK CKB VDD VSS ctl_dff
+Xrd12 D12 DR12 CK CKB VDD VSS ctl_dff
+Xrd13 D13 DR13 CK CKB VDD VSS ctl_dff
+Xrd14 D14 DR14 CK CKB VDD VSS ctl_dff
+Xrd15 D15 DR15 CK CKB VDD VSS ctl_dff
 .ends control

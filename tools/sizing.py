@@ -360,8 +360,8 @@ def cpu_seconds():
 
 def main():
     parser = argparse.ArgumentParser(description="Sweep sg13_lv devices, inverter delay and the 6T cell ratios.")
-    parser.add_argument("--access", type=dimensions, default=(0.22, 0.13), help="access W/L in um (0.22/0.13, as in sram_cell)")
-    parser.add_argument("--pull-down", type=dimensions, default=(0.4, 0.13), help="pull-down W/L in um (0.4/0.13)")
+    parser.add_argument("--access", type=dimensions, default=(0.15, 0.2), help="access W/L in um (0.15/0.2, as in sram_cell)")
+    parser.add_argument("--pull-down", type=dimensions, default=(0.3, 0.13), help="pull-down W/L in um (0.3/0.13)")
     parser.add_argument("--pull-up", type=dimensions, default=(0.15, 0.4), help="pull-up W/L in um (0.15/0.4)")
     parser.add_argument("--quick", action="store_true", help="fewer lengths, sizes, fan-outs and corners")
     parser.add_argument("--cell-only", action="store_true", help="print the cell ratios alone")
