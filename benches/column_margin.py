@@ -8,11 +8,11 @@ from pathlib import Path
 
 from krecalram import calibration, sequences
 from krecalram.deck import (OPTIONS, TIMING_REGISTERS, bench_deck, cell_ic, control_ic, latch_ic, pin_waves,
-                            stdcells_path)
+                            run_deck, stdcells_path)
 from krecalram.measure import (MeasureError, pulse_ratio, pulse_width, split_at_sae,
                                tdr_from_read, worst)
 from krecalram.readback import check_reads
-from krecalram.spice import parse_figures, read_wrdata, run_ngspice
+from krecalram.spice import parse_figures, read_wrdata
 from krecalram.stimulus import EDGE, ROWS, WORD_BITS, Access, format_pwl
 
 ROOT = Path.cwd()
@@ -117,7 +117,7 @@ def run_slice(name, accesses, contents, saves, folder):
     deck.write_text(bench_deck(f"column margin, {name}", includes(), slice_body(), accesses,
                                start_state, saves, period=PERIOD, q_columns=[0],
                                stdcells=stdcells_path(), unused_pins=UNUSED_PINS))
-    run_ngspice(deck, folder)
+    run_deck(deck, folder, log)
     waves = alias(read_wrdata(folder / "waves.txt", saves), saves)
     (folder / "waves.txt").rename(folder / f"{name}.waves.txt")
     log(f"{name}: {len(accesses)} cycles simulated")
@@ -183,8 +183,9 @@ def tdr_deck(stored, vdd):
     """One long read of every cell of the column holding `stored`."""
     slot = 4e-9
     begin = 2e-9
-    sources = {net: [(0.0, 0)] for net in ("PULSE", "WE_INT", "COLLAPSE", "SAE", "SKEW", "DR0",
+    sources = {net: [(0.0, 0)] for net in ("XRB", "WE_INT", "COLLAPSE", "SAE", "SKEW", "DR0",
                                            "AR0", "AR1", "AR2", "AR3")}
+    sources["XD"] = [(0.0, 1)]
     sources["PRE_B"] = [(0.0, 0)]
     for r in range(ROWS):
         t = begin + r * slot
@@ -192,8 +193,10 @@ def tdr_deck(stored, vdd):
             if ((r >> bit) & 1) != sources[f"AR{bit}"][-1][1]:
                 step(sources[f"AR{bit}"], t, (r >> bit) & 1)
         step(sources["PRE_B"], t + 0.4e-9, 1)
-        step(sources["PULSE"], t + 0.7e-9, 1)
-        step(sources["PULSE"], t + 2.2e-9, 0)
+        step(sources["XRB"], t + 0.7e-9, 1)
+        step(sources["XD"], t + 2.2e-9, 0)
+        step(sources["XRB"], t + 2.4e-9, 0)
+        step(sources["XD"], t + 2.6e-9, 1)
         step(sources["PRE_B"], t + 2.8e-9, 0)
     stop = begin + ROWS * slot
     saves = [f"v({COLUMN}.bl)", f"v({COLUMN}.blb)"] + [f"v(wl{r}_far)" for r in range(ROWS)]
@@ -201,6 +204,7 @@ def tdr_deck(stored, vdd):
     out = [f"column long reads, cells at {stored}"] + [f".include {p}" for p in includes()]
     out += [f".include {stdcells_path()}", OPTIONS, "", "VVDD VDD 0 {vdd}", "VDDIO VDDIO 0 {vdd}", ""]
     out += column_and_rows() + other_column_loads(data=False) + driven_lines(sources)
+    out += ["", "* the pulse generator's own former and PULSE driver", "xformer XD XRB PULSE VDD 0 pulse_former"]
     out += ["", "* cells and the output latch"] + cell_ic(contents, COLUMN, columns=[0]) + latch_ic(0, COLUMN, columns=[0])
     out += ["", ".control", "save " + " ".join(saves), f"tran 20p {stop * 1e9:.1f}n 0 0.2n",
             "set wr_singlescale", "set wr_vecnames", "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
@@ -213,7 +217,7 @@ def tdr_all(folder, vdd):
         text, saves, begin, slot = tdr_deck(stored, vdd)
         deck = folder / f"tdr{stored}.sp"
         deck.write_text(text)
-        run_ngspice(deck, folder)
+        run_deck(deck, folder, log)
         waves = alias(read_wrdata(folder / "waves.txt", saves), saves)
         for r in range(ROWS):
             values.append(tdr_from_read(waves["time"], waves[f"wl{r}_far"], waves[f"{COLUMN}.bl"],
@@ -237,10 +241,15 @@ def tdw_deck(row, value, vdd):
     out += [f".include {stdcells_path()}", OPTIONS, ".param width=1n", "",
             "VVDD VDD 0 {vdd}", "VDDIO VDDIO 0 {vdd}", ""]
     out += column_and_rows() + other_column_loads(data=False) + driven_lines(sources)
+    # The width sets the overlap of the two edges into the pulse generator's own former and
+    # PULSE driver, so the WL pulse has the shape that a code gives it.
     rise = begin + 0.4e-9
-    out += [f"Vsrc_PULSE src_PULSE 0 pwl(0 0 {rise:.4g} 0 {rise + EDGE:.4g} {{vdd}} "
-            f"{{{rise + EDGE:.4g}+width}} {{vdd}} {{{rise + 2 * EDGE:.4g}+width}} 0)",
-            "Xbuf_PULSE PULSE src_PULSE VDDIO 0 sg13g2_buf_4"]
+    out += ["", "* start and end edges into the pulse former",
+            f"Vsrc_START src_START 0 pwl(0 0 {rise:.4g} 0 {rise + EDGE:.4g} {{vdd}})",
+            "Xbuf_START XRB src_START VDDIO 0 sg13g2_buf_4",
+            f"Vsrc_END src_END 0 pwl(0 {{vdd}} {{{rise:.4g}+width}} {{vdd}} {{{rise + EDGE:.4g}+width}} 0)",
+            "Xbuf_END XD src_END VDDIO 0 sg13g2_buf_4",
+            "xformer XD XRB PULSE VDD 0 pulse_former"]
     contents = [0] * ROWS
     contents[row] = 0 if value else 0xFFFF
     out += ["", "* the cell under test starts at the other value"] + cell_ic(contents, COLUMN, columns=[0])
@@ -279,7 +288,7 @@ def tdw_all(folder, vdd):
         for value in (1, 0):
             deck = folder / f"tdw_row{row}_{value}.sp"
             deck.write_text(tdw_deck(row, value, vdd))
-            figures = parse_figures(run_ngspice(deck, folder))
+            figures = parse_figures(run_deck(deck, folder, log))
             if figures.get("top_flips") != [1.0]:
                 raise MeasureError(f"row {row} never takes {value} even at a 2 ns pulse")
             values.append(figures["tdw_s"][-1])

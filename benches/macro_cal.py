@@ -6,10 +6,10 @@ import sys
 from pathlib import Path
 
 from krecalram import calibration, sequences
-from krecalram.deck import macro_deck, pin_waves, stdcells_path
+from krecalram.deck import macro_deck, pin_waves, run_deck, stdcells_path
 from krecalram.measure import MeasureError, integral, pulse_width
 from krecalram.readback import check_reads, q_names
-from krecalram.spice import read_wrdata, run_ngspice
+from krecalram.spice import read_wrdata
 from krecalram.stimulus import PERIOD, ROWS, WORD_BITS, edge_time
 
 ROOT = Path.cwd()
@@ -45,7 +45,7 @@ def simulate(name, accesses, contents, saves, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(macro_deck(f"krecalram calibration, {name}", includes(), accesses, contents, 0x5555, saves,
                                     stdcells=stdcells_path()))
-    run_ngspice(deck, folder)
+    run_deck(deck, folder, log)
     log(f"{name}: {len(accesses)} cycles simulated")
     waves = read_wrdata(folder / "waves.txt", saves)
     waves.update({name[2:-1]: waves[name] for name in saves if name.startswith("v(")})

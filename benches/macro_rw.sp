@@ -3,7 +3,7 @@ krecalram writes and reads every row at code 4
 
 .include ../spice/krecalram.sp
 .include sg13g2_stdcell.spice
-.option method=gear maxord=2 reltol=2e-3 abstol=1e-10 vntol=1e-4 klu
+.option method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-4 klu
 
 * supplies, the input buffers on their own
 VVDD VDD 0 {vdd}

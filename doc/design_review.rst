@@ -15,7 +15,7 @@ The plan of krecalram was reviewed once before any design work, by working concr
    * - 1
      - A 0.7 fF skew capacitor stepped by VDD gives about 62 mV at ff, 1.32 V. A MOS capacitor that inverts scales with VDD minus Vth and spreads 37 to 73 mV over the corners.
      - blocks skew_offset
-     - Overlap-only NMOS skew devices (gate is the step node, source and drain on the bitline), about 0.64 fF for 49 mV at tt, spread 1.40 of the 1.50 allowed.
+     - Overlap-only NMOS skew devices (gate is the step node, source and drain on the bitline). The plan's 0.64 fF grew to 0.72 um wide devices once the StrongARM input pair loaded the bitline, for about 50 mV at tt.
      - ``sa_skew`` at all five corners. The repeat with the bitline at 14 and 18 fF and the crossings are not run yet (corner work).
    * - 2
      - With one skew device, an amplifier with -28 mV own offset calibrates on a split that is too small for the discharging direction with the skew off, so about half its reads fail.
@@ -84,4 +84,4 @@ A second reading of the plan found one more case. The code is kept after start-u
    * - A die calibrates at 1.32 V and 85 C and then runs at 1.08 V and -40 C. If its TDW doubles while the resistor-set pulse grows only 1.2 times, the kept code's guard is used up and rows 1 to 14, which the search never tests, can fail to write.
      - risks mismatch_write_read in use
      - A project row, drift_write_read, runs the one-column bench with mismatch that calibrates at 1.32 V and 85 C, keeps the code, then writes and reads rows 1 to 14 at 1.08 V and -40 C with the same process and seed. Where it fails, pulse_gen must be sized to track the cell.
-     - ``column_drift`` (``benches/column_margin.py --calibrate-at 1.32,85 --operate-at 1.08,-40``), 5 samples at tt, ss and sf processes.
+     - ``column_drift`` (``benches/column_margin.py --calibrate-at 1.32,85 --operate-at 1.08,-40``), 3 samples each at the ss and sf processes.

@@ -1,17 +1,36 @@
 """ngspice deck text for macro testbenches."""
 
+from .spice import SpiceError, run_ngspice
 from .stimulus import PERIOD, WORD_BITS, edge_time, pin_list, q_load_lines, source_lines
 
 import os
 from pathlib import Path
 
-OPTIONS = ".option method=gear maxord=2 reltol=2e-3 abstol=1e-10 vntol=1e-4 klu"
+OPTIONS = ".option method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-4 klu"
+# tighter settings for a run that stopped on a too small time step
+STRICT_OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 klu"
 STDCELLS = "sg13g2_stdcell.spice"
 MACRO_COLUMN = "xmac.xcol{column}"
 # slave latches of the control block's registers, all cleared at power-up
 TIMING_REGISTERS = ["xract", "xrwe", "xrcal"] + [f"xra{bit}" for bit in range(4)] + [f"xrc{bit}" for bit in range(3)]
 CONTROL_REGISTERS = ([f"xtiming.{name}" for name in TIMING_REGISTERS]
                      + [f"xrd{bit}" for bit in range(WORD_BITS)])
+
+
+def run_deck(deck, folder, report=None):
+    """Run a deck written with OPTIONS, once more with STRICT_OPTIONS if the time step collapsed."""
+    try:
+        return run_ngspice(deck, folder)
+    except SpiceError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        if report:
+            report(f"{Path(deck).name}: time step too small, running again with reltol 1e-4")
+        text = Path(deck).read_text()
+        if OPTIONS not in text:
+            raise
+        Path(deck).write_text(text.replace(OPTIONS, STRICT_OPTIONS))
+        return run_ngspice(deck, folder)
 
 
 def cell_ic(contents, column_path=MACRO_COLUMN, columns=range(WORD_BITS)):

@@ -36,10 +36,10 @@ Two commands set up a fresh machine and run the macro and the tests:
 
 ```
 make macro    # installs the Python packages, writes the netlists, runs macro_rw at tt_1p20V_27C
-make test     # installs the Python packages, runs the measurement code tests
+make test     # the measurement code tests, then signoff run on every bench at every corner
 ```
 
-`make signoff` runs every bench at every corner (about BENCH_TOTAL CPU-minutes), and `make bench BENCH=tdw CORNER=ss_1p08V_m40C` runs one bench at one corner.
+`make test` is what `.ci/run` calls. Its sign-off part takes about BENCH_TOTAL CPU-minutes, spread over every core of the machine. `make pytest` runs the measurement code tests alone, and `make bench BENCH=tdw CORNER=ss_1p08V_m40C` runs one bench at one corner.
 
 ## Pins
 
