@@ -5,7 +5,6 @@ XMn y a vss vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*(w
 XMp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
 .ends pulse_inv
 
-* input b sits next to the output
 .subckt pulse_nand2 a b y vdd vss wn=0.6u wp=0.6u
 XMna mid a vss vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
 XMnb y b mid vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
@@ -29,84 +28,155 @@ XMpb m2 b m1 vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*(
 XMpc y c m2 vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
 .ends pulse_nor3
 
-* mirror unit, repeated for matching
-.subckt pulse_mirror d g vss w=1u
-XM d g vss vss sg13_lv_nmos w={w} l=2u ad={w*0.29u} as={w*0.29u} pd={2*(w+0.29u)} ps={2*(w+0.29u)}
+.subckt pulse_nand3 a b c y vdd vss wn=0.6u wp=0.4u
+XMna m1 a vss vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+XMnb m2 b m1 vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+XMnc y c m2 vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+XMpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
+XMpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
+XMpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
+.ends pulse_nand3
+
+* long-L unit for matched mirror ratios
+.subckt pulse_mirror d g vss w=1u l=2u
+XM d g vss vss sg13_lv_nmos w={w} l={l} ad={w*0.29u} as={w*0.29u} pd={2*(w+0.29u)} ps={2*(w+0.29u)}
 .ends pulse_mirror
 
-* one code leg: switch over two mirror halves
-.subckt pulse_leg vs sel nbias vss wl=1u wsw=0.5u
-XMsw vs sel d vss sg13_lv_nmos w={wsw} l=0.13u ad={wsw*0.29u} as={wsw*0.29u} pd={2*(wsw+0.29u)} ps={2*(wsw+0.29u)}
-Xa d nbias vss pulse_mirror w={wl/2}
-Xb d nbias vss pulse_mirror w={wl/2}
+* one code leg, switch over two mirror halves
+.subckt pulse_leg x g nbias vss wl=1u ll=2u
+* 1u on every leg: the timing node sees the same switch drains for every code
+XMsw x g d vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xa d nbias vss pulse_mirror w={wl/2} l={ll}
+Xb d nbias vss pulse_mirror w={wl/2} l={ll}
 .ends pulse_leg
+
+* PULSE is high from XRB rising (start) to XD falling (end). The write-time
+* bisection of the margin testbench drives these same stages.
+.subckt pulse_former xd xrb pulse vdd vss
+Xform xd xrb pb vdd vss pulse_nand2 wn=3u wp=3u
+* 8u/24u: PULSE carries 16 pass gates and the selected row's 16 cells
+Xdrv pb pulse vdd vss pulse_inv wn=8u wp=24u
+.ends pulse_former
 
 .subckt pulse_gen START ACT BIAS_EN C0 C1 C2 PULSE PEND VDD VSS
 
-* bias enable
+* bias on with BIAS_EN or ACT
 Xbor BIAS_EN ACT BOFF VDD VSS pulse_nor2 wn=0.3u wp=0.6u
-
-* reference current into the diode
 XMbsw rtop BOFF VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XRref rtop NBIAS VSS rppd w=0.5u l=50u b=0 m=1
+* 60u: 16 uA at tt, under 25 uA at ff 1.32 V
+XRref rtop NBIAS VSS rppd w=0.5u l=60u b=0
+* 1u/2u diode: Vov near 0.2 V, so the legs run out of weak inversion
 Xref1 NBIAS NBIAS VSS pulse_mirror w=0.5u
 Xref2 NBIAS NBIAS VSS pulse_mirror w=0.5u
 XMboff NBIAS BOFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.16u ps=1.16u
 
-* code decode
+* start-up kick
+* The leg gates hold about 0.8 pF, which the reference alone charges in some
+* 20 ns. For about 10 ns a copy of the reference four times as strong
+* runs beside it. Its target is the same gate voltage, so the kick can end late
+* without overshoot.
+Xbon BOFF BON VDD VSS pulse_inv wn=0.3u wp=0.6u
+XMkpre KD BON VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* 0.3u/10u into 2u/2u: KD falls about 10 ns after the bias turns on at tt
+XMkdis KD BON VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.087p as=0.087p pd=1.16u ps=1.16u
+XMkcap VSS KD VSS VSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+Xkd1 KD KDB VDD VSS pulse_inv wn=0.3u wp=0.6u
+Xkd2 KDB KDD VDD VSS pulse_inv wn=0.3u wp=0.6u
+Xkn BON KDD KB VDD VSS pulse_nand2 wn=0.6u wp=0.6u
+Xki KB KICK VDD VSS pulse_inv wn=0.6u wp=1.2u
+* 4u: four times the reference switch
+XMksw ktop KB VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* four reference resistors in parallel
+XRk1 ktop NBIAS VSS rppd w=0.5u l=60u b=0
+XRk2 ktop NBIAS VSS rppd w=0.5u l=60u b=0
+XRk3 ktop NBIAS VSS rppd w=0.5u l=60u b=0
+XRk4 ktop NBIAS VSS rppd w=0.5u l=60u b=0
+* 2u: carries the copy's 64 uA with little drop, else NBIAS overshoots
+XMkdd NBIAS KICK KDR VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* eight units: four times the reference diode
+Xkm1 KDR NBIAS VSS pulse_mirror w=0.5u
+Xkm2 KDR NBIAS VSS pulse_mirror w=0.5u
+Xkm3 KDR NBIAS VSS pulse_mirror w=0.5u
+Xkm4 KDR NBIAS VSS pulse_mirror w=0.5u
+Xkm5 KDR NBIAS VSS pulse_mirror w=0.5u
+Xkm6 KDR NBIAS VSS pulse_mirror w=0.5u
+Xkm7 KDR NBIAS VSS pulse_mirror w=0.5u
+Xkm8 KDR NBIAS VSS pulse_mirror w=0.5u
+
+* decode the registered code
 Xc0 C0 C0B VDD VSS pulse_inv wn=0.3u wp=0.6u
 Xc1 C1 C1B VDD VSS pulse_inv wn=0.3u wp=0.6u
 Xc2 C2 C2B VDD VSS pulse_inv wn=0.3u wp=0.6u
-Xs0 C2 C1 C0 SEL0 VDD VSS pulse_nor3 wn=0.3u wp=0.9u
-Xs1 C2 C1 C0B SEL1 VDD VSS pulse_nor3 wn=0.3u wp=0.9u
-Xs2 C2 C1B C0 SEL2 VDD VSS pulse_nor3 wn=0.3u wp=0.9u
-Xs3 C2 C1B C0B SEL3 VDD VSS pulse_nor3 wn=0.3u wp=0.9u
-Xs4 C2B C1 C0 SEL4 VDD VSS pulse_nor3 wn=0.3u wp=0.9u
-Xs5 C2B C1 C0B SEL5 VDD VSS pulse_nor3 wn=0.3u wp=0.9u
-Xs6 C2B C1B C0 SEL6 VDD VSS pulse_nor3 wn=0.3u wp=0.9u
-Xs7 C2B C1B C0B SEL7 VDD VSS pulse_nor3 wn=0.3u wp=0.9u
-
-* code legs
-Xleg0 VS SEL0 NBIAS VSS pulse_leg wl=5.000u wsw=2.00u
-Xleg1 VS SEL1 NBIAS VSS pulse_leg wl=3.759u wsw=1.50u
-Xleg2 VS SEL2 NBIAS VSS pulse_leg wl=2.827u wsw=1.13u
-Xleg3 VS SEL3 NBIAS VSS pulse_leg wl=2.125u wsw=0.85u
-Xleg4 VS SEL4 NBIAS VSS pulse_leg wl=1.598u wsw=0.64u
-Xleg5 VS SEL5 NBIAS VSS pulse_leg wl=1.201u wsw=0.48u
-Xleg6 VS SEL6 NBIAS VSS pulse_leg wl=0.903u wsw=0.36u
-Xleg7 VS SEL7 NBIAS VSS pulse_leg wl=0.679u wsw=0.30u
+Xs0 C2B C1B C0B SELB0 VDD VSS pulse_nand3
+Xs1 C2B C1B C0 SELB1 VDD VSS pulse_nand3
+Xs2 C2B C1 C0B SELB2 VDD VSS pulse_nand3
+Xs3 C2B C1 C0 SELB3 VDD VSS pulse_nand3
+Xs4 C2 C1B C0B SELB4 VDD VSS pulse_nand3
+Xs5 C2 C1B C0 SELB5 VDD VSS pulse_nand3
+Xs6 C2 C1 C0B SELB6 VDD VSS pulse_nand3
+Xs7 C2 C1 C0 SELB7 VDD VSS pulse_nand3
 
 * buffer START
-Xst1 START STB VDD VSS pulse_inv wn=0.6u wp=1.2u
-Xst2 STB STD VDD VSS pulse_inv wn=2u wp=4u
+Xst1 START STB VDD VSS pulse_inv wn=1u wp=2u
+Xst2 STB STD VDD VSS pulse_inv wn=1u wp=2u
 
-* timing node, starved by the selected leg
-XMpre X STD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMstv X STD VS VSS sg13_lv_nmos w=3u l=0.13u ad={3u*0.29u} as={3u*0.29u} pd={2*(3u+0.29u)} ps={2*(3u+0.29u)}
-XMcap VSS X VSS VSS sg13_lv_nmos w=1u l=0.4u ad={1u*0.29u} as={1u*0.29u} pd={2*(1u+0.29u)} ps={2*(1u+0.29u)}
+* leg gates, the replica's through the same gate
+Xg0 SELB0 STB G0 VDD VSS pulse_nor2 wn=0.5u wp=2u
+Xg1 SELB1 STB G1 VDD VSS pulse_nor2 wn=0.5u wp=2u
+Xg2 SELB2 STB G2 VDD VSS pulse_nor2 wn=0.5u wp=2u
+Xg3 SELB3 STB G3 VDD VSS pulse_nor2 wn=0.5u wp=2u
+Xg4 SELB4 STB G4 VDD VSS pulse_nor2 wn=0.5u wp=2u
+Xg5 SELB5 STB G5 VDD VSS pulse_nor2 wn=0.5u wp=2u
+Xg6 SELB6 STB G6 VDD VSS pulse_nor2 wn=0.5u wp=2u
+Xg7 SELB7 STB G7 VDD VSS pulse_nor2 wn=0.5u wp=2u
+Xgr VSS STB GR VDD VSS pulse_nor2 wn=0.5u wp=2u
 
-* replica node on a fixed leg starts the pulse
-XMrpre XR STD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMrstv XR STD VSR VSS sg13_lv_nmos w=3u l=0.13u ad={3u*0.29u} as={3u*0.29u} pd={2*(3u+0.29u)} ps={2*(3u+0.29u)}
-XMrcap VSS XR VSS VSS sg13_lv_nmos w=1u l=0.4u ad={1u*0.29u} as={1u*0.29u} pd={2*(1u+0.29u)} ps={2*(1u+0.29u)}
-XMrsw VSR VDD DR VSS sg13_lv_nmos w=3u l=0.13u ad={3u*0.29u} as={3u*0.29u} pd={2*(3u+0.29u)} ps={2*(3u+0.29u)}
-XMrleg DR NBIAS VSS VSS sg13_lv_nmos w=6u l=2u ad={6u*0.29u} as={6u*0.29u} pd={2*(6u+0.29u)} ps={2*(6u+0.29u)}
+* code legs
+* Widths were fitted against the far-end WL width (50% points) at tt, then
+* nudged so that the steps stay inside 1.3 to 1.4 at ss and sf. Code 0 sits near
+* 210 ps at tt, not the plan's 50 ps, because the detectors, former, PULSE
+* driver and pass gate add a fixed delay that does not scale with the leg
+* current, and below about 200 ps it bent the short steps apart over corners.
+Xleg0 X G0 NBIAS VSS pulse_leg wl=3.28u
+Xleg1 X G1 NBIAS VSS pulse_leg wl=2.726u
+Xleg2 X G2 NBIAS VSS pulse_leg wl=2.202u
+Xleg3 X G3 NBIAS VSS pulse_leg wl=1.735u
+Xleg4 X G4 NBIAS VSS pulse_leg wl=1.348u
+Xleg5 X G5 NBIAS VSS pulse_leg wl=1.034u
+Xleg6 X G6 NBIAS VSS pulse_leg wl=0.783u
+Xleg7 X G7 NBIAS VSS pulse_leg wl=0.589u
+
+* replica leg starts the pulse, so the gate delays before the timing node cancel
+* 12u/2u: replica ramp about 3.5 times faster than code 0, at the legs' length
+* so that it tracks them over the corners (a 1u length bent the ff steps)
+Xrleg XR GR NBIAS VSS pulse_leg wl=12u
+* idle switch drains on XR
+XMrd0 XR VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMrd1 XR VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* timing node and its replica
+XMpre X STD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* 1u/1u: about 8 fF, large against the charge a leg drain takes at turn-on
+XMcap VSS X VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMrpre XR STD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMrcap VSS XR VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * maximum width, no bias needed
 XMmpre M STD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMmdis M STD VSS VSS sg13_lv_nmos w=0.3u l=4u ad=0.087p as=0.087p pd=1.16u ps=1.16u
-XMmcap VSS M VSS VSS sg13_lv_nmos w=1u l=1u ad={1u*0.29u} as={1u*0.29u} pd={2*(1u+0.29u)} ps={2*(1u+0.29u)}
+* 0.3u/6u: M ends the WL pulse 2.7 ns after it starts at ss, 0.27 ns past code 7
+XMmdis M STD VSS VSS sg13_lv_nmos w=0.3u l=6u ad=0.087p as=0.087p pd=1.16u ps=1.16u
+XMmcap VSS M VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * detect both nodes alike
-Xdet M X XB VDD VSS pulse_nand2 wn=0.6u wp=0.6u
-Xrdet VDD XR XRB VDD VSS pulse_nand2 wn=0.6u wp=0.6u
-Xxd XB XD VDD VSS pulse_inv wn=1u wp=2u
+* wp 3u: threshold above mid-rail, where the legs are still saturated
+Xdet M X XB VDD VSS pulse_nand2 wn=0.5u wp=3u
+Xrdet VDD XR XRB VDD VSS pulse_nand2 wn=0.5u wp=3u
+Xxd XB XD VDD VSS pulse_inv wn=0.6u wp=1.2u
 
 * pulse former and WL drive
-Xform XD XRB PB VDD VSS pulse_nand2 wn=6u wp=6u
-Xdrv PB PULSE VDD VSS pulse_inv wn=8u wp=24u
+Xformer XD XRB PULSE VDD VSS pulse_former
 
-* end flag
+* end flag, held while START is high
 Xpe STD XB PEB VDD VSS pulse_nand2 wn=0.6u wp=0.6u
 Xpe2 PEB PEND VDD VSS pulse_inv wn=0.6u wp=1.2u
 

@@ -60,7 +60,20 @@ Every input but BIAS_EN is registered at the rising edge of CLK (0.5 ns setup, 0
 
 ## Benches
 
-BENCH_TABLE
+Each bench below runs at every corner that its rows name. The CPU time is that of one run at tt_1p20V_27C with `signoff sim` on the schematic, on one core of this machine; the plan column is the budget of the architecture.
+
+| Bench | Form | What it does | CPU at tt | Plan |
+|---|---|---|---|---|
+| `macro_rw` | deck | krecalram at code 4 by pin, the 16 rows written with a 2-D checkerboard and read back | 11.8 min | 10 min |
+| `macro_cal` | command | the calibration search by pin, the checkerboard at the kept code, one write and one read for energy | 25.5 min | 30 min |
+| `column_margin` | command | one column of a die with mismatch: calibration on rows 0 and 15, rows 1 to 14 written with collapse and read with the skew off, TDR and TDW | CM_CPU a sample | 90 s a sample |
+| `column_drift` | command | `column_margin` calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C | about the same as `column_margin` | none |
+| `tdw` | command | TDW of the nominal column with and without collapse | 1.0 min | 60 s |
+| `sa_skew` | command | split that flips the sense amplifier with each skew device on | 1.0 min | 60 s |
+| `pulse_steps` | deck | control, pulse_gen, row_decoder and one loaded row at all 8 codes | PS_CPU | 3 min |
+| `standby` | deck | two standby gaps with BIAS_EN dropped 0.2 ns after the last access, then every row read back | 8.6 min | 5 min |
+
+`column_margin` runs about CM_FACTOR times over its plan. A cycle of the one-column slice takes about 4 s of CPU, and a sample simulates over 100 cycles and 72 short write trials, so CI spends most of its time there. The rows `drift_write_read` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
 
 ## Files
 
