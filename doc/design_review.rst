@@ -56,7 +56,7 @@ The plan of krecalram was reviewed once before any design work, by working concr
      - Steps of 1.4 and 5.5% leg mismatch put the kept pulse at 2.11 times the need at 2 sigma, and seven bisection steps resolve only 2%.
      - risks pulse_ratio
      - Steps centred on 1.33, leg-ratio sigma at most 1.5%, bisection to 0.5%, pulse_gen mismatch inside ``column_margin``.
-     - ``pulse_steps`` at all five corners and ``column_margin`` with 20 seeds. ``pulse_steps`` under 20 seeds is not run yet (corner work).
+     - ``pulse_steps`` at all five corners and ``column_margin`` with 20 seeds. The first cut misses both rows (the first step at ff, and pulse_ratio because code 0 lies above the cell's need), and both are on the pending list. ``pulse_steps`` under 20 seeds is not run yet (corner work).
    * - 10
      - Input registers need 0.5 to 1.4 uA at ff, 85 C against 0.4 uA given to control.
      - cost

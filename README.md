@@ -39,7 +39,7 @@ make macro    # installs the Python packages, writes the netlists, runs macro_rw
 make test     # the measurement code tests, then signoff run on every bench at every corner
 ```
 
-`make test` is what `.ci/run` calls. Its sign-off part takes about BENCH_TOTAL CPU-minutes, spread over every core of the machine. `make pytest` runs the measurement code tests alone, and `make bench BENCH=tdw CORNER=ss_1p08V_m40C` runs one bench at one corner.
+`make test` is what `.ci/run` calls. Its sign-off part takes about 900 CPU-minutes, close to two hours on 8 cores, spread over every core of the machine. `make pytest` runs the measurement code tests alone, and `make bench BENCH=tdw CORNER=ss_1p08V_m40C` runs one bench at one corner.
 
 ## Pins
 
@@ -66,14 +66,14 @@ Each bench below runs at every corner that its rows name. The CPU time is that o
 |---|---|---|---|---|
 | `macro_rw` | deck | krecalram at code 4 by pin, the 16 rows written with a 2-D checkerboard and read back | 11.8 min | 10 min |
 | `macro_cal` | command | the calibration search by pin, the checkerboard at the kept code, one write and one read for energy | 25.5 min | 30 min |
-| `column_margin` | command | one column of a die with mismatch: calibration on rows 0 and 15, rows 1 to 14 written with collapse and read with the skew off, TDR and TDW | CM_CPU a sample | 90 s a sample |
+| `column_margin` | command | one column of a die with mismatch: calibration on rows 0 and 15, rows 1 to 14 written with collapse and read with the skew off, TDR and TDW | about 7 min a sample | 90 s a sample |
 | `column_drift` | command | `column_margin` calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C | about the same as `column_margin` | none |
 | `tdw` | command | TDW of the nominal column with and without collapse | 1.0 min | 60 s |
 | `sa_skew` | command | split that flips the sense amplifier with each skew device on | 1.0 min | 60 s |
-| `pulse_steps` | deck | control, pulse_gen, row_decoder and one loaded row at all 8 codes | PS_CPU | 3 min |
+| `pulse_steps` | deck | control, pulse_gen, row_decoder and one loaded row at all 8 codes | 1.6 min | 3 min |
 | `standby` | deck | two standby gaps with BIAS_EN dropped 0.2 ns after the last access, then every row read back | 8.6 min | 5 min |
 
-`column_margin` runs about CM_FACTOR times over its plan. A cycle of the one-column slice takes about 4 s of CPU, and a sample simulates over 100 cycles and 72 short write trials, so CI spends most of its time there. The rows `drift_write_read` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
+`column_margin` runs about 4.7 times over its plan. A cycle of the one-column slice takes about 4 s of CPU, and a sample simulates over 100 cycles and 72 short write trials, so CI spends most of its time there. The rows `drift_write_read` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
 
 ## Files
 
