@@ -26,7 +26,35 @@ The circuits are hand-written SPICE at transistor level in `spice/`, one block a
 
 ## Results
 
-RESULTS_TABLE
+The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/table.md`) when `.ci/run` ran on a clean clone of the commit before the one that added this table, on 2026-12-24. Every figure comes from the schematic, with estimated wire loads; no block is drawn yet, so the rows marked extracted column are still judged on the schematic column. The model and controller rows are not built yet, and the two missed rows are on `signoff/pending` with their reasons. That run took 777 CPU-minutes, 99 minutes on 8 cores, and ended in SIGNOFF OPEN.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bit errors, every row written and read at a pin-set code, 50 MHz | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
+| Bit errors on the full 16-row pattern after start-up calibration | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
+| Read access time, clock to data out, at the calibrated code (extracted column) | at most 6 | 3.4539 | ns | ss_1p08V_m40C | 1.5698 | 3.4539 | met on the schematic |
+| Failed write or read-back at the calibrated code, skew off, collapse on (extracted column) | at most 0 | 0 | count | tt_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
+| Calibrated pulse over the larger of worst TDW without collapse and worst TDR | at most 2 | 2.8254 |  | fs_1p32V_85C sample 20 | 1.7387 | 2.8254 | missed on the schematic |
+| TDW shortening by cell-supply collapse | at least 20 | 23.05 | % | ss_1p08V_m40C | 23.05 | 23.05 | met on the schematic |
+| Designed sense-amplifier offset with the calibration skew device on | at least 40, at most 60 | 55.88 | mV | ff_1p32V_85C | 44.87 | 55.88 | met on the schematic |
+| Ratio of each wordline pulse width to the one of the code below | at least 1.3, at most 1.4 | 1.4571 |  | ff_1p32V_85C | 1.3034 | 1.4571 | missed on the schematic |
+| Energy per access, mean of one read and one write of a checkerboard word, controller excluded | at most 8 | 4.3036 | pJ | tt_1p20V_27C | 4.3036 | 4.3036 | met on the schematic |
+| Standby current of array and periphery, clocks stopped, pulse generator bias off | at most 6 | 1.751 | uA | ff_1p32V_85C | 1.739 | 1.751 | met on the schematic |
+| Standby current at typical, 27 C | at most 0.1 | 0.09727 | uA | tt_1p20V_27C | 0.0776 | 0.09727 | met on the schematic (stretch) |
+| Model access time against the extracted column's, at the calibrated code | at most 15 |  | % |  |  |  | not measured |
+| Failed checks of the controller's self-checking bench around the model | at most 0 |  | count |  |  |  | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  | count |  |  |  | not measured |
+| Worst setup slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations of the controller after detailed routing | at most 0 |  | count |  |  |  | not measured |
+| Calibration that found no passing code (FAIL) | at most 0 | 0 | count | tt_1p20V_27C | 0 | 0 | met on the schematic |
+| Calibration that passed only at code 7 (GUARD_LOST) | at most 0 | 0 | count | tt_1p20V_27C | 0 | 0 | met on the schematic |
+| First passing code of the calibration search | at most 6 | 0 |  | tt_1p20V_27C | 0 | 0 | met on the schematic |
+| Calibration of a die with mismatch that found no passing code (FAIL) | at most 0 | 0 | count | tt_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
+| Calibration of a die with mismatch that passed only at code 7 (GUARD_LOST) | at most 0 | 0 | count | tt_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
+| First passing code of a die with mismatch | at most 6 | 0 |  | tt_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
+| Bit errors reading the pattern back after the standby gaps | at most 0 | 0 | bits | ff_1p32V_85C | 0 | 0 | met on the schematic |
+| Failed write or read-back after calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C, skew off, collapse on | at most 0 | 0 | count | ss_1p08V_m40C sample 1 | 0 | 0 | met on the schematic |
 
 ## Getting started
 
@@ -39,7 +67,7 @@ make macro    # installs the Python packages, writes the netlists, runs macro_rw
 make test     # the measurement code tests, then signoff run on every bench at every corner
 ```
 
-`make test` is what `.ci/run` calls. Its sign-off part takes about 900 CPU-minutes, close to two hours on 8 cores, spread over every core of the machine. `make pytest` runs the measurement code tests alone, and `make bench BENCH=tdw CORNER=ss_1p08V_m40C` runs one bench at one corner.
+`make test` is what `.ci/run` calls. Its sign-off part takes about 780 CPU-minutes, about 100 minutes on 8 cores. `make pytest` runs the measurement code tests alone, and `make bench BENCH=tdw CORNER=ss_1p08V_m40C` runs one bench at one corner.
 
 ## Pins
 
@@ -73,7 +101,7 @@ Each bench below runs at every corner that its rows name. The CPU time is that o
 | `pulse_steps` | deck | control, pulse_gen, row_decoder and one loaded row at all 8 codes | 1.6 min | 3 min |
 | `standby` | deck | two standby gaps with BIAS_EN dropped 0.2 ns after the last access, then every row read back | 8.6 min | 5 min |
 
-`column_margin` runs about 4.7 times over its plan. A cycle of the one-column slice takes about 4 s of CPU, and a sample simulates over 100 cycles and 72 short write trials, so CI spends most of its time there. The rows `drift_write_read` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
+`column_margin` runs about 4.7 times over its plan, and the whole run about 3.2 times over the plan's 240 CPU-minutes. A cycle of the one-column slice takes about 4 s of CPU, and a sample simulates over 100 cycles and 72 short write trials, so CI spends most of its time there. The rows `drift_write_read` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
 
 ## Files
 

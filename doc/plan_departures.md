@@ -1,0 +1,12 @@
+# Where the first cut departs from the plan
+
+The first cut follows the architecture and its design review, with the departures below. Each one is also explained beside the devices it concerns.
+
+| Block | Plan | First cut | Reason |
+|---|---|---|---|
+| row_decoder | NAND2 of the row select with PULSE, then a WL driver | A transmission gate per row passes PULSE onto the WL, and a hold device keeps unselected WLs low | A gate stage per row swallowed pulses under about 80 ps at tt. PULSE low in standby leaves no driver to leak. |
+| pulse_gen | Code 0 about 50 ps on the far WL at tt | Code 0 about 210 ps at tt, code 7 about 1.6 ns | The former, the PULSE driver and the pass gate do not carry a clean pulse much below 130 ps at tt, and their fixed delay bends the short steps over the corners. This is why `pulse_ratio` is not met yet. |
+| pulse_gen | Bias on from BIAS_EN | A start-up copy of the reference, four times as strong, runs for about 10 ns after the bias turns on | The leg gates hold about 0.8 pF, which the reference alone charges in some 20 ns, longer than the one cycle that BIAS_EN leads the first access. |
+| control | Cycle over by 1.2 ns at tt | PRE_B falls again about 2.6 ns after CLK at tt | SAE follows SKEW by about 250 ps at tt so that the skew step settles on the bitline, and the cycle ends only after the sense amplifiers and Q have settled at ss. Access time (2.2 ns at tt) is far inside its 6 ns limit. |
+| control | One block | `control` holds `control_timing` and the 16 data registers | The one-column margin testbench uses the timing with a single data register, which cuts its simulation time by about a sixth. |
+| sense_amp | Skew devices of about 0.64 fF | 0.72 um wide skew devices | The StrongARM input pair adds gate capacitance to the bitline, which diluted the step. |
