@@ -3,7 +3,8 @@
 import resource
 import sys
 
-from benches.tdw import environment, start_guesses, stdcells
+from benches.tdw import environment, start_guesses
+from krecalram.deck import stdcells_path
 from krecalram.measure import MeasureError, crossing, split_at_sae
 from krecalram.spice import SpiceError, read_wrdata, run_ngspice
 
@@ -29,7 +30,7 @@ def netlist_lines(header, netlist, vdd):
         "sa_skew: sense amplifier offset with the skew on",
         f".include {header}",
         f".include {netlist}",
-        f".include {stdcells()}",
+        f".include {stdcells_path()}",
         ".option method=gear reltol=1e-4",
         "",
         f"vdd vdd 0 {vdd:g}",

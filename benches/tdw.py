@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy
 
+from krecalram.deck import stdcells_path
 from krecalram.measure import MeasureError, collapse_gain_pct, crossing, pulse_width
 from krecalram.spice import SpiceError, read_wrdata, run_ngspice
 
@@ -32,14 +33,6 @@ def environment():
             Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
 
 
-def stdcells():
-    """The kit's standard-cell netlist, by full path because a command bench's sourcepath lacks it."""
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    if not path.is_file():
-        raise SpiceError(f"standard cells not found at {path}")
-    return path
-
-
 def cell_states(column, selected_q, vdd):
     """.ic lines holding cell 0 at selected_q and the other rows in a checkerboard."""
     lines = []
@@ -55,7 +48,7 @@ def netlist_lines(header, netlist, vdd):
         "tdw: write time of one column",
         f".include {header}",
         f".include {netlist}",
-        f".include {stdcells()}",
+        f".include {stdcells_path()}",
         ".option method=gear reltol=1e-4",
         "",
         f"vdd vdd 0 {vdd:g}",
