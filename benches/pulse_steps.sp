@@ -162,6 +162,34 @@ Rd15 D15 LOW 1
 
 
 
+* control registers cleared, so that the operating point has no metastable latch to solve
+.ic v(xctl.xtiming.xract.si)={vdd}
+.ic v(xctl.xtiming.xrwe.si)={vdd}
+.ic v(xctl.xtiming.xrcal.si)={vdd}
+.ic v(xctl.xtiming.xra0.si)={vdd}
+.ic v(xctl.xtiming.xra1.si)={vdd}
+.ic v(xctl.xtiming.xra2.si)={vdd}
+.ic v(xctl.xtiming.xra3.si)={vdd}
+.ic v(xctl.xtiming.xrc0.si)={vdd}
+.ic v(xctl.xtiming.xrc1.si)={vdd}
+.ic v(xctl.xtiming.xrc2.si)={vdd}
+.ic v(xctl.xrd0.si)={vdd}
+.ic v(xctl.xrd1.si)={vdd}
+.ic v(xctl.xrd2.si)={vdd}
+.ic v(xctl.xrd3.si)={vdd}
+.ic v(xctl.xrd4.si)={vdd}
+.ic v(xctl.xrd5.si)={vdd}
+.ic v(xctl.xrd6.si)={vdd}
+.ic v(xctl.xrd7.si)={vdd}
+.ic v(xctl.xrd8.si)={vdd}
+.ic v(xctl.xrd9.si)={vdd}
+.ic v(xctl.xrd10.si)={vdd}
+.ic v(xctl.xrd11.si)={vdd}
+.ic v(xctl.xrd12.si)={vdd}
+.ic v(xctl.xrd13.si)={vdd}
+.ic v(xctl.xrd14.si)={vdd}
+.ic v(xctl.xrd15.si)={vdd}
+
 .control
 save v(wl0_far) v(vdd) i(vpg)
 echo "pulse_steps: eight reads of row 0, codes 0 to 7, one every 20 ns"

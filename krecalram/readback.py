@@ -31,14 +31,17 @@ def check_reads(waves, accesses, vdd, start=None, period=PERIOD, sample_delay=SA
     the CLK pin crosses half the supply (6 ns, the access time limit, unless
     given). Only the listed columns are compared. The access time of a read is
     taken over the bits that change, so a read that changes no bit gives none.
+    Q must hold the last read through a write, so each bit of Q that differs
+    between a write's edge and the same sample time counts as a bit error too.
     """
     errors = 0
     times = []
     words = []
     mask = sum(1 << i for i in columns)
     half = 0.5 * vdd
+    write_moves = 0
     for k, access in enumerate(accesses):
-        if not access.is_read:
+        if not (access.is_read or access.is_write):
             continue
         source = edge_time(k, start, period)
         edge = crossing(waves["time"], waves["clk"], half, "rise", source - 0.1e-9)
@@ -46,9 +49,14 @@ def check_reads(waves, accesses, vdd, start=None, period=PERIOD, sample_delay=SA
             raise MeasureError(f"no CLK edge near {source:.6g} s")
         word = word_at(waves, edge + sample_delay, vdd, columns)
         before = word_at(waves, edge, vdd, columns)
+        if access.is_write:
+            moved = bin((word ^ before) & mask).count("1")
+            write_moves += moved
+            errors += moved
+            continue
         words.append(word)
         errors += bin((word ^ access.expect) & mask).count("1")
         for i in columns:
             if (before ^ word) >> i & 1:
                 times.append(access_time(waves["time"], waves["clk"], waves[f"q{i}"], vdd, source - 0.1e-9))
-    return {"bit_errors": errors, "access_times": times, "words": words}
+    return {"bit_errors": errors, "access_times": times, "words": words, "write_moves": write_moves}

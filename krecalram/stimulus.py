@@ -31,6 +31,10 @@ class Access:
     def is_read(self):
         return bool(self.en and not self.we)
 
+    @property
+    def is_write(self):
+        return bool(self.en and self.we)
+
 
 def checkerboard(row):
     """Two-dimensional checkerboard word: bit c of row r is (r + c) mod 2."""

@@ -12,6 +12,15 @@ XMpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*(
 XMpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
 .ends ctl_nand2
 
+.subckt ctl_nand3 a b c y vdd vss wn=0.9u wp=0.6u
+XMna m1 a vss vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+XMnb m2 b m1 vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+XMnc y c m2 vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+XMpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
+XMpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
+XMpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
+.ends ctl_nand3
+
 .subckt ctl_nand4 a b c d y vdd vss wn=1.2u wp=0.6u
 XMna m1 a vss vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
 XMnb m2 b m1 vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
@@ -111,7 +120,8 @@ XMrepp VDD REP4 VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=
 Xstart ACTB REP4 START VDD VSS ctl_nor2 wn=0.6u wp=1.6u
 
 * registered mode
-Xweb WE_R WEB_R VDD VSS ctl_inv wn=0.3u wp=0.6u
+* 0.6u/1.2u: the skew and sense enable gates, about 8 fF
+Xweb WE_R WEB_R VDD VSS ctl_inv wn=0.6u wp=1.2u
 Xcalb CAL_R CALB_R VDD VSS ctl_inv wn=0.3u wp=0.6u
 
 * write enable
@@ -137,14 +147,17 @@ Xskew0 ACT CAL_R WEB_R PEND2 SKEWB VDD VSS ctl_nand4 wn=1.2u wp=0.6u
 Xskew SKEWB SKEW VDD VSS ctl_inv wn=2u wp=4u
 Cskeww SKEW VSS 10f
 
-* sense enable, held back from the skew step
+* sense enable on reads, held back from the skew step
 * The step has to settle on the bitline before the latch fires, so these
-* long-channel stages put about 150 ps between SKEW and SAE at tt.
+* long-channel stages put about 150 ps between SKEW and SAE at tt. SAE is
+* gated by the registered read, so the output latches hold the last read
+* through write cycles.
 Xsd1 PEND2 SD1 VDD VSS ctl_inv wn=0.3u wp=0.6u l=0.2u
 Xsd2 SD1 SD2 VDD VSS ctl_inv wn=0.3u wp=0.6u l=0.2u
 Xsd3 SD2 SD3 VDD VSS ctl_inv wn=0.3u wp=0.6u l=0.2u
 Xsd4 SD3 SD4 VDD VSS ctl_inv wn=0.3u wp=0.6u l=0.2u
-Xsae0 ACT SD4 SAEB VDD VSS ctl_nand2 wn=2u wp=2u
+* 3u: three in series, the same pull-down as the 2u NAND2 it replaced
+Xsae0 ACT SD4 WEB_R SAEB VDD VSS ctl_nand3 wn=3u wp=2u
 * 6u/12u: 16 sense amplifier tails and latches, about 80 fF
 Xsae SAEB SAE VDD VSS ctl_inv wn=6u wp=12u
 Csaew SAE VSS 10f
