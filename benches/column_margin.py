@@ -226,8 +226,20 @@ def tdr_all(folder, vdd):
     return values
 
 
-def tdw_deck(row, value, vdd):
-    """A write of `value` into `row` without collapse, the PULSE width a parameter bisected in ngspice."""
+# Full bisection range of the edge separation, and the bracket around an earlier
+# result of the same die
+TDW_LOW = 5e-12
+TDW_HIGH = 2e-9
+TDW_BRACKET = 1.6
+
+
+def tdw_deck(row, value, vdd, guess=None):
+    """A write of `value` into `row` without collapse, the PULSE width a parameter bisected in ngspice.
+
+    With a guess (the edge separation found for another cell of the die) the
+    bisection starts from guess / 1.6 to guess * 1.6, and widens to the full
+    range wherever that bracket does not hold the threshold.
+    """
     begin = 1e-9
     sources = {net: [(0.0, 0)] for net in ("COLLAPSE", "SAE", "SKEW", "AR0", "AR1", "AR2", "AR3", "PRE_B", "WE_INT")}
     sources["DR0"] = [(0.0, value)]
@@ -258,14 +270,31 @@ def tdw_deck(row, value, vdd):
     node = f"v({COLUMN}.xcell{row}.q)"
     flipped = f"qend > {0.5 * vdd:.4f}" if value else f"qend < {0.5 * vdd:.4f}"
     half = 0.5 * vdd
+    trial = ["  reset", f"  tran 20p {stop * 1e9:.2f}n 0 0.1n",
+             f"  meas tran qend find {node} at={stop * 1e9 - 0.05:.2f}n"]
+    if guess is None:
+        low, high = TDW_LOW, TDW_HIGH
+    else:
+        low, high = max(guess / TDW_BRACKET, TDW_LOW), min(guess * TDW_BRACKET, TDW_HIGH)
     out += ["", ".control", f"save {node} v(wl{row}_far)",
-            "let low = 5e-12", "let high = 2e-9", "let count = 0",
+            f"let low = {low:.6g}", f"let high = {high:.6g}", "let count = 0",
             # Vectors made before the first run live in the const plot, which every later run still sees
             "let middle = 0", "let good = 0",
-            "alterparam width = 2e-9", "reset", f"tran 20p {stop * 1e9:.2f}n 0 0.1n",
-            f"meas tran qend find {node} at={stop * 1e9 - 0.05:.2f}n",
+            "", "* the top of the bracket must flip the cell, else the full range's top must",
+            "alterparam width = $&high"] + trial + [
             f"if {flipped}", "  let good = 1", "else", "  let good = 0", "end",
+            f"if good = 0 and high < {TDW_HIGH:.6g}",
+            "  let low = high", f"  let high = {TDW_HIGH:.6g}",
+            "  alterparam width = $&high"] + trial + [
+            f"  if {flipped}", "    let good = 1", "  end",
+            "end",
             "echo \"top_flips = $&good\"",
+            "", "* the bottom of a bracket must not flip it, else the range starts lower",
+            f"if good = 1 and low > {TDW_LOW:.6g}",
+            "  alterparam width = $&low"] + trial + [
+            f"  if {flipped}", "    let high = low", f"    let low = {TDW_LOW:.6g}", "  end",
+            "end",
+            "",
             "while count < 30",
             "  if (high - low) < 0.005 * high", "    break", "  end",
             "  let middle = (low + high) / 2",
@@ -277,20 +306,25 @@ def tdw_deck(row, value, vdd):
             "alterparam width = $&high", "reset", f"tran 20p {stop * 1e9:.2f}n 0 0.1n",
             f"meas tran wl_width trig v(wl{row}_far) val={half:.4f} rise=1 targ v(wl{row}_far) val={half:.4f} fall=1",
             "echo \"steps = $&count\"",
+            "echo \"width_s = $&high\"",
             "echo \"tdw_s = $&wl_width\"",
             ".endc", ".end"]
     return "\n".join(out) + "\n"
 
 
 def tdw_all(folder, vdd):
+    """TDW of each cell in TDW_ROWS and each value; the first bisection brackets the others."""
     values = []
+    guess = None
     for row in TDW_ROWS:
         for value in (1, 0):
             deck = folder / f"tdw_row{row}_{value}.sp"
-            deck.write_text(tdw_deck(row, value, vdd))
+            deck.write_text(tdw_deck(row, value, vdd, guess))
             figures = parse_figures(run_deck(deck, folder, log))
             if figures.get("top_flips") != [1.0]:
                 raise MeasureError(f"row {row} never takes {value} even at a 2 ns pulse")
+            if guess is None:
+                guess = figures["width_s"][-1]
             values.append(figures["tdw_s"][-1])
             log(f"TDW row {row} to {value}: {values[-1] * 1e12:.1f} ps in {figures['steps'][-1]:.0f} steps")
     return values

@@ -26,21 +26,21 @@ The circuits are hand-written SPICE at transistor level in `spice/`, one block a
 
 ## Results
 
-The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/table.md`) when `.ci/run` ran on a clean clone of the commit before the one that added this table, on 2026-12-24. Every figure comes from the schematic, with estimated wire loads; no block is drawn yet, so the rows marked extracted column are still judged on the schematic column. The model and controller rows are not built yet, and the two missed rows are on `signoff/pending` with their reasons. That run took 777 CPU-minutes, 99 minutes on 8 cores, and ended in SIGNOFF OPEN.
+The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/table.md`) when `.ci/run` ran on a clean clone of the commit that gates the sense enable by the registered read, on 2026-12-24, with an empty HOME. Every figure comes from the schematic, with estimated wire loads; no block is drawn yet, so the rows marked extracted column are still judged on the schematic column. The model and controller rows are not built yet, and the two missed rows are on `signoff/pending` with their reasons. That run took 874 CPU-minutes, 111 minutes on 8 cores, and ended in SIGNOFF OPEN. The commit after it brackets the TDW bisections of `column_margin` around the die's first result; that change was run on two samples at each of tt_1p20V_27C, sf_1p08V_m40C and fs_1p32V_85C and on `column_drift`, not in a whole sign-off run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Bit errors, every row written and read at a pin-set code, 50 MHz | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | Bit errors on the full 16-row pattern after start-up calibration | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
-| Read access time, clock to data out, at the calibrated code (extracted column) | at most 6 | 3.4539 | ns | ss_1p08V_m40C | 1.5698 | 3.4539 | met on the schematic |
+| Read access time, clock to data out, at the calibrated code (extracted column) | at most 6 | 3.4857 | ns | ss_1p08V_m40C | 1.5875 | 3.4857 | met on the schematic |
 | Failed write or read-back at the calibrated code, skew off, collapse on (extracted column) | at most 0 | 0 | count | tt_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
-| Calibrated pulse over the larger of worst TDW without collapse and worst TDR | at most 2 | 2.8254 |  | fs_1p32V_85C sample 20 | 1.7387 | 2.8254 | missed on the schematic |
+| Calibrated pulse over the larger of worst TDW without collapse and worst TDR | at most 2 | 2.8138 |  | fs_1p32V_85C sample 20 | 1.7431 | 2.8138 | missed on the schematic |
 | TDW shortening by cell-supply collapse | at least 20 | 23.05 | % | ss_1p08V_m40C | 23.05 | 23.05 | met on the schematic |
 | Designed sense-amplifier offset with the calibration skew device on | at least 40, at most 60 | 55.88 | mV | ff_1p32V_85C | 44.87 | 55.88 | met on the schematic |
-| Ratio of each wordline pulse width to the one of the code below | at least 1.3, at most 1.4 | 1.4571 |  | ff_1p32V_85C | 1.3034 | 1.4571 | missed on the schematic |
-| Energy per access, mean of one read and one write of a checkerboard word, controller excluded | at most 8 | 4.3036 | pJ | tt_1p20V_27C | 4.3036 | 4.3036 | met on the schematic |
-| Standby current of array and periphery, clocks stopped, pulse generator bias off | at most 6 | 1.751 | uA | ff_1p32V_85C | 1.739 | 1.751 | met on the schematic |
-| Standby current at typical, 27 C | at most 0.1 | 0.09727 | uA | tt_1p20V_27C | 0.0776 | 0.09727 | met on the schematic (stretch) |
+| Ratio of each wordline pulse width to the one of the code below | at least 1.3, at most 1.4 | 1.4771 |  | ff_1p32V_85C | 1.2988 | 1.4771 | missed on the schematic |
+| Energy per access, mean of one read and one write of a checkerboard word, controller excluded | at most 8 | 3.8078 | pJ | tt_1p20V_27C | 3.8078 | 3.8078 | met on the schematic |
+| Standby current of array and periphery, clocks stopped, pulse generator bias off | at most 6 | 1.7408 | uA | ff_1p32V_85C | 1.7239 | 1.7408 | met on the schematic |
+| Standby current at typical, 27 C | at most 0.1 | 0.08057 | uA | tt_1p20V_27C | 0.07596 | 0.08057 | met on the schematic (stretch) |
 | Model access time against the extracted column's, at the calibrated code | at most 15 |  | % |  |  |  | not measured |
 | Failed checks of the controller's self-checking bench around the model | at most 0 |  | count |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  | count |  |  |  | not measured |
@@ -67,7 +67,7 @@ make macro    # installs the Python packages, writes the netlists, runs macro_rw
 make test     # the measurement code tests, then signoff run on every bench at every corner
 ```
 
-`make test` is what `.ci/run` calls. Its sign-off part takes about 780 CPU-minutes, about 100 minutes on 8 cores. `make pytest` runs the measurement code tests alone, and `make bench BENCH=tdw CORNER=ss_1p08V_m40C` runs one bench at one corner.
+`make test` is what `.ci/run` calls. Its sign-off part takes about 870 CPU-minutes, about 110 minutes on 8 cores. `make pytest` runs the measurement code tests alone, and `make bench BENCH=tdw CORNER=ss_1p08V_m40C` runs one bench at one corner.
 
 ## Pins
 
@@ -88,20 +88,20 @@ Every input but BIAS_EN is registered at the rising edge of CLK (0.5 ns setup, 0
 
 ## Benches
 
-Each bench below runs at every corner that its rows name. The CPU time is that of one run at tt_1p20V_27C with `signoff sim` on the schematic, on one core of this machine; the plan column is the budget of the architecture.
+Each bench below runs at every corner that its rows name. Each ngspice run takes one core, so the CPU time of a run is the time from its first file to its last in the run folders of the sign-off run named under Results, where eight runs shared the eight cores. `tdw` runs at ss_1p08V_m40C alone, so its figure is from there. The plan column is the budget of the architecture.
 
-| Bench | Form | What it does | CPU at tt | Plan |
-|---|---|---|---|---|
-| `macro_rw` | deck | krecalram at code 4 by pin, the 16 rows written with a 2-D checkerboard and read back | 11.8 min | 10 min |
-| `macro_cal` | command | the calibration search by pin, the checkerboard at the kept code, one write and one read for energy | 25.5 min | 30 min |
-| `column_margin` | command | one column of a die with mismatch: calibration on rows 0 and 15, rows 1 to 14 written with collapse and read with the skew off, TDR and TDW | about 7 min a sample | 90 s a sample |
-| `column_drift` | command | `column_margin` calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C | about the same as `column_margin` | none |
-| `tdw` | command | TDW of the nominal column with and without collapse | 1.0 min | 60 s |
-| `sa_skew` | command | split that flips the sense amplifier with each skew device on | 1.0 min | 60 s |
-| `pulse_steps` | deck | control, pulse_gen, row_decoder and one loaded row at all 8 codes | 1.6 min | 3 min |
-| `standby` | deck | two standby gaps with BIAS_EN dropped 0.2 ns after the last access, then every row read back | 8.6 min | 5 min |
+| Bench | Form | What it does | CPU at tt | Slowest corner | Plan |
+|---|---|---|---|---|---|
+| `macro_rw` | deck | krecalram at code 4 by pin, the 16 rows written with a 2-D checkerboard and read back | 12.0 min | tt only | 10 min |
+| `macro_cal` | command | the calibration search by pin, the checkerboard at the kept code, one write and one read for energy | 15.9 min | 24.1 min at ss | 30 min |
+| `column_margin` | command | one column of a die with mismatch: calibration on rows 0 and 15, rows 1 to 14 written with collapse and read with the skew off, TDR and TDW | 7.2 min a sample (6.8 with the bracketed TDW) | 7.3 min a sample at fs | 90 s a sample |
+| `column_drift` | command | `column_margin` calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C | none | 7.1 min a sample | none |
+| `tdw` | command | TDW of the nominal column with and without collapse | ss only | 1.0 min | 60 s |
+| `sa_skew` | command | split that flips the sense amplifier with each skew device on | 1.0 min | 1.1 min at ff | 60 s |
+| `pulse_steps` | deck | control, pulse_gen, row_decoder and one loaded row at all 8 codes | 1.4 min | 1.6 min at ss | 3 min |
+| `standby` | deck | two standby gaps with BIAS_EN dropped 0.2 ns after the last access, then every row read back | 8.2 min | 7.8 min at ff | 5 min |
 
-`column_margin` runs about 4.7 times over its plan, and the whole run about 3.2 times over the plan's 240 CPU-minutes. A cycle of the one-column slice takes about 4 s of CPU, and a sample simulates over 100 cycles and 72 short write trials, so CI spends most of its time there. The rows `drift_write_read` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
+The whole run took 874 CPU-minutes, of which `column_margin` took 712 (100 samples) and `column_drift` 42. `column_margin` runs about 4.5 times over its plan, and the whole run about 3.6 times over the plan's 240 CPU-minutes. In a sample at tt the 58 cycles of writes and reads take about 4 minutes, at about 4 s of CPU a cycle, almost all of it in device evaluation, the calibration search about 1 minute, the two TDR reads 30 s, and the six TDW bisections about 2 minutes (about 1.6 minutes once bracketed). The rows `drift_write_read` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
 
 ## Files
 
