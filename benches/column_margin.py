@@ -237,8 +237,8 @@ def tdw_deck(row, value, vdd, guess=None):
     """A write of `value` into `row` without collapse, the PULSE width a parameter bisected in ngspice.
 
     With a guess (the edge separation found for another cell of the die) the
-    bisection starts from guess / 1.6 to guess * 1.6, and widens to the full
-    range wherever that bracket does not hold the threshold.
+    bisection starts from guess / TDW_BRACKET to guess * TDW_BRACKET, and
+    widens to the full range wherever that bracket does not hold the threshold.
     """
     begin = 1e-9
     sources = {net: [(0.0, 0)] for net in ("COLLAPSE", "SAE", "SKEW", "AR0", "AR1", "AR2", "AR3", "PRE_B", "WE_INT")}
@@ -279,18 +279,18 @@ def tdw_deck(row, value, vdd, guess=None):
     out += ["", ".control", f"save {node} v(wl{row}_far)",
             f"let low = {low:.6g}", f"let high = {high:.6g}", "let count = 0",
             # Vectors made before the first run live in the const plot, which every later run still sees
-            "let middle = 0", "let good = 0",
+            "let middle = 0", "let good = 0", "let widened = 0",
             "", "* the top of the bracket must flip the cell, else the full range's top must",
             "alterparam width = $&high"] + trial + [
             f"if {flipped}", "  let good = 1", "else", "  let good = 0", "end",
             f"if good = 0 and high < {TDW_HIGH:.6g}",
-            "  let low = high", f"  let high = {TDW_HIGH:.6g}",
+            "  let low = high", f"  let high = {TDW_HIGH:.6g}", "  let widened = 1",
             "  alterparam width = $&high"] + trial + [
             f"  if {flipped}", "    let good = 1", "  end",
             "end",
             "echo \"top_flips = $&good\"",
             "", "* the bottom of a bracket must not flip it, else the range starts lower",
-            f"if good = 1 and low > {TDW_LOW:.6g}",
+            f"if good = 1 and widened = 0 and low > {TDW_LOW:.6g}",
             "  alterparam width = $&low"] + trial + [
             f"  if {flipped}", "    let high = low", f"    let low = {TDW_LOW:.6g}", "  end",
             "end",
@@ -298,8 +298,7 @@ def tdw_deck(row, value, vdd, guess=None):
             "while count < 30",
             "  if (high - low) < 0.005 * high", "    break", "  end",
             "  let middle = (low + high) / 2",
-            "  alterparam width = $&middle", "  reset", f"  tran 20p {stop * 1e9:.2f}n 0 0.1n",
-            f"  meas tran qend find {node} at={stop * 1e9 - 0.05:.2f}n",
+            "  alterparam width = $&middle"] + trial + [
             f"  if {flipped}", "    let high = middle", "  else", "    let low = middle", "  end",
             "  let count = count + 1",
             "end",
