@@ -139,12 +139,22 @@ def calibrate(folder, vdd, contents):
                               lambda code, errors: log(f"code {code}: {errors} calibration read errors"))
 
 
+def margin_word(row, second):
+    """Word of a row in the first or second margin pass, alternating down the column."""
+    word = 0xFFFF if row % 2 else 0x0000
+    return sequences.inverse(word) if second else word
+
+
 def margin_accesses(code):
-    """Rows 1 to 14 written with collapse and read with the skew off, in both values."""
+    """Rows 1 to 14 written with collapse and read with the skew off, in both values.
+
+    Neighbouring rows hold opposite values, so each read but the first of the
+    second pass moves Q.
+    """
     cycles = [sequences.IDLE]
-    for word in (0xFFFF, 0x0000):
-        cycles += [sequences.write(r, word, code) for r in range(1, ROWS - 1)]
-        cycles += [sequences.read(r, word, code) for r in range(1, ROWS - 1)]
+    for second in (False, True):
+        cycles += [sequences.write(r, margin_word(r, second), code) for r in range(1, ROWS - 1)]
+        cycles += [sequences.read(r, margin_word(r, second), code) for r in range(1, ROWS - 1)]
     return cycles + [sequences.IDLE]
 
 
@@ -152,7 +162,9 @@ def margins(folder, vdd, code):
     """Failed accesses, the smallest split at SAE and the WL width at the kept code."""
     accesses = margin_accesses(code)
     saves = pin_waves([0]) + [f"v({COLUMN}.bl)", f"v({COLUMN}.blb)", "v(sae)", "v(wl1_far)"]
-    contents = [0] * ROWS
+    # every cell starts at the other value, so that every write flips it; the
+    # latch starts at 0 and the first read expects 1
+    contents = [margin_word(r, True) & 1 for r in range(ROWS)]
     waves = run_slice("margins", accesses, contents, saves, folder)
     result = check_reads(waves, accesses, vdd, period=PERIOD, columns=[0])
     splits = []

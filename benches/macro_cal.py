@@ -10,7 +10,7 @@ from krecalram.deck import macro_deck, pin_waves, run_deck, stdcells_path
 from krecalram.measure import MeasureError, integral, pulse_width
 from krecalram.readback import check_reads, q_names
 from krecalram.spice import read_wrdata
-from krecalram.stimulus import PERIOD, ROWS, WORD_BITS, edge_time
+from krecalram.stimulus import PERIOD, ROWS, WORD_BITS, checkerboard, edge_time, inverse
 
 ROOT = Path.cwd()
 CAL_ROWS = (0, 15)
@@ -41,9 +41,9 @@ def final_rows(waves, vdd):
     return words
 
 
-def simulate(name, accesses, contents, saves, folder):
+def simulate(name, accesses, contents, saves, folder, latch):
     deck = folder / f"{name}.sp"
-    deck.write_text(macro_deck(f"krecalram calibration, {name}", includes(), accesses, contents, 0x5555, saves,
+    deck.write_text(macro_deck(f"krecalram calibration, {name}", includes(), accesses, contents, latch, saves,
                                     stdcells=stdcells_path()))
     run_deck(deck, folder, log)
     log(f"{name}: {len(accesses)} cycles simulated")
@@ -56,7 +56,8 @@ def simulate(name, accesses, contents, saves, folder):
 def search_step(folder, vdd):
     """One code of the search, simulated from the contents left by the last."""
     def run_code(code, accesses, contents):
-        waves = simulate(f"search_code{code}", accesses, contents, pin_waves() + row_nodes(), folder)
+        waves = simulate(f"search_code{code}", accesses, contents, pin_waves() + row_nodes(), folder,
+                         sequences.CALIBRATION_LATCH)
         result = check_reads(waves, accesses, vdd, sample_delay=CAL_SAMPLE)
         rows = final_rows(waves, vdd)
         return result["bit_errors"], [rows.get(r, word) for r, word in enumerate(contents)]
@@ -78,7 +79,8 @@ def main():
     accesses = [sequences.IDLE] + sequences.checkerboard_pass(code) + sequences.energy_pair(code) + [sequences.IDLE]
     energy_row = accesses[-2].address
     saves = pin_waves() + ["i(vvdd)", f"v(xmac.wl{energy_row}_far)"]
-    waves = simulate("checkerboard", accesses, contents, saves, folder)
+    # the first read is row 0, so the latches start at its inverse
+    waves = simulate("checkerboard", accesses, contents, saves, folder, inverse(checkerboard(0)))
     result = check_reads(waves, accesses[:1 + 2 * ROWS], vdd)
 
     # energy from the macro supply over each of the two cycles

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of krecalram was reviewed once before any design work, by working concrete cases through it by hand. Every finding below was fixed in the plan before the circuits were drawn up, and no requirement was eased. The last column names the bench or run that covers each finding. Where that run does not exist yet, it says so and names the step of the work that adds it.
+The plan of krecalram was reviewed once before any design work, by working concrete cases through it by hand. Every finding of that round was fixed in the plan before the circuits were drawn up, and no requirement was eased. The last column names the bench or run that covers each finding. Where that run does not exist yet, it says so and names the step of the work that adds it.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +67,56 @@ The plan of krecalram was reviewed once before any design work, by working concr
      - risks standby_leakage in use
      - BIAS_EN is passed through the host port after DONE.
      - Not run yet: the controller and its bench are not built (controller work).
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed once it had landed, against its netlists, benches, notes and a few runs between the locked corners. All figures of that review come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - SAE fired on every access, so Q took each written word. No read of ``column_margin`` and only some reads of ``macro_cal`` had to move Q, so a latch that never updates would pass.
+     - breaks the pin table
+     - SAE is gated by the registered read. Neighbouring rows of ``column_margin`` hold opposite values, the calibration's second pair reads row 15 before row 0, and the latches start at the inverse of the first expected word. A Q that moves during a write counts as a bit error.
+     - ``macro_rw``, ``macro_cal`` and ``column_margin`` in ``signoff run``. The tests of ``tests/test_readback.py`` and ``tests/test_sequences.py`` cover the check and the read order. The run with one column's SAE held low is not run yet.
+   * - 13
+     - Code 0 passes on every die at every corner, so every die keeps code 1 and pulse_ratio reaches 2.06 to 2.83, and the first step reaches 1.457 at ff.
+     - blocks pulse_ratio and pulse_step
+     - Start and end edges to a WL driver per row, and the ladder moved down.
+     - Not built yet. Both rows are on the pending list with their figures.
+   * - 14
+     - Legs of 0.59 to 3.28 um at 2 um give a step sigma of 1.2 to 2.7%.
+     - risks pulse_ratio
+     - Legs from matched unit devices.
+     - Not built yet. ``pulse_steps`` under 20 seeds is not run yet.
+   * - 15
+     - ``pulse_steps`` read code 0 on a bias still settling, 1 to 2.5% long.
+     - a figure that reads better than the design
+     - Every code read with the bias settled, and the first access after BIAS_EN shown apart.
+     - Not built yet.
+   * - 16
+     - ``sa_skew`` drives SKEW and SAE from kit buffers, not from the control's timing.
+     - the binding skew figure is not the macro's
+     - The offset and the step's lead measured on the one-column slice with the control's timing.
+     - Not built yet. ``sa_skew`` still uses kit buffers.
+   * - 17
+     - No bench holds the collapse floor of 0.4 to 0.7 V.
+     - risks retention during writes
+     - ``tdw`` prints the VDDC floor at every corner it runs, with a project row.
+     - Not built yet.
+   * - 18
+     - ``signoff run`` takes about three times its budget.
+     - blocks every later landing
+     - Profile per deck, bracket the bisections, fewer and lighter decks.
+     - The README's CPU table. The later TDW bisections of ``column_margin`` are bracketed around the die's first result. The whole run is still about 3.5 times over its 240 CPU-minutes.
 
 Supply and temperature drift after calibration
 -----------------------------------------------

@@ -32,7 +32,10 @@ def calibration_preset():
 
 
 def calibration_code(code):
-    """The eight calibration accesses of one code."""
+    """The eight calibration accesses of one code.
+
+    The second pair reads row 15 before row 0, so that every read moves Q.
+    """
     return [
         write(0, 0x5555, code, cal=1, label="cal"),
         write(15, 0xAAAA, code, cal=1, label="cal"),
@@ -40,9 +43,13 @@ def calibration_code(code):
         read(15, 0xAAAA, code, cal=1, label="cal"),
         write(0, 0xAAAA, code, cal=1, label="cal"),
         write(15, 0x5555, code, cal=1, label="cal"),
-        read(0, 0xAAAA, code, cal=1, label="cal"),
         read(15, 0x5555, code, cal=1, label="cal"),
+        read(0, 0xAAAA, code, cal=1, label="cal"),
     ]
+
+
+# output latches before a search step: the inverse of its first expected word
+CALIBRATION_LATCH = 0xAAAA
 
 
 def keep_code(first_pass):

@@ -1,0 +1,58 @@
+"""Tests of the access sequences of the macro testbenches."""
+
+import sys
+from pathlib import Path
+
+from krecalram import calibration, sequences
+from krecalram.stimulus import ROWS, checkerboard, inverse
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import column_margin  # noqa: E402
+
+
+def moving_reads(accesses, latch, mask=0xFFFF):
+    """Reads whose expected word differs from the word Q holds before them, and all reads."""
+    moved = total = 0
+    for access in accesses:
+        if access.is_read:
+            total += 1
+            moved += bool((access.expect ^ latch) & mask)
+            latch = access.expect
+    return moved, total
+
+
+def test_every_calibration_read_moves_q():
+    for code in (0, 3, 7):
+        moved, total = moving_reads(calibration.code_accesses(code), sequences.CALIBRATION_LATCH)
+        assert total == 4
+        assert moved == 4
+
+
+def test_calibration_second_pair_reads_row_15_first():
+    reads = [a.address for a in sequences.calibration_code(2) if a.is_read]
+    assert reads == [0, 15, 15, 0]
+
+
+def test_checkerboard_reads_all_move_q():
+    moved, total = moving_reads(sequences.macro_rw(code=4), inverse(checkerboard(0)))
+    assert (moved, total) == (ROWS, ROWS)
+
+
+def test_margin_reads_move_q_on_all_but_one():
+    accesses = column_margin.margin_accesses(1)
+    moved, total = moving_reads(accesses, 0, mask=1)
+    assert total == 28
+    assert moved == 27
+
+
+def test_margin_writes_all_flip_their_cell():
+    contents = [column_margin.margin_word(r, True) & 1 for r in range(ROWS)]
+    flips = 0
+    writes = 0
+    for access in column_margin.margin_accesses(1):
+        if access.is_write:
+            writes += 1
+            flips += contents[access.address] != access.data & 1
+            contents[access.address] = access.data & 1
+    assert writes == 28
+    assert flips == 28
