@@ -7,8 +7,8 @@ import sys
 from pathlib import Path
 
 from krecalram import calibration, sequences
-from krecalram.deck import (OPTIONS, TIMING_REGISTERS, bench_deck, cell_ic, control_ic, latch_ic, pin_waves,
-                            run_deck, stdcells_path)
+from krecalram.deck import (OPTIONS, TIMING_REGISTERS, bench_deck, cell_ic, column_is_flat, column_net, control_ic,
+                            latch_ic, pin_waves, run_deck, stdcells_path)
 from krecalram.measure import (MeasureError, pulse_ratio, pulse_width, split_at_sae,
                                tdr_from_read, worst)
 from krecalram.readback import check_reads
@@ -65,13 +65,24 @@ def condition(text):
     return vdd, temp
 
 
-def column_and_rows():
-    """The column and its WL drivers, always first so that their mismatch draws agree in every deck."""
+def column_and_rows(selected=None):
+    """The column and its WL drivers, always first so that their mismatch draws agree in every deck.
+
+    With `selected`, a row number, the decoder's predecode is left out: each
+    row's driver is there with its select inputs tied, that row's selected and
+    the others not, so the PULSE net keeps every row's load. The column's
+    controls then come from the static nets STATIC0 and STATIC1 where the deck
+    does not drive them (names that the bisection's vectors do not take).
+    """
     out = ["* column under test at the far end of the row",
            f"{COLUMN} " + " ".join(f"WL{r}_FAR" for r in range(ROWS))
-           + " PRE_B WE_INT COLLAPSE SAE SKEW DR0 Q0 VDD 0 sram_column",
-           "xdec AR0 AR1 AR2 AR3 PULSE " + " ".join(f"WL{r}" for r in range(ROWS)) + " VDD 0 row_decoder",
-           "", "* WL wire and the gates of the other 15 columns"]
+           + " PRE_B WE_INT COLLAPSE SAE SKEW DR0 Q0 VDD 0 sram_column"]
+    if selected is None:
+        out.append("xdec AR0 AR1 AR2 AR3 PULSE " + " ".join(f"WL{r}" for r in range(ROWS)) + " VDD 0 row_decoder")
+    else:
+        out += [f"xrow{r} {'STATIC0 STATIC0' if r == selected else 'STATIC1 STATIC1'} PULSE WL{r} VDD 0 decoder_row"
+                for r in range(ROWS)]
+    out += ["", "* WL wire and the gates of the other 15 columns"]
     for r in range(ROWS):
         out.append(f"Rwl{r} WL{r} WL{r}_FAR 6")
         out.append(f"Cwl_near{r} WL{r} 0 {8 * WL_LOAD_PER_COLUMN:.4g}")
@@ -125,14 +136,14 @@ def run_slice(name, accesses, contents, saves, folder):
 
 
 def calibrate(folder, vdd, contents):
-    cal_nodes = [f"v({COLUMN}.xcell{r}.q)" for r in (0, 15)]
+    cal_nodes = [f"v({column_net(COLUMN, f'xcell{r}.q', column_is_flat())})" for r in (0, 15)]
 
     def run_code(code, accesses, contents):
         waves = run_slice(f"search_code{code}", accesses, contents, pin_waves([0]) + cal_nodes, folder)
         result = check_reads(waves, accesses, vdd, period=PERIOD, sample_delay=CAL_SAMPLE, columns=[0])
         after = list(contents)
         for r in (0, 15):
-            after[r] = int(waves[f"{COLUMN}.xcell{r}.q"][-1] > 0.5 * vdd)
+            after[r] = int(waves[cal_nodes[(0, 15).index(r)]][-1] > 0.5 * vdd)
         return result["bit_errors"], after
 
     return calibration.search(run_code, contents,
@@ -242,7 +253,7 @@ def tdr_all(folder, vdd):
 # result of the same die
 TDW_LOW = 5e-12
 TDW_HIGH = 2e-9
-TDW_BRACKET = 1.6
+TDW_BRACKET = 1.15
 
 
 def tdw_deck(row, value, vdd, guess=None):
@@ -253,10 +264,7 @@ def tdw_deck(row, value, vdd, guess=None):
     widens to the full range wherever that bracket does not hold the threshold.
     """
     begin = 1e-9
-    sources = {net: [(0.0, 0)] for net in ("COLLAPSE", "SAE", "SKEW", "AR0", "AR1", "AR2", "AR3", "PRE_B", "WE_INT")}
-    sources["DR0"] = [(0.0, value)]
-    for bit in range(4):
-        sources[f"AR{bit}"] = [(0.0, (row >> bit) & 1)]
+    sources = {net: [(0.0, 0)] for net in ("PRE_B", "WE_INT")}
     step(sources["PRE_B"], begin, 1)
     step(sources["WE_INT"], begin, 1)
     stop = begin + 3.5e-9
@@ -264,7 +272,13 @@ def tdw_deck(row, value, vdd, guess=None):
     out = [f"column write time, row {row}, value {value}"] + [f".include {p}" for p in includes()]
     out += [f".include {stdcells_path()}", OPTIONS, ".param width=1n", "",
             "VVDD VDD 0 {vdd}", "VDDIO VDDIO 0 {vdd}", ""]
-    out += column_and_rows() + other_column_loads(data=False) + driven_lines(sources)
+    # Only the written row's driver is selected; the predecode's inputs would not move
+    out += column_and_rows(selected=row) + other_column_loads(data=False) + driven_lines(sources)
+    out += ["", "* static levels through kit buffers: no collapse, sense or skew; the data to write",
+            "Vsrc_STATIC0 src_STATIC0 0 0", "Xbuf_STATIC0 STATIC0 src_STATIC0 VDDIO 0 sg13g2_buf_4",
+            "Vsrc_STATIC1 src_STATIC1 0 {vdd}", "Xbuf_STATIC1 STATIC1 src_STATIC1 VDDIO 0 sg13g2_buf_4",
+            "Rtie_COLLAPSE COLLAPSE STATIC0 1", "Rtie_SAE SAE STATIC0 1", "Rtie_SKEW SKEW STATIC0 1",
+            f"Rtie_DR0 DR0 {'STATIC1' if value else 'STATIC0'} 1"]
     # The width sets the overlap of the two edges into the pulse generator's own former and
     # PULSE driver, so the WL pulse has the shape that a code gives it.
     rise = begin + 0.4e-9
@@ -279,11 +293,14 @@ def tdw_deck(row, value, vdd, guess=None):
     out += ["", "* the cell under test starts at the other value"] + cell_ic(contents, COLUMN, columns=[0])
     out += latch_ic(0, COLUMN, columns=[0])
 
-    node = f"v({COLUMN}.xcell{row}.q)"
+    node = f"v({column_net(COLUMN, f'xcell{row}.q', column_is_flat())})"
     flipped = f"qend > {0.5 * vdd:.4f}" if value else f"qend < {0.5 * vdd:.4f}"
     half = 0.5 * vdd
-    trial = ["  reset", f"  tran 20p {stop * 1e9:.2f}n 0 0.1n",
-             f"  meas tran qend find {node} at={stop * 1e9 - 0.05:.2f}n"]
+    def trial(value):
+        """Lines that run one write with the edge separation in vector `value`."""
+        return [f"  alterparam width = $&{value}", "  reset", f"  tran 20p {stop * 1e9:.2f}n 0 0.1n",
+                f"  meas tran qend find {node} at={stop * 1e9 - 0.05:.2f}n"]
+
     if guess is None:
         low, high = TDW_LOW, TDW_HIGH
     else:
@@ -293,28 +310,28 @@ def tdw_deck(row, value, vdd, guess=None):
             # Vectors made before the first run live in the const plot, which every later run still sees
             "let middle = 0", "let good = 0", "let widened = 0",
             "", "* the top of the bracket must flip the cell, else the full range's top must",
-            "alterparam width = $&high"] + trial + [
+            ] + trial("high") + [
             f"if {flipped}", "  let good = 1", "else", "  let good = 0", "end",
             f"if good = 0 and high < {TDW_HIGH:.6g}",
             "  let low = high", f"  let high = {TDW_HIGH:.6g}", "  let widened = 1",
-            "  alterparam width = $&high"] + trial + [
+            ] + trial("high") + [
             f"  if {flipped}", "    let good = 1", "  end",
             "end",
             "echo \"top_flips = $&good\"",
             "", "* the bottom of a bracket must not flip it, else the range starts lower",
             f"if good = 1 and widened = 0 and low > {TDW_LOW:.6g}",
-            "  alterparam width = $&low"] + trial + [
+            ] + trial("low") + [
             f"  if {flipped}", "    let high = low", f"    let low = {TDW_LOW:.6g}", "  end",
             "end",
             "",
             "while count < 30",
             "  if (high - low) < 0.005 * high", "    break", "  end",
             "  let middle = (low + high) / 2",
-            "  alterparam width = $&middle"] + trial + [
+            ] + trial("middle") + [
             f"  if {flipped}", "    let high = middle", "  else", "    let low = middle", "  end",
             "  let count = count + 1",
             "end",
-            "alterparam width = $&high", "reset", f"tran 20p {stop * 1e9:.2f}n 0 0.1n",
+            ] + [line.strip() for line in trial("high")] + [
             f"meas tran wl_width trig v(wl{row}_far) val={half:.4f} rise=1 targ v(wl{row}_far) val={half:.4f} fall=1",
             "echo \"steps = $&count\"",
             "echo \"width_s = $&high\"",
@@ -345,12 +362,14 @@ def main():
     parser = argparse.ArgumentParser(description="One die's column under mismatch.")
     parser.add_argument("--calibrate-at", type=condition, help="supply and temperature of the calibration, as 1.32,85")
     parser.add_argument("--operate-at", type=condition, help="supply and temperature after calibration, as 1.08,-40")
+    parser.add_argument("--power-up", type=int, choices=(0, 1), default=0,
+                        help="the value that every cell holds at power-up")
     arguments = parser.parse_args()
     CONDITIONS.update(calibrate=arguments.calibrate_at, operate=arguments.operate_at)
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # calibration of this die on rows 0 and 15
-    contents = [0] * ROWS
+    contents = [0xFFFF * arguments.power_up] * ROWS
     first_pass, _ = calibrate(folder, phase_vdd(), contents)
     code, fail, guard_lost = sequences.keep_code(first_pass)
     log(f"kept code {code}")

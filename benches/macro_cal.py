@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from krecalram import calibration, sequences
-from krecalram.deck import macro_deck, pin_waves, run_deck, stdcells_path
+from krecalram.deck import column_is_flat, column_net, macro_deck, pin_waves, run_deck, stdcells_path
 from krecalram.measure import MeasureError, integral, pulse_width
 from krecalram.readback import check_reads, q_names
 from krecalram.spice import read_wrdata
@@ -26,8 +26,12 @@ def includes():
     return [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], str(ROOT / "spice/krecalram.sp")]
 
 
+def cell_node(row, column):
+    return f"v({column_net(f'xmac.xcol{column}', f'xcell{row}.q', column_is_flat())})"
+
+
 def row_nodes():
-    return [f"v(xmac.xcol{c}.xcell{r}.q)" for r in CAL_ROWS for c in range(WORD_BITS)]
+    return [cell_node(r, c) for r in CAL_ROWS for c in range(WORD_BITS)]
 
 
 def final_rows(waves, vdd):
@@ -36,7 +40,7 @@ def final_rows(waves, vdd):
     for r in CAL_ROWS:
         word = 0
         for c in range(WORD_BITS):
-            word |= (waves[f"v(xmac.xcol{c}.xcell{r}.q)"][-1] > 0.5 * vdd) << c
+            word |= (waves[cell_node(r, c)][-1] > 0.5 * vdd) << c
         words[r] = word
     return words
 

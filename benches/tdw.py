@@ -1,4 +1,4 @@
-"""Write time of the column, with and without cell-supply collapse."""
+"""Write time of the column, with and without cell-supply collapse, and the collapse floor."""
 
 import os
 import resource
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from krecalram.deck import stdcells_path
+from krecalram.deck import column_flat_here, flat_names, row_load_includes, stdcells_path
 from krecalram.measure import MeasureError, collapse_gain_pct, crossing, pulse_width
 from krecalram.spice import SpiceError, read_wrdata, run_ngspice
 
@@ -22,6 +22,10 @@ HIGH_PULSE = 0.8e-9
 REL_TOL = 0.005
 OTHER_COLUMNS = 14
 MODES = (("collapse", 1), ("plain", 0))
+# The collapse floor is read on a collapsed write whose WL is held this long,
+# over the pulse generator's maximum width (2.7 ns at ss by its netlist's sizing note)
+FLOOR_PULSE = 3e-9
+WL_PORTS = " ".join(["wl0"] + [f"wlu{row}" for row in range(1, 16)])
 
 
 def environment():
@@ -31,6 +35,26 @@ def environment():
         raise SpiceError(f"not run by signoff: {' '.join(missing)} unset")
     return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
             Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+
+
+def wl_drive():
+    """The row decoder on row 0 and the WL pulse source.
+
+    Returns the netlist lines, the control lines that set the pulse from
+    `pstart` for `width`, and the net whose fall ends the pulse at the decoder.
+    The pulse reaches the decoder through a kit buffer that drives the 16 row
+    gates.
+    """
+    netlist = [
+        "vpulse pulse_in 0 pwl(0 0 1n 0)",
+        "* PULSE fans out to 16 row gates",
+        "xpulse pulse pulse_in vdd 0 sg13g2_buf_16",
+        "",
+        "* row 0 selected",
+        f"xdec low low low low pulse {WL_PORTS} vdd 0 row_decoder",
+    ]
+    control = ["  alter @vpulse[pwl] = [ 0 0 $&pstart 0 $&t_rise $&vdd $&t_fall $&vdd $&t_low 0 ]"]
+    return netlist, control, "pulse"
 
 
 def cell_states(column, selected_q, vdd):
@@ -43,12 +67,12 @@ def cell_states(column, selected_q, vdd):
 
 
 def netlist_lines(header, netlist, vdd):
-    wl_ports = " ".join(["wl0"] + [f"wlu{row}" for row in range(1, 16)])
     lines = [
         "tdw: write time of one column",
         f".include {header}",
         f".include {netlist}",
         f".include {stdcells_path()}",
+    ] + row_load_includes(column_flat_here()) + [
         ".option method=gear reltol=1e-4",
         "",
         f"vdd vdd 0 {vdd:g}",
@@ -64,16 +88,11 @@ def netlist_lines(header, netlist, vdd):
         "xwe we we_in vdd 0 sg13g2_buf_4",
         "vcol col_in 0 pwl(0 0 1n 0)",
         "xcol collapse col_in vdd 0 sg13g2_buf_4",
-        "vpulse pulse_in 0 pwl(0 0 1n 0)",
-        "* PULSE fans out to 16 row gates",
-        "xpulse pulse pulse_in vdd 0 sg13g2_buf_16",
-        "",
-        "* row 0 selected",
-        f"xdec low low low low pulse {wl_ports} vdd 0 row_decoder",
+    ] + wl_drive()[0] + [
         "",
         "* write 1 over 0 and 0 over 1 on the same WL",
-        f"xone {wl_ports} pre_b we collapse low low high q_one vdd 0 sram_column",
-        f"xzero {wl_ports} pre_b we collapse low low low q_zero vdd 0 sram_column",
+        f"xone {WL_PORTS} pre_b we collapse low low high q_one vdd 0 sram_column",
+        f"xzero {WL_PORTS} pre_b we collapse low low low q_zero vdd 0 sram_column",
         "",
         "* load Q with a flop input and its wire",
         "xflop_one nc_one ncb_one low q_one high vdd 0 sg13g2_dfrbp_1",
@@ -94,11 +113,11 @@ def netlist_lines(header, netlist, vdd):
         lines.append(f".ic v(xload{column}.q)={vdd:g} v(xload{column}.qb)=0")
     lines += [".ic v(xone.xsense.ql)=0 v(xone.xsense.qlb)={0} v(xzero.xsense.ql)=0 v(xzero.xsense.qlb)={0}".format(f"{vdd:g}"), ""]
 
-    saved = ["pulse", "wl0", "collapse", "xone.vddc"]
+    saved = [wl_drive()[2], "wl0", "collapse", "xone.vddc", "xzero.vddc"]
     for column in ("xone", "xzero"):
         saved += [f"{column}.xcell{row}.q" for row in range(16)] + [f"{column}.xcell0.qb"]
     lines += [".save " + " ".join(f"v({name})" for name in saved), ""]
-    return lines
+    return [flat_names(line, column_flat_here()) for line in lines]
 
 
 def start_guesses(lines, folder):
@@ -134,7 +153,7 @@ def trial_lines(label):
         f"  let w_fall = c_fall + {WINDOW_END}",
         "  let w_low = w_fall + edge",
         f"  let stop = w_low + {SETTLE}",
-        "  alter @vpulse[pwl] = [ 0 0 $&pstart 0 $&t_rise $&vdd $&t_fall $&vdd $&t_low 0 ]",
+    ] + wl_drive()[1] + [
         "  alter @vcol[pwl] = [ 0 0 $&c_start 0 $&c_high $&c_level $&c_fall $&c_level $&c_low 0 ]",
         f"  alter @vpre[pwl] = [ 0 0 {WINDOW_START} 0 {WINDOW_START + EDGE} $&vdd $&w_fall $&vdd $&w_low 0 ]",
         f"  alter @vwe[pwl] = [ 0 0 {WINDOW_START} 0 {WINDOW_START + EDGE} $&vdd $&w_fall $&vdd $&w_low 0 ]",
@@ -155,7 +174,8 @@ def trial_lines(label):
 def deck(header, netlist, vdd, guesses):
     """One session: a bisection of the PULSE width for each collapse setting."""
     lines = netlist_lines(header, netlist, vdd) + guesses + [""]
-    save = "wrdata {0}.txt v(pulse) v(wl0) v(collapse) v(xone.vddc) v(xone.xcell0.q) v(xzero.xcell0.q)"
+    edge = wl_drive()[2]
+    save = f"wrdata {{0}}.txt v({edge}) v(wl0) v(collapse) v(xone.vddc) v(xone.xcell0.q) v(xzero.xcell0.q)"
     lines += [
         ".control",
         "set wr_singlescale",
@@ -185,7 +205,7 @@ def deck(header, netlist, vdd, guesses):
             f"      echo result {label}_top_fails 1",
             "      break",
             "    end",
-            f"    meas tran pulse_fall when v(pulse)={vdd / 2:g} fall=1",
+            f"    meas tran pulse_fall when v({edge})={vdd / 2:g} fall=1",
             f"    meas tran wl_fall when v(wl0)={vdd / 2:g} fall=1",
             "    let fall_delay = wl_fall - pulse_fall",
             "    echo result fall_delay $&fall_delay",
@@ -201,14 +221,8 @@ def deck(header, netlist, vdd, guesses):
             "      if flipped = 1",
             "        let high = width",
             "        " + save.format(label),
-            "        let disturbed = 0",
         ]
-        for row in range(1, 16):
-            q = row % 2
-            for column in ("xone", "xzero"):
-                node = f"v({column}.xcell{row}.q)[last]"
-                check = f"{node} < {vdd / 2:g}" if q else f"{node} > {vdd / 2:g}"
-                lines += [f"        if {check}", "          let disturbed = disturbed + 1", "        end"]
+        lines += disturbed_lines(vdd, "        ")
         lines += [
             f"        echo result {label}_disturbed $&disturbed",
             "      else",
@@ -226,8 +240,32 @@ def deck(header, netlist, vdd, guesses):
             "end",
             "",
         ]
-    lines += [".endc", ".end", ""]
+    lines += [
+        f"* the collapse floor: a collapsed write with the WL held {FLOOR_PULSE * 1e9:g} ns",
+        "let c_level = vdd",
+        f"let width = {FLOOR_PULSE}",
+    ]
+    lines += trial_lines("floor")
+    lines += [
+        "echo result floor_flipped $&flipped",
+    ]
+    lines += disturbed_lines(vdd, "")
+    lines += ["echo result floor_disturbed $&disturbed",
+              "wrdata floor.txt v(wl0) v(collapse) v(xone.vddc) v(xzero.vddc)",
+              ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def disturbed_lines(vdd, indent):
+    """Control lines that count the unselected cells of both columns that lost their data."""
+    lines = [f"{indent}let disturbed = 0"]
+    for row in range(1, 16):
+        q = row % 2
+        for column in ("xone", "xzero"):
+            node = f"v({column}.xcell{row}.q)[last]"
+            check = f"{node} < {vdd / 2:g}" if q else f"{node} > {vdd / 2:g}"
+            lines += [f"{indent}if {check}", f"{indent}  let disturbed = disturbed + 1", f"{indent}end"]
+    return lines
 
 
 def results(log):
@@ -259,7 +297,7 @@ def main():
     path = folder / "tdw.sp"
     print("tdw: finding the starting state", flush=True)
     guesses = start_guesses(netlist_lines(header, netlist, vdd), folder)
-    path.write_text(deck(header, netlist, vdd, guesses))
+    path.write_text(flat_names(deck(header, netlist, vdd, guesses), column_flat_here()))
     print("tdw: bisecting the PULSE width with and without collapse", flush=True)
     log = run_ngspice(path, folder)
     found = results(log)
@@ -283,9 +321,27 @@ def main():
                 raise MeasureError("COLLAPSE did not rise at least 150 ps before the WL")
             print(f"tdw: COLLAPSE led the WL by {lead * 1e12:.0f} ps, VDDC at the WL rise {level:.3f} V", flush=True)
 
+    # vddc_floor_v: the lowest VDDC of either column while COLLAPSE is above
+    # 90% of VDD, in a collapsed write whose WL is held FLOOR_PULSE. The falling
+    # edge of COLLAPSE couples VDDC lower for a moment before the header turns
+    # on; that dip is printed apart.
+    if found.get("floor_flipped") != 1:
+        raise MeasureError(f"the collapsed write with a {FLOOR_PULSE * 1e9:g} ns WL did not flip the cells")
+    if found.get("floor_disturbed", 1) > 0:
+        raise MeasureError(f"{found.get('floor_disturbed')} unselected cells lost their data in the "
+                           f"{FLOOR_PULSE * 1e9:g} ns collapsed write")
+    waves = read_wrdata(folder / "floor.txt", ["collapse", "xone.vddc", "xzero.vddc"])
+    vddc = numpy.minimum(waves["xone.vddc"], waves["xzero.vddc"])
+    high = ((waves["time"] >= crossing(waves["time"], waves["collapse"], 0.9 * vdd, "rise"))
+            & (waves["time"] <= crossing(waves["time"], waves["collapse"], 0.9 * vdd, "fall")))
+    floor = float(vddc[high].min())
+    print(f"tdw: VDDC lowest {floor:.3f} V while COLLAPSE is high in the {FLOOR_PULSE * 1e9:g} ns "
+          f"collapsed write, {float(vddc.min()):.3f} V as COLLAPSE falls", flush=True)
+
     print(f"tdw_collapse_ps = {tdw['collapse'] * 1e12:.2f}")
     print(f"tdw_plain_ps = {tdw['plain'] * 1e12:.2f}")
     print(f"collapse_gain_pct = {collapse_gain_pct(tdw['collapse'], tdw['plain']):.2f}")
+    print(f"vddc_floor_v = {floor:.4f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"tdw: ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s", flush=True)
 

@@ -16,7 +16,7 @@ The plan of krecalram was reviewed once before any design work, by working concr
      - A 0.7 fF skew capacitor stepped by VDD gives about 62 mV at ff, 1.32 V. A MOS capacitor that inverts scales with VDD minus Vth and spreads 37 to 73 mV over the corners.
      - blocks skew_offset
      - Overlap-only NMOS skew devices (gate is the step node, source and drain on the bitline). The plan's 0.64 fF grew to 0.72 um wide devices once the StrongARM input pair loaded the bitline, for about 50 mV at tt.
-     - ``sa_skew`` at all five corners. The repeat with the bitline at 14 and 18 fF and the crossings are not run yet (corner work).
+     - ``sa_skew`` at all five corners, on the slice timed by the control. The repeat with the bitline 25% under and over the column's was run (``sa_skew --bl-scale 0.75`` and ``1.25``, schematic, five corners) and fails: 60.1 to 79.9 mV on the lighter bitline and 35.5 to 40.0 mV on the heavier one at tt, ss and sf, because the offset goes as one over the bitline capacitance; the note on the skew offset's bitline spread in doc/ has the table. The row holds from about 0.93 to 1.12 times the schematic column's bitline (an estimate from those runs), so the drawn bitline has to stay in that band. ``make crossings`` runs ``sa_skew`` at the crossings.
    * - 2
      - With one skew device, an amplifier with -28 mV own offset calibrates on a split that is too small for the discharging direction with the skew off, so about half its reads fail.
      - risks mismatch_write_read
@@ -86,7 +86,7 @@ The first cut was reviewed once it had landed, against its netlists, benches, no
      - SAE fired on every access, so Q took each written word. No read of ``column_margin`` and only some reads of ``macro_cal`` had to move Q, so a latch that never updates would pass.
      - breaks the pin table
      - SAE is gated by the registered read. Neighbouring rows of ``column_margin`` hold opposite values, the calibration's second pair reads row 15 before row 0, and the latches start at the inverse of the first expected word. A Q that moves during a write counts as a bit error.
-     - ``macro_rw``, ``macro_cal`` and ``column_margin`` in ``signoff run``. The tests of ``tests/test_readback.py`` and ``tests/test_sequences.py`` cover the check and the read order. The run with one column's SAE held low is not run yet.
+     - ``macro_rw``, ``macro_cal`` and ``column_margin`` in ``signoff run``. The tests of ``tests/test_readback.py`` and ``tests/test_sequences.py`` cover the check and the read order. A scratch run on a copy of commit b45fc0f held one column's SAE at VSS (column 5's SAE pin in the macro, the slice's only column in ``column_margin``) and ran ``signoff sim`` at tt_1p20V_27C, schematic: ``macro_cal`` failed the search at every code (2 read errors a code), kept code 7 with FAIL and read 8 bit errors in the checkerboard, missing calibrated_bit_errors and calibration_no_fail; ``column_margin`` (samples 1 and 2) read 14 of its 28 margin reads wrong and ended in FAIL, missing mismatch_write_read, pulse_ratio and margin_calibration_no_fail. The energy read now reads row 2 after row 15, so it moves every Q as well.
    * - 13
      - Code 0 passes on every die at every corner, so every die keeps code 1 and pulse_ratio reaches 2.06 to 2.83, and the first step reaches 1.457 at ff.
      - blocks pulse_ratio and pulse_step
@@ -106,17 +106,17 @@ The first cut was reviewed once it had landed, against its netlists, benches, no
      - ``sa_skew`` drives SKEW and SAE from kit buffers, not from the control's timing.
      - the binding skew figure is not the macro's
      - The offset and the step's lead measured on the one-column slice with the control's timing.
-     - Not built yet. ``sa_skew`` still uses kit buffers.
+     - ``sa_skew`` on the slice: control_timing raises SKEW and SAE from the registered CAL, read and D, with the other columns' loads; it prints the offset and ``skew_lead_ps`` (the stepped node through 10% of VDD to SAE through 50%), a project row (above 0). On the schematic column at the five corners: offset 44.90 to 56.06 mV, lead 145 to 213 ps, met. On the first extraction of the drawn column the step nets were long and unequal and the offset split to -9.2 and 93.5 mV at tt; see the note on the column's step nets in doc/ for the fix and its run.
    * - 17
      - No bench holds the collapse floor of 0.4 to 0.7 V.
      - risks retention during writes
      - ``tdw`` prints the VDDC floor at every corner it runs, with a project row.
-     - Not built yet.
+     - ``tdw`` prints ``vddc_floor_v`` (the lowest VDDC while COLLAPSE is high, in a collapsed write with the WL held 3 ns, with no unselected cell flipped) at all five corners, and the project row collapse_floor holds it to 0.4 to 0.7 V. Schematic, ``signoff sim``: 0.491 V at tt, 0.556 at ss, 0.426 at ff, 0.548 at sf, 0.438 at fs. The lowest is ff, not fs as the review expected.
    * - 18
      - ``signoff run`` takes about three times its budget.
      - blocks every later landing
      - Profile per deck, bracket the bisections, fewer and lighter decks.
-     - The README's CPU table. The later TDW bisections of ``column_margin`` are bracketed around the die's first result. The whole run is still about 3.5 times over its 240 CPU-minutes.
+     - The README's CPU table and its profile of a ``column_margin`` sample. The later TDW bisections are bracketed around the die's first result (to 15% either side), and each TDW deck keeps only the row drivers, with the written row's selected, in place of the whole decoder (about 23% less CPU a bisection at tt, the TDW within 0.5%). Looser tolerances were tried on the margins deck at tt and not taken: trtol 20 cut the CPU by 20% but moved the kept pulse's width by -2.4%, reltol 2e-3 cut 17% and moved it -1.2%, trapezoidal integration cut 20% and moved it -3.1%. The whole run is still more than twice its 300 CPU-minutes: about 4 s of CPU a cycle on the one-column slice of about 900 transistors, 58 cycles a sample for the margins alone, so the 2 CPU-minutes a sample is not reached by these means.
 
 Supply and temperature drift after calibration
 -----------------------------------------------

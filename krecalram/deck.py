@@ -3,8 +3,14 @@
 from .spice import SpiceError, run_ngspice
 from .stimulus import PERIOD, WORD_BITS, edge_time, pin_list, q_load_lines, source_lines
 
+import functools
 import os
+import re
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+# an inner net of a column instance, e.g. xone.xsense.ql or xcol.xcell3.qb
+INNER_NET = re.compile(r"\b(x\w*)\.(xcell\d+|xsense|xpre|xwrite)\.(\w+)", re.IGNORECASE)
 
 OPTIONS = ".option method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-4 klu"
 # tighter settings for a run that stopped on a too small time step
@@ -33,24 +39,83 @@ def run_deck(deck, folder, report=None):
         return run_ngspice(deck, folder)
 
 
-def cell_ic(contents, column_path=MACRO_COLUMN, columns=range(WORD_BITS)):
+@functools.lru_cache(maxsize=None)
+def _column_is_flat(path):
+    return column_is_flat(path)
+
+
+def column_flat_here():
+    """column_is_flat() for the cells that signoff gave this bench, read once."""
+    return _column_is_flat(os.environ.get("SIGNOFF_NETLIST", ""))
+
+
+def flat_names(text, flat):
+    """Text (a deck, a line or a net name) with the column's inner nets named as the extraction names them."""
+    return INNER_NET.sub(r"\1.\2_\3", text) if flat else text
+
+
+def row_load_includes(flat):
+    """The bit cell's own file, for benches that load a row with loose cells.
+
+    The schematic column brings sram_cell with it; the extracted one does not.
+    """
+    return [f".include {ROOT / 'spice/sram_cell.sp'}"] if flat else []
+
+
+def column_is_flat(netlist=None):
+    """True when the netlist's sram_column is the extracted, flat one.
+
+    The schematic column holds instances (xcell0, xsense, ...), so an inner net
+    is xcol.xcell0.q; the extracted column is flat, and the same net is
+    xcol.xcell0_q. `netlist` defaults to the cells that signoff gives a bench.
+    """
+    path = Path(netlist or os.environ.get("SIGNOFF_NETLIST", ""))
+    if not path.is_file():
+        raise FileNotFoundError(f"cell netlist {path} not found; cannot tell how the column's inner nets are named")
+    inside = False
+    instances = False
+    for line in path.read_text().lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == "sram_column":
+            inside = True
+        elif inside and words[0] == ".ends":
+            break
+        elif inside and words[0] in ("xcell0", "xsense"):
+            instances = True
+    if not inside:
+        raise ValueError(f"no sram_column subcircuit in {path}")
+    return not instances
+
+
+def column_net(column_path, inner, flat):
+    """Name of a net inside a column instance, e.g. inner 'xcell3.q'."""
+    return f"{column_path}.{inner.replace('.', '_') if flat else inner}"
+
+
+def cell_ic(contents, column_path=MACRO_COLUMN, columns=range(WORD_BITS), flat=None):
     """.ic lines that start each cell as the row words in `contents` say."""
+    flat = column_is_flat() if flat is None else flat
     lines = []
     for row, word in enumerate(contents):
         for column in columns:
-            cell = column_path.format(column=column) + f".xcell{row}"
+            path = column_path.format(column=column)
             high, low = ("q", "qb") if (word >> column) & 1 else ("qb", "q")
-            lines.append(f".ic v({cell}.{high})={{vdd}} v({cell}.{low})=0")
+            lines.append(f".ic v({column_net(path, f'xcell{row}.{high}', flat)})={{vdd}} "
+                         f"v({column_net(path, f'xcell{row}.{low}', flat)})=0")
     return lines
 
 
-def latch_ic(word, column_path=MACRO_COLUMN, columns=range(WORD_BITS)):
+def latch_ic(word, column_path=MACRO_COLUMN, columns=range(WORD_BITS), flat=None):
     """.ic lines for the sense amplifiers' output latches."""
+    flat = column_is_flat() if flat is None else flat
     lines = []
     for column in columns:
-        latch = column_path.format(column=column) + ".xsense"
+        path = column_path.format(column=column)
         high, low = ("ql", "qlb") if (word >> column) & 1 else ("qlb", "ql")
-        lines.append(f".ic v({latch}.{high})={{vdd}} v({latch}.{low})=0")
+        lines.append(f".ic v({column_net(path, f'xsense.{high}', flat)})={{vdd}} "
+                     f"v({column_net(path, f'xsense.{low}', flat)})=0")
     return lines
 
 
@@ -107,9 +172,9 @@ def bench_deck(title, includes, body, accesses, start_state, saves, period=PERIO
 
 
 def macro_deck(title, includes, accesses, contents, latch_word, saves,
-               top="krecalram", supplies=("VDD",), header_comment=None, stdcells=STDCELLS):
+               top="krecalram", supplies=("VDD",), header_comment=None, stdcells=STDCELLS, flat=None):
     """A whole-macro testbench."""
     body = ["* macro", macro_instance(top=top, supplies=supplies)]
-    start_state = cell_ic(contents) + latch_ic(latch_word) + control_ic()
+    start_state = cell_ic(contents, flat=flat) + latch_ic(latch_word, flat=flat) + control_ic()
     return bench_deck(title, includes, body, accesses, start_state, saves,
                       supplies=supplies, header_comment=header_comment, stdcells=stdcells)

@@ -61,10 +61,15 @@ def keep_code(first_pass):
     return first_pass + 1, 0, 0
 
 
+# After the checkerboard pass Q holds row 15's word; row 2 holds its inverse, so
+# the energy read moves every Q
+ENERGY_ROW = 2
+
+
 def energy_pair(code):
     """One write and one read of a checkerboard word for the energy figure."""
-    return [write(3, checkerboard(3), code, label="energy_write"),
-            read(3, checkerboard(3), code, label="energy_read")]
+    return [write(ENERGY_ROW, checkerboard(ENERGY_ROW), code, label="energy_write"),
+            read(ENERGY_ROW, checkerboard(ENERGY_ROW), code, label="energy_read")]
 
 
 STANDBY_GAP = 11

@@ -16,6 +16,19 @@ XMI1 DRAIN1 BLB TAIL VSS sg13_lv_nmos w=6u l=0.2u ad=1.74p as=1.74p pd=12.58u ps
 * amplified, so it gets more area than the input pair
 XMN0 OUT0 OUT1 DRAIN0 VSS sg13_lv_nmos w=4u l=0.3u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMN1 OUT1 OUT0 DRAIN1 VSS sg13_lv_nmos w=4u l=0.3u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* dummies at the ends of the input pair's strip and round every two-finger
+* group of the cross-coupled NMOS, gate and outer row on VSS: the same
+* neighbours for every finger, and the same diffusion on DRAIN0 and DRAIN1
+XMDI0 TAIL VSS VSS VSS sg13_lv_nmos w=1.5u l=0.2u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMDI1 TAIL VSS VSS VSS sg13_lv_nmos w=1.5u l=0.2u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMDN0 DRAIN0 VSS VSS VSS sg13_lv_nmos w=1u l=0.3u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMDN1 DRAIN0 VSS VSS VSS sg13_lv_nmos w=1u l=0.3u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMDN2 DRAIN0 VSS VSS VSS sg13_lv_nmos w=1u l=0.3u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMDN3 DRAIN0 VSS VSS VSS sg13_lv_nmos w=1u l=0.3u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMDN4 DRAIN1 VSS VSS VSS sg13_lv_nmos w=1u l=0.3u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMDN5 DRAIN1 VSS VSS VSS sg13_lv_nmos w=1u l=0.3u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMDN6 DRAIN1 VSS VSS VSS sg13_lv_nmos w=1u l=0.3u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMDN7 DRAIN1 VSS VSS VSS sg13_lv_nmos w=1u l=0.3u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * cross-coupled PMOS
 * 1.5u: pulls the losing output back to VDD against the NAND inputs
@@ -70,8 +83,9 @@ XMS1D MS1 SKEW VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u 
 * skew devices
 * Source and drain both sit on the bitline, so the channel never inverts and
 * only the overlap capacitance couples the step into the bitline.
-* 0.72u: about 49 mV at tt with the input pair on the bitline
-XMSK0 BL STEP0 BL VSS sg13_lv_nmos w=0.72u l=0.13u ad=0.2088p as=0.2088p pd=2.02u ps=2.02u
-XMSK1 BLB STEP1 BLB VSS sg13_lv_nmos w=0.72u l=0.13u ad=0.2088p as=0.2088p pd=2.02u ps=2.02u
+* 0.78u: on the drawn column's extracted bitline (about 20 fF) 0.72u gave 38 to
+* 54 mV over ss, tt and ff; 8% more overlap centres that range in 40 to 60 mV
+XMSK0 BL STEP0 BL VSS sg13_lv_nmos w=0.78u l=0.13u ad=0.2262p as=0.2262p pd=2.14u ps=2.14u
+XMSK1 BLB STEP1 BLB VSS sg13_lv_nmos w=0.78u l=0.13u ad=0.2262p as=0.2262p pd=2.14u ps=2.14u
 
 .ends sense_amp

@@ -30,27 +30,7 @@ xcell15 BL BLB WL15 VDDC VDD VSS sram_cell
 xwrite BL BLB VDDC D WE COLLAPSE VDD VSS write_driver
 xsense BL BLB SAE SKEW D Q VDD VSS sense_amp
 
-* wire estimates: bitlines and VDDC on Metal2 along the column
-CBL BL VSS 7f
-CBLB BLB VSS 7f
-CVDDC VDDC VSS 5f
-
-* wire estimates: this column's share of each WL
-CWL0 WL0 VSS 0.25f
-CWL1 WL1 VSS 0.25f
-CWL2 WL2 VSS 0.25f
-CWL3 WL3 VSS 0.25f
-CWL4 WL4 VSS 0.25f
-CWL5 WL5 VSS 0.25f
-CWL6 WL6 VSS 0.25f
-CWL7 WL7 VSS 0.25f
-CWL8 WL8 VSS 0.25f
-CWL9 WL9 VSS 0.25f
-CWL10 WL10 VSS 0.25f
-CWL11 WL11 VSS 0.25f
-CWL12 WL12 VSS 0.25f
-CWL13 WL13 VSS 0.25f
-CWL14 WL14 VSS 0.25f
-CWL15 WL15 VSS 0.25f
+* No wire estimates here: the drawn column's wiring comes with its extracted
+* netlist, and the whole column is simulated from that (layout/sram_column.py).
 
 .ends sram_column

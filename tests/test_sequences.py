@@ -56,3 +56,13 @@ def test_margin_writes_all_flip_their_cell():
             contents[access.address] = access.data & 1
     assert writes == 28
     assert flips == 28
+
+
+def test_energy_read_moves_every_q():
+    from krecalram.stimulus import ROWS, checkerboard
+    from krecalram.sequences import checkerboard_pass, energy_pair
+    last_read = [a for a in checkerboard_pass(4) if a.is_read][-1]
+    assert last_read.address == ROWS - 1
+    energy_read = energy_pair(4)[1]
+    assert energy_read.is_read
+    assert energy_read.expect ^ last_read.expect == 0xFFFF

@@ -2,6 +2,7 @@
 """Macro testbench writer."""
 
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -11,13 +12,24 @@ from krecalram.deck import macro_deck, pin_waves
 from tools.gen_krecalram import SPLIT
 
 HEADER = "* Written by tools/gen_benches.py; edit the script, not this file."
+CONFIG = Path(__file__).resolve().parent.parent / "signoff/krecalram.toml"
+
+
+def column_drawn(config=CONFIG):
+    """True when the sign-off simulates the drawn column, whose extracted netlist is flat.
+
+    The decks name the cells' and latches' inner nets for .ic, and those names
+    differ between the schematic column and the extracted one.
+    """
+    data = tomllib.loads(Path(config).read_text())
+    return any(cell.get("name") == "sram_column" and cell.get("layout") for cell in data.get("cell", []))
 
 
 def macro_rw():
     return macro_deck(
         "krecalram writes and reads every row at code 4", ["../spice/krecalram.sp"],
         sequences.macro_rw(code=4), sequences.initial_contents("inverse_checkerboard"),
-        0x5555, pin_waves(), header_comment=HEADER)
+        0x5555, pin_waves(), header_comment=HEADER, flat=column_drawn())
 
 
 def standby():
@@ -28,7 +40,8 @@ def standby():
         "krecalram standby current and retention", ["krecalram_supplies.sp"],
         accesses, sequences.initial_contents("checkerboard"), 0xAAAA, saves,
         top="krecalram_supplies", supplies=supplies,
-        header_comment=HEADER + "\n* The macro's connections with one supply pin a block split the current.")
+        header_comment=HEADER + "\n* The macro's connections with one supply pin a block split the current.",
+        flat=column_drawn())
 
 
 def main():

@@ -2,7 +2,7 @@
 
 krecalram is a 256-bit (16 words of 16 bits) single-port 6T SRAM hard macro on IHP SG13G2 for the always-on register store of a sensor-node chip. It runs from one 1.08 to 1.32 V supply at a 50 MHz clock, reads a word within 6 ns and holds its data on a few microamps at 85 C. The wordline (WL) pulse width is set by a 3-bit code. At start-up a calibration controller steps that code up from the shortest setting, tests the first and last rows with margined accesses, and keeps the first passing code plus one. Writes are helped by a brief collapse of the column cell supply, and each StrongARM sense amplifier has two overlap-coupled skew devices that add a designed offset against the expected data on calibration reads.
 
-The circuits are hand-written SPICE at transistor level in `spice/`, one block a file, sized from gm/ID and delay tables that `tools/sizing.py` sweeps in ngspice.
+The circuits are hand-written SPICE at transistor level in `spice/`, one block a file, sized from gm/ID and delay tables that `tools/sizing.py` sweeps in ngspice. The column (`sram_column`: 16 cells, precharge, write driver with the collapse pair, sense amplifier) is drawn by one gdstk script, `layout/sram_column.py`, which writes `build/sram_column.gds` (never committed). It passes the kit's DRC and an LVS match against `spice/sram_column.sp`, and every bench simulates its capacitance-only extraction in all 16 places; the other blocks are simulated from their schematics, with estimated wire loads.
 
 ```
   CLK EN WE A[3:0] D[15:0] CODE[2:0] CAL            BIAS_EN
@@ -63,11 +63,11 @@ You need the machine's EDA tools (ngspice 45, the IHP SG13G2 kit under `$PDK_ROO
 Two commands set up a fresh machine and run the macro and the tests:
 
 ```
-make macro    # installs the Python packages, writes the netlists, runs macro_rw at tt_1p20V_27C
-make test     # the measurement code tests, then signoff run on every bench at every corner
+make macro    # installs the Python packages, draws the column, writes the netlists, runs macro_rw at tt_1p20V_27C
+make test     # the measurement code tests, then signoff run on the drawn column and on every bench at every corner
 ```
 
-`make test` is what `.ci/run` calls. Its sign-off part takes about 870 CPU-minutes, about 110 minutes on 8 cores. `make pytest` runs the measurement code tests alone, and `make bench BENCH=tdw CORNER=ss_1p08V_m40C` runs one bench at one corner.
+`make test` is what `.ci/run` calls: it draws the column, runs the tests, then `signoff run signoff/sram_column.toml` (the column's DRC, LVS, extraction, its own rows and its layout fault) and `signoff run signoff/krecalram.toml`. The sign-off needs Magic, netgen and KLayout beside ngspice, and `$PYTHON_EXE` with KLayout's Python module for the column's own rule check. Its CPU time is in the table under Benches. `make pytest` runs the measurement code tests alone, `make bench BENCH=tdw CORNER=ss_1p08V_m40C` runs one bench at one corner, and `make crossings` runs each block's shortest bench at the crossings of the ranges and the plan review's runs away from the locked corners, recording every result in `doc/crossings.md`.
 
 ## Pins
 
@@ -108,9 +108,10 @@ The whole run took 874 CPU-minutes, of which `column_margin` took 712 (100 sampl
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block; `krecalram.sp` is written by `tools/gen_krecalram.py` |
+| `layout/` | The column's gdstk script |
 | `benches/` | ngspice decks and command benches; the macro decks are written by `tools/gen_benches.py` |
 | `krecalram/` | Measurement, stimulus and ngspice helpers used by the benches |
-| `tools/` | Netlist and deck writers, the gm/ID and delay sweeps |
+| `tools/` | Netlist and deck writers, the gm/ID and delay sweeps, the column's rule check and layout plot, the crossings runner |
 | `tests/` | Tests of the measurement code; their inputs are in `tests/cases/` |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
 | `doc/` | Design review findings, notes on design failures, sizing plots |
