@@ -8,7 +8,7 @@ from pathlib import Path
 
 from krecalram import calibration, sequences
 from krecalram.deck import (OPTIONS, TIMING_REGISTERS, bench_deck, cell_ic, column_is_flat, column_net, control_ic,
-                            latch_ic, pin_waves, run_deck, stdcells_path)
+                            idle_row_loads, latch_ic, pin_waves, run_deck, stdcells_path)
 from krecalram.measure import (MeasureError, pulse_ratio, pulse_width, split_at_sae,
                                tdr_from_read, worst)
 from krecalram.readback import check_reads
@@ -68,11 +68,13 @@ def condition(text):
 def column_and_rows(selected=None):
     """The column and its WL drivers, always first so that their mismatch draws agree in every deck.
 
-    With `selected`, a row number, the decoder's predecode is left out: each
-    row's driver is there with its select inputs tied, that row's selected and
-    the others not, so the PULSE net keeps every row's load. The column's
-    controls then come from the static nets STATIC0 and STATIC1 where the deck
-    does not drive them (names that the bisection's vectors do not take).
+    With `selected`, a row number, the decoder's predecode is left out: that
+    row's driver is there with its select inputs tied on, and each of the other
+    15 rows keeps only the off pass devices that it hangs on PULSE (deck's
+    idle_row_loads), so PULSE keeps every row's load while the idle rows'
+    select logic is not simulated. Their WLs are held low. The column's controls then
+    come from the static nets STATIC0 and STATIC1 where the deck does not drive
+    them (names that the bisection's vectors do not take).
     """
     out = ["* column under test at the far end of the row",
            f"{COLUMN} " + " ".join(f"WL{r}_FAR" for r in range(ROWS))
@@ -80,8 +82,11 @@ def column_and_rows(selected=None):
     if selected is None:
         out.append("xdec AR0 AR1 AR2 AR3 PULSE " + " ".join(f"WL{r}" for r in range(ROWS)) + " VDD 0 row_decoder")
     else:
-        out += [f"xrow{r} {'STATIC0 STATIC0' if r == selected else 'STATIC1 STATIC1'} PULSE WL{r} VDD 0 decoder_row"
-                for r in range(ROWS)]
+        out.append(f"xrow{selected} STATIC0 STATIC0 PULSE WL{selected} VDD 0 decoder_row")
+        out += ["* the other rows: their off pass devices on PULSE, their WLs held low"]
+        out += idle_row_loads(os.environ["SIGNOFF_NETLIST"], {r: f"WL{r}" for r in range(ROWS) if r != selected},
+                              {"pulse": "PULSE", "vdd": "VDD", "vss": "0"}, "STATIC0", "STATIC1")
+        out += [f"Rhold_wl{r} WL{r} STATIC0 1" for r in range(ROWS) if r != selected]
     out += ["", "* WL wire and the gates of the other 15 columns"]
     for r in range(ROWS):
         out.append(f"Rwl{r} WL{r} WL{r}_FAR 6")
@@ -257,7 +262,10 @@ TDW_BRACKET = 1.15
 
 
 def tdw_deck(row, value, vdd, guess=None):
-    """A write of `value` into `row` without collapse, the PULSE width a parameter bisected in ngspice.
+    """A write of `value` into `row` without collapse, the PULSE width bisected in ngspice.
+
+    Each trial alters the delay of the end edge's pulse source and runs again
+    from the same .ic state.
 
     With a guess (the edge separation found for another cell of the die) the
     bisection starts from guess / TDW_BRACKET to guess * TDW_BRACKET, and
@@ -268,9 +276,9 @@ def tdw_deck(row, value, vdd, guess=None):
     step(sources["PRE_B"], begin, 1)
     step(sources["WE_INT"], begin, 1)
     stop = begin + 3.5e-9
-    # PULSE width param; WE_INT and precharge stay until well after the widest pulse
+    # WE_INT and precharge stay until well after the widest pulse
     out = [f"column write time, row {row}, value {value}"] + [f".include {p}" for p in includes()]
-    out += [f".include {stdcells_path()}", OPTIONS, ".param width=1n", "",
+    out += [f".include {stdcells_path()}", OPTIONS, "",
             "VVDD VDD 0 {vdd}", "VDDIO VDDIO 0 {vdd}", ""]
     # Only the written row's driver is selected; the predecode's inputs would not move
     out += column_and_rows(selected=row) + other_column_loads(data=False) + driven_lines(sources)
@@ -285,7 +293,7 @@ def tdw_deck(row, value, vdd, guess=None):
     out += ["", "* start and end edges into the pulse former",
             f"Vsrc_START src_START 0 pwl(0 0 {rise:.4g} 0 {rise + EDGE:.4g} {{vdd}})",
             "Xbuf_START XRB src_START VDDIO 0 sg13g2_buf_4",
-            f"Vsrc_END src_END 0 pwl(0 {{vdd}} {{{rise:.4g}+width}} {{vdd}} {{{rise + EDGE:.4g}+width}} 0)",
+            f"Vsrc_END src_END 0 pulse({{vdd}} 0 {rise + 1e-9:.4g} {EDGE:.4g} {EDGE:.4g} 100n 200n)",
             "Xbuf_END XD src_END VDDIO 0 sg13g2_buf_4",
             "xformer XD XRB PULSE VDD 0 pulse_former"]
     contents = [0] * ROWS
@@ -298,7 +306,10 @@ def tdw_deck(row, value, vdd, guess=None):
     half = 0.5 * vdd
     def trial(value):
         """Lines that run one write with the edge separation in vector `value`."""
-        return [f"  alterparam width = $&{value}", "  reset", f"  tran 20p {stop * 1e9:.2f}n 0 0.1n",
+        # Altering the source's delay needs no reset, which would read the whole netlist again
+        return [f"  let delay = {rise:.6g} + {value}",
+                f"  alter @vsrc_end[pulse] = [ {vdd:.6g} 0 $&delay {EDGE:.4g} {EDGE:.4g} 100n 200n ]",
+                f"  tran 20p {stop * 1e9:.2f}n 0 0.1n",
                 f"  meas tran qend find {node} at={stop * 1e9 - 0.05:.2f}n"]
 
     if guess is None:
@@ -364,6 +375,9 @@ def main():
     parser.add_argument("--operate-at", type=condition, help="supply and temperature after calibration, as 1.08,-40")
     parser.add_argument("--power-up", type=int, choices=(0, 1), default=0,
                         help="the value that every cell holds at power-up")
+    parser.add_argument("--margins-only", action="store_true",
+                        help="leave out the die's need (TDR and TDW), and so pulse_ratio, for a run that judges only "
+                             "the writes and reads")
     arguments = parser.parse_args()
     CONDITIONS.update(calibrate=arguments.calibrate_at, operate=arguments.operate_at)
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -379,20 +393,20 @@ def main():
     vdd = phase_vdd()
     failures, split, pulse = margins(folder, vdd, code)
 
-    # the need: TDR from long reads, TDW without collapse by bisection
-    tdr = tdr_all(folder, vdd)
-    tdw = tdw_all(folder, vdd)
-
     print(f"rw_fail = {failures}")
-    print(f"pulse_ratio = {pulse_ratio(pulse, tdw, tdr):.4f}")
+    if not arguments.margins_only:
+        # the need: TDR from long reads, TDW without collapse by bisection
+        tdr = tdr_all(folder, vdd)
+        tdw = tdw_all(folder, vdd)
+        print(f"pulse_ratio = {pulse_ratio(pulse, tdw, tdr):.4f}")
+        print(f"tdw_ps = {worst(tdw) * 1e12:.2f}")
+        print(f"tdr_ps = {worst(tdr) * 1e12:.2f}")
     print(f"first_pass_code = {8 if first_pass is None else first_pass}")
     print(f"cal_fail = {fail}")
     print(f"guard_lost = {guard_lost}")
     print(f"cal_code = {code}")
     print(f"split_mv = {split * 1e3:.2f}")
     print(f"pulse_ps = {pulse * 1e12:.2f}")
-    print(f"tdw_ps = {worst(tdw) * 1e12:.2f}")
-    print(f"tdr_ps = {worst(tdr) * 1e12:.2f}")
 
 
 if __name__ == "__main__":

@@ -12,61 +12,61 @@ VDDIO VDDIO 0 {vdd}
 * macro
 Xmac CLK EN WE CAL BIAS_EN A0 A1 A2 A3 CODE0 CODE1 CODE2 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 krecalram
 
-* input pins through kit buffers, changing 0.3 ns after CLK
+* input pins from sources through 1 kohm, CLK through a kit buffer, changing 0.3 ns after CLK
 Vsrc_EN src_EN 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 660.3000n {vdd} 660.3600n 0 700.0000n 0)
-Xbuf_EN EN src_EN VDDIO 0 sg13g2_buf_2
+Rsrc_EN EN src_EN 1000
 Vsrc_WE src_WE 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
-Xbuf_WE WE src_WE VDDIO 0 sg13g2_buf_2
+Rsrc_WE WE src_WE 1000
 Vsrc_CAL src_CAL 0 pwl(0.0000n 0 700.0000n 0)
-Xbuf_CAL CAL src_CAL VDDIO 0 sg13g2_buf_2
+Rsrc_CAL CAL src_CAL 1000
 Vsrc_A0 src_A0 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 360.3000n 0 360.3600n {vdd} 380.3000n {vdd} 380.3600n 0 400.3000n 0 400.3600n {vdd} 420.3000n {vdd} 420.3600n 0 440.3000n 0 440.3600n {vdd} 460.3000n {vdd} 460.3600n 0 480.3000n 0 480.3600n {vdd} 500.3000n {vdd} 500.3600n 0 520.3000n 0 520.3600n {vdd} 540.3000n {vdd} 540.3600n 0 560.3000n 0 560.3600n {vdd} 580.3000n {vdd} 580.3600n 0 600.3000n 0 600.3600n {vdd} 620.3000n {vdd} 620.3600n 0 640.3000n 0 640.3600n {vdd} 660.3000n {vdd} 660.3600n 0 700.0000n 0)
-Xbuf_A0 A0 src_A0 VDDIO 0 sg13g2_buf_2
+Rsrc_A0 A0 src_A0 1000
 Vsrc_A1 src_A1 0 pwl(0.0000n 0 60.3000n 0 60.3600n {vdd} 100.3000n {vdd} 100.3600n 0 140.3000n 0 140.3600n {vdd} 180.3000n {vdd} 180.3600n 0 220.3000n 0 220.3600n {vdd} 260.3000n {vdd} 260.3600n 0 300.3000n 0 300.3600n {vdd} 340.3000n {vdd} 340.3600n 0 380.3000n 0 380.3600n {vdd} 420.3000n {vdd} 420.3600n 0 460.3000n 0 460.3600n {vdd} 500.3000n {vdd} 500.3600n 0 540.3000n 0 540.3600n {vdd} 580.3000n {vdd} 580.3600n 0 620.3000n 0 620.3600n {vdd} 660.3000n {vdd} 660.3600n 0 700.0000n 0)
-Xbuf_A1 A1 src_A1 VDDIO 0 sg13g2_buf_2
+Rsrc_A1 A1 src_A1 1000
 Vsrc_A2 src_A2 0 pwl(0.0000n 0 100.3000n 0 100.3600n {vdd} 180.3000n {vdd} 180.3600n 0 260.3000n 0 260.3600n {vdd} 340.3000n {vdd} 340.3600n 0 420.3000n 0 420.3600n {vdd} 500.3000n {vdd} 500.3600n 0 580.3000n 0 580.3600n {vdd} 660.3000n {vdd} 660.3600n 0 700.0000n 0)
-Xbuf_A2 A2 src_A2 VDDIO 0 sg13g2_buf_2
+Rsrc_A2 A2 src_A2 1000
 Vsrc_A3 src_A3 0 pwl(0.0000n 0 180.3000n 0 180.3600n {vdd} 340.3000n {vdd} 340.3600n 0 500.3000n 0 500.3600n {vdd} 660.3000n {vdd} 660.3600n 0 700.0000n 0)
-Xbuf_A3 A3 src_A3 VDDIO 0 sg13g2_buf_2
+Rsrc_A3 A3 src_A3 1000
 Vsrc_CODE0 src_CODE0 0 pwl(0.0000n 0 700.0000n 0)
-Xbuf_CODE0 CODE0 src_CODE0 VDDIO 0 sg13g2_buf_2
+Rsrc_CODE0 CODE0 src_CODE0 1000
 Vsrc_CODE1 src_CODE1 0 pwl(0.0000n 0 700.0000n 0)
-Xbuf_CODE1 CODE1 src_CODE1 VDDIO 0 sg13g2_buf_2
+Rsrc_CODE1 CODE1 src_CODE1 1000
 Vsrc_CODE2 src_CODE2 0 pwl(0.0000n {vdd} 700.0000n {vdd})
-Xbuf_CODE2 CODE2 src_CODE2 VDDIO 0 sg13g2_buf_2
+Rsrc_CODE2 CODE2 src_CODE2 1000
 Vsrc_D0 src_D0 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
-Xbuf_D0 D0 src_D0 VDDIO 0 sg13g2_buf_2
+Rsrc_D0 D0 src_D0 1000
 Vsrc_D1 src_D1 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 700.0000n 0)
-Xbuf_D1 D1 src_D1 VDDIO 0 sg13g2_buf_2
+Rsrc_D1 D1 src_D1 1000
 Vsrc_D2 src_D2 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
-Xbuf_D2 D2 src_D2 VDDIO 0 sg13g2_buf_2
+Rsrc_D2 D2 src_D2 1000
 Vsrc_D3 src_D3 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 700.0000n 0)
-Xbuf_D3 D3 src_D3 VDDIO 0 sg13g2_buf_2
+Rsrc_D3 D3 src_D3 1000
 Vsrc_D4 src_D4 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
-Xbuf_D4 D4 src_D4 VDDIO 0 sg13g2_buf_2
+Rsrc_D4 D4 src_D4 1000
 Vsrc_D5 src_D5 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 700.0000n 0)
-Xbuf_D5 D5 src_D5 VDDIO 0 sg13g2_buf_2
+Rsrc_D5 D5 src_D5 1000
 Vsrc_D6 src_D6 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
-Xbuf_D6 D6 src_D6 VDDIO 0 sg13g2_buf_2
+Rsrc_D6 D6 src_D6 1000
 Vsrc_D7 src_D7 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 700.0000n 0)
-Xbuf_D7 D7 src_D7 VDDIO 0 sg13g2_buf_2
+Rsrc_D7 D7 src_D7 1000
 Vsrc_D8 src_D8 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
-Xbuf_D8 D8 src_D8 VDDIO 0 sg13g2_buf_2
+Rsrc_D8 D8 src_D8 1000
 Vsrc_D9 src_D9 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 700.0000n 0)
-Xbuf_D9 D9 src_D9 VDDIO 0 sg13g2_buf_2
+Rsrc_D9 D9 src_D9 1000
 Vsrc_D10 src_D10 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
-Xbuf_D10 D10 src_D10 VDDIO 0 sg13g2_buf_2
+Rsrc_D10 D10 src_D10 1000
 Vsrc_D11 src_D11 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 700.0000n 0)
-Xbuf_D11 D11 src_D11 VDDIO 0 sg13g2_buf_2
+Rsrc_D11 D11 src_D11 1000
 Vsrc_D12 src_D12 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
-Xbuf_D12 D12 src_D12 VDDIO 0 sg13g2_buf_2
+Rsrc_D12 D12 src_D12 1000
 Vsrc_D13 src_D13 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 700.0000n 0)
-Xbuf_D13 D13 src_D13 VDDIO 0 sg13g2_buf_2
+Rsrc_D13 D13 src_D13 1000
 Vsrc_D14 src_D14 0 pwl(0.0000n 0 40.3000n 0 40.3600n {vdd} 60.3000n {vdd} 60.3600n 0 80.3000n 0 80.3600n {vdd} 100.3000n {vdd} 100.3600n 0 120.3000n 0 120.3600n {vdd} 140.3000n {vdd} 140.3600n 0 160.3000n 0 160.3600n {vdd} 180.3000n {vdd} 180.3600n 0 200.3000n 0 200.3600n {vdd} 220.3000n {vdd} 220.3600n 0 240.3000n 0 240.3600n {vdd} 260.3000n {vdd} 260.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 320.3000n 0 320.3600n {vdd} 340.3000n {vdd} 340.3600n 0 700.0000n 0)
-Xbuf_D14 D14 src_D14 VDDIO 0 sg13g2_buf_2
+Rsrc_D14 D14 src_D14 1000
 Vsrc_D15 src_D15 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 60.3000n 0 60.3600n {vdd} 80.3000n {vdd} 80.3600n 0 100.3000n 0 100.3600n {vdd} 120.3000n {vdd} 120.3600n 0 140.3000n 0 140.3600n {vdd} 160.3000n {vdd} 160.3600n 0 180.3000n 0 180.3600n {vdd} 200.3000n {vdd} 200.3600n 0 220.3000n 0 220.3600n {vdd} 240.3000n {vdd} 240.3600n 0 260.3000n 0 260.3600n {vdd} 280.3000n {vdd} 280.3600n 0 300.3000n 0 300.3600n {vdd} 320.3000n {vdd} 320.3600n 0 700.0000n 0)
-Xbuf_D15 D15 src_D15 VDDIO 0 sg13g2_buf_2
+Rsrc_D15 D15 src_D15 1000
 Vsrc_BIAS_EN src_BIAS_EN 0 pwl(0.0000n {vdd} 700.0000n {vdd})
-Xbuf_BIAS_EN BIAS_EN src_BIAS_EN VDDIO 0 sg13g2_buf_2
+Rsrc_BIAS_EN BIAS_EN src_BIAS_EN 1000
 Vsrc_CLK src_CLK 0 pwl(0.0000n 0 20.0000n 0 20.0600n {vdd} 30.0000n {vdd} 30.0600n 0 40.0000n 0 40.0600n {vdd} 50.0000n {vdd} 50.0600n 0 60.0000n 0 60.0600n {vdd} 70.0000n {vdd} 70.0600n 0 80.0000n 0 80.0600n {vdd} 90.0000n {vdd} 90.0600n 0 100.0000n 0 100.0600n {vdd} 110.0000n {vdd} 110.0600n 0 120.0000n 0 120.0600n {vdd} 130.0000n {vdd} 130.0600n 0 140.0000n 0 140.0600n {vdd} 150.0000n {vdd} 150.0600n 0 160.0000n 0 160.0600n {vdd} 170.0000n {vdd} 170.0600n 0 180.0000n 0 180.0600n {vdd} 190.0000n {vdd} 190.0600n 0 200.0000n 0 200.0600n {vdd} 210.0000n {vdd} 210.0600n 0 220.0000n 0 220.0600n {vdd} 230.0000n {vdd} 230.0600n 0 240.0000n 0 240.0600n {vdd} 250.0000n {vdd} 250.0600n 0 260.0000n 0 260.0600n {vdd} 270.0000n {vdd} 270.0600n 0 280.0000n 0 280.0600n {vdd} 290.0000n {vdd} 290.0600n 0 300.0000n 0 300.0600n {vdd} 310.0000n {vdd} 310.0600n 0 320.0000n 0 320.0600n {vdd} 330.0000n {vdd} 330.0600n 0 340.0000n 0 340.0600n {vdd} 350.0000n {vdd} 350.0600n 0 360.0000n 0 360.0600n {vdd} 370.0000n {vdd} 370.0600n 0 380.0000n 0 380.0600n {vdd} 390.0000n {vdd} 390.0600n 0 400.0000n 0 400.0600n {vdd} 410.0000n {vdd} 410.0600n 0 420.0000n 0 420.0600n {vdd} 430.0000n {vdd} 430.0600n 0 440.0000n 0 440.0600n {vdd} 450.0000n {vdd} 450.0600n 0 460.0000n 0 460.0600n {vdd} 470.0000n {vdd} 470.0600n 0 480.0000n 0 480.0600n {vdd} 490.0000n {vdd} 490.0600n 0 500.0000n 0 500.0600n {vdd} 510.0000n {vdd} 510.0600n 0 520.0000n 0 520.0600n {vdd} 530.0000n {vdd} 530.0600n 0 540.0000n 0 540.0600n {vdd} 550.0000n {vdd} 550.0600n 0 560.0000n 0 560.0600n {vdd} 570.0000n {vdd} 570.0600n 0 580.0000n 0 580.0600n {vdd} 590.0000n {vdd} 590.0600n 0 600.0000n 0 600.0600n {vdd} 610.0000n {vdd} 610.0600n 0 620.0000n 0 620.0600n {vdd} 630.0000n {vdd} 630.0600n 0 640.0000n 0 640.0600n {vdd} 650.0000n {vdd} 650.0600n 0 660.0000n 0 660.0600n {vdd} 670.0000n {vdd} 670.0600n 0 680.0000n 0 680.0600n {vdd} 690.0000n {vdd} 690.0600n 0)
 Xbuf_CLK CLK src_CLK VDDIO 0 sg13g2_buf_8
 

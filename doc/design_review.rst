@@ -36,7 +36,7 @@ The plan of krecalram was reviewed once before any design work, by working concr
      - Unregistered D changes 0.13 to 0.39 ns after the edge while the write driver still uses it, and the controller's outputs move inside the 0.3 ns hold.
      - blocks calibrated_bit_errors
      - Every input but BIAS_EN is registered, the controller launches on the falling edge, and the flow constrains its ports.
-     - ``macro_rw`` and ``macro_cal`` move every input 0.3 ns after CLK through kit buffers. The controller in d_cosim and its flow are not built yet (controller work).
+     - ``macro_rw`` and ``macro_cal`` move every input 0.3 ns after CLK, from sources through 1 kohm (CLK through a kit buffer), so a pin settles within a few ps of that time, earlier than it did behind the kit buffers first used. The controller in d_cosim and its flow are not built yet (controller work).
    * - 6
      - A cell that already holds the first pattern never flips in the search, so the kept code can lie below the untried write direction and depends on power-up data.
      - risks calibrated_bit_errors

@@ -156,7 +156,7 @@ def bench_deck(title, includes, body, accesses, start_state, saves, period=PERIO
     out += [f"V{net} {net} 0 {{vdd}}" for net in supplies]
     out += ["VDDIO VDDIO 0 {vdd}", ""] + list(body) + [""]
 
-    out.append("* input pins through kit buffers, changing 0.3 ns after CLK")
+    out.append("* input pins from sources through 1 kohm, CLK through a kit buffer, changing 0.3 ns after CLK")
     out += source_lines(accesses, period=period, skip=unused_pins)
     out += ["", "* Q loads"] + q_load_lines(q_columns)
 
@@ -178,3 +178,63 @@ def macro_deck(title, includes, accesses, contents, latch_word, saves,
     start_state = cell_ic(contents, flat=flat) + latch_ic(latch_word, flat=flat) + control_ic()
     return bench_deck(title, includes, body, accesses, start_state, saves,
                       supplies=supplies, header_comment=header_comment, stdcells=stdcells)
+
+
+
+def subckt_lines(netlist, name):
+    """Ports and device lines of one subcircuit in a netlist file, continuation lines joined."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    ports, body, inside = None, [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            ports, inside = [w.lower() for w in words[2:] if "=" not in w], True
+        elif inside and words[0].lower() == ".ends":
+            return ports, body
+        elif inside:
+            body.append(words)
+    raise ValueError(f"no subcircuit {name} in {netlist}")
+
+
+def idle_row_loads(netlist, rows, nets, off_low, off_high, row="decoder_row", drive_port="pulse", wl_port="wl"):
+    """The devices that unselected rows hang on their shared drive net, without the rows' select logic.
+
+    In an unselected row every device that touches the drive port is off: an
+    NMOS gate low, a PMOS gate high, its far side on the row's WL, which the
+    row holds low. Each such device of `row` is repeated for every row in
+    `rows` (a dict from the row's number to its WL net), with its own sizes and
+    junctions, so the drive net sees what the idle rows put on it. `nets` maps
+    the row's drive and supply ports to the deck's nets; `off_low` and
+    `off_high` hold the gates off.
+    """
+    ports, body = subckt_lines(netlist, row)
+    devices = []
+    for words in body:
+        if words[0][0].lower() != "x" or len(words) < 6:
+            continue
+        model = next((w for w in words[5:] if "=" not in w), "").lower()
+        if "nmos" in model:
+            gate = off_low
+        elif "pmos" in model:
+            gate = off_high
+        else:
+            continue
+        drain, _, source, bulk = (w.lower() for w in words[1:5])
+        if drive_port not in (drain, source):
+            continue
+        far = source if drain == drive_port else drain
+        if far != wl_port:
+            raise ValueError(f"{words[0]} of {row} joins {drive_port} to {far}, not to the WL; it cannot stand idle")
+        if bulk not in nets:
+            raise ValueError(f"{words[0]} of {row} has its bulk on {bulk}, which is not mapped")
+        devices.append((words[0], drain == drive_port, gate, nets[bulk], words[5:]))
+    if not devices:
+        raise ValueError(f"no device of {row} touches {drive_port}")
+    lines = []
+    for number, wl in rows.items():
+        for name, drain_on_drive, gate, bulk, rest in devices:
+            drain, source = (nets[drive_port], wl) if drain_on_drive else (wl, nets[drive_port])
+            lines.append(" ".join([f"{name}_row{number}", drain, gate, source, bulk] + rest))
+    return lines

@@ -6,6 +6,10 @@ PERIOD = 20e-9
 INPUT_DELAY = 0.3e-9
 BIAS_DELAY = 0.2e-9
 EDGE = 60e-12
+# Source resistance of every input pin but CLK. Kit buffers here took 17% of the
+# CPU time of the one-column slice's search deck at tt, for edges that no
+# register samples.
+PIN_RESISTANCE = 1e3
 WORD_BITS = 16
 ROWS = 16
 INPUT_PINS = (["EN", "WE", "CAL"] + [f"A{i}" for i in range(4)]
@@ -91,10 +95,13 @@ def clock_points(clocked, start, period, edge):
 
 
 def source_lines(accesses, start=None, period=PERIOD, supply="VDDIO", skip=()):
-    """PWL sources behind kit buffers for every input pin.
+    """PWL sources for every input pin.
 
-    Each pin is driven by its own sg13g2_buf_2 from `supply`, so the macro
-    supply carries none of the buffers' current; CLK has a sg13g2_buf_8.
+    Each registered pin and BIAS_EN is driven from its source through
+    PIN_RESISTANCE, which only rounds the 60 ps edge on the few fF of a
+    register's input; these pins move far from the clock edge that samples
+    them. CLK has a kit sg13g2_buf_8 from `supply`, so its edge has the shape
+    of a real clock driver and the macro supply carries none of its current.
     A registered input takes its value for cycle k 0.3 ns after edge k - 1
     and holds it until 0.3 ns after edge k. BIAS_EN moves 0.2 ns after the
     edge of its own cycle. The clock pulses only in cycles whose `clock` flag
@@ -112,12 +119,12 @@ def source_lines(accesses, start=None, period=PERIOD, supply="VDDIO", skip=()):
         values = [lv[pin] for lv in levels]
         points = pwl_points(values, start, period, INPUT_DELAY, EDGE)
         lines.append(f"Vsrc_{pin} src_{pin} 0 {format_pwl(points)}")
-        lines.append(f"Xbuf_{pin} {pin} src_{pin} {supply} 0 sg13g2_buf_2")
+        lines.append(f"Rsrc_{pin} {pin} src_{pin} {PIN_RESISTANCE:g}")
 
     # pulse generator bias, not registered
     points = pwl_points([a.bias for a in accesses], start, period, BIAS_DELAY, EDGE, lead=0)
     lines.append(f"Vsrc_BIAS_EN src_BIAS_EN 0 {format_pwl(points)}")
-    lines.append(f"Xbuf_BIAS_EN BIAS_EN src_BIAS_EN {supply} 0 sg13g2_buf_2")
+    lines.append(f"Rsrc_BIAS_EN BIAS_EN src_BIAS_EN {PIN_RESISTANCE:g}")
 
     # clock
     points = clock_points([a.clock for a in accesses], start, period, EDGE)

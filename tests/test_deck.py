@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from krecalram.deck import cell_ic, column_is_flat, column_net, latch_ic
+from krecalram.deck import cell_ic, column_is_flat, column_net, idle_row_loads, latch_ic
+from krecalram.stimulus import Access, q_load_lines, source_lines
 
 CASES = Path(__file__).parent / "cases"
 
@@ -39,3 +40,38 @@ def test_start_state_uses_the_flat_names():
     assert cells == [".ic v(xcol.xcell0_q)={vdd} v(xcol.xcell0_qb)=0"]
     latch = latch_ic(0, "xcol", columns=[0], flat=True)
     assert latch == [".ic v(xcol.xsense_qlb)={vdd} v(xcol.xsense_ql)=0"]
+
+
+def test_idle_rows_keep_only_their_off_drive_devices():
+    nets = {"pulse": "PULSE", "vdd": "VDD", "vss": "0"}
+    lines = idle_row_loads(CASES / "decoder_row.spice", {1: "WL1", 2: "WL2"}, nets, "LOW", "HIGH")
+    assert lines == [
+        "XMpass_n_row1 PULSE LOW WL1 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.58p pd=2.58u ps=5.16u",
+        "XMpass_p_row1 WL1 HIGH PULSE VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u",
+        "XMpass_n_row2 PULSE LOW WL2 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.58p pd=2.58u ps=5.16u",
+        "XMpass_p_row2 WL2 HIGH PULSE VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u",
+    ]
+
+
+def test_idle_row_with_an_inner_net_is_an_error():
+    with pytest.raises(ValueError):
+        idle_row_loads(CASES / "decoder_row.spice", {1: "WL1"}, {"pulse": "PULSE", "vss": "0"}, "LOW", "HIGH",
+                       row="inner_row")
+
+
+def test_idle_row_that_is_missing_is_an_error():
+    with pytest.raises(ValueError):
+        idle_row_loads(CASES / "decoder_row.spice", {1: "WL1"}, {"pulse": "PULSE"}, "LOW", "HIGH", row="no_row")
+
+
+def test_q_loads_are_the_kit_flip_flop_and_wire():
+    lines = q_load_lines([0])
+    assert "Xload0 load_q0 load_qn0 clk_load Q0 reset_load VDDIO 0 sg13g2_dfrbp_1" in lines
+    assert "Cload0 Q0 0 10f" in lines
+
+
+def test_pins_but_the_clock_have_a_source_resistance():
+    lines = source_lines([Access(en=0), Access(en=1)], period=10e-9)
+    assert "Rsrc_EN EN src_EN 1000" in lines
+    assert "Xbuf_CLK CLK src_CLK VDDIO 0 sg13g2_buf_8" in lines
+    assert not [line for line in lines if "buf_2" in line]

@@ -102,7 +102,9 @@ def main():
            "",
            "Written by tools/crossings.py (`make crossings`); edit the script, not this file.",
            f"Run on {datetime.date.today().isoformat()} at commit {revision}"
-           + (" with changes not yet committed" if dirty else "") + ", on the schematic unless a line says extracted.",
+           + (" with changes not yet committed" if dirty else "")
+           + ", on the drawn column's extraction and the other blocks' schematics, as signoff/krecalram.toml"
+           " simulates them.",
            "Each entry is one `signoff sim` of the bench at the point, with the figures and row verdicts that it printed.",
            ""]
     sections = [(f"## {bench} at the crossings", [bench]) for bench in arguments.benches]

@@ -9,4 +9,5 @@ The first cut follows the architecture and its design review, with the departure
 | pulse_gen | Bias on from BIAS_EN | A start-up copy of the reference, four times as strong, runs for about 10 ns after the bias turns on | The leg gates hold about 0.8 pF, which the reference alone charges in some 20 ns, longer than the one cycle that BIAS_EN leads the first access. |
 | control | Cycle over by 1.2 ns at tt | PRE_B falls again about 2.6 ns after CLK at tt | SAE follows SKEW by about 250 ps at tt so that the skew step settles on the bitline, and the cycle ends only after the sense amplifiers and Q have settled at ss. Access time (2.2 ns at tt) is far inside its 6 ns limit. |
 | control | One block | `control` holds `control_timing` and the 16 data registers | The one-column margin testbench uses the timing with a single data register, which cuts its simulation time by about a sixth. |
-| sense_amp | Skew devices of about 0.64 fF | 0.72 um wide skew devices | The StrongARM input pair adds gate capacitance to the bitline, which diluted the step. |
+| sense_amp | Skew devices of about 0.64 fF | 0.78 um wide skew devices | The StrongARM input pair adds gate capacitance to the bitline, which diluted the step (0.72 um on the schematic column), and the drawn column's bitline is heavier still. |
+| benches | Kit buffers at the macro pins | CLK through a kit sg13g2_buf_8; every other pin from its source through 1 kohm | Those pins move 0.3 ns after the edge, far from the edge that samples them, and the buffers took 17% of the CPU time of the one-column slice's search deck at tt_1p20V_27C, whose access and SAE times stayed within 10 ps. The controller's own pins, through d_cosim, are still to get kit buffers. |
