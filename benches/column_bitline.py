@@ -14,24 +14,13 @@ junction: 1.4 to 1.7 fF of each figure on the second drawn column (the note
 "Column layout: the bitlines over their budget (second attempt)").
 """
 
-import os
 import sys
-from pathlib import Path
 
 from krecalram.measure import MeasureError
-from krecalram.spice import SpiceError, run_ngspice
+from krecalram.spice import SpiceError, run_ngspice, signoff_environment as environment
 
 PROBE_FREQUENCY = 1e9
 LINES = (("bl", "blb"), ("blb", "bl"))
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SpiceError(f"not run by signoff: {' '.join(missing)} unset")
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
 
 
 def deck(header, netlist, vdd, probed, held):

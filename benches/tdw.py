@@ -1,15 +1,13 @@
 """Write time of the column, with and without cell-supply collapse, and the collapse floor."""
 
-import os
 import resource
 import sys
-from pathlib import Path
 
 import numpy
 
 from krecalram.deck import column_flat_here, flat_names, row_load_includes, stdcells_path
 from krecalram.measure import MeasureError, collapse_gain_pct, crossing, pulse_width
-from krecalram.spice import SpiceError, read_wrdata, run_ngspice
+from krecalram.spice import SpiceError, read_wrdata, run_ngspice, signoff_environment as environment
 
 PULSE_START = 0.4e-9
 COLLAPSE_LEAD = 0.3e-9
@@ -26,15 +24,6 @@ MODES = (("collapse", 1), ("plain", 0))
 # over the pulse generator's maximum width (2.7 ns at ss by its netlist's sizing note)
 FLOOR_PULSE = 3e-9
 WL_PORTS = " ".join(["wl0"] + [f"wlu{row}" for row in range(1, 16)])
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SpiceError(f"not run by signoff: {' '.join(missing)} unset")
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
 
 
 def wl_drive():

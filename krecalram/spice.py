@@ -91,6 +91,16 @@ def corner_header(corner_name, seed=None):
     return "\n".join(lines) + "\n"
 
 
+def signoff_environment():
+    """The header, cell netlist, run folder and supply that signoff gives a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError(f"not run by signoff: {' '.join(missing)} unset")
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+
+
 def write_spiceinit(folder):
     """Write the .spiceinit that signoff would provide, for runs outside signoff."""
     folder = Path(folder)

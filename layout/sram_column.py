@@ -610,12 +610,7 @@ def step_band(s, sk0, sk1):
     s.rect(NWELL, 415 - 310, pbot - 310, W - 415 + 310, ptop + 310)
     s.rect(PSD, 415 - 180, pbot - 300, W - 415 + 180, ptop + 300)          # pSD.i: 0.3 beyond the gates
     # VSS: the NMOS strip's centre row onto a Metal3 rail to both edge straps
-    s.via(1, W // 2, Y_STEP_N)
-    s.box(METAL[2], W // 2, Y_STEP_N, 380, 380)
-    s.via(2, W // 2, Y_STEP_N)
-    s.rect(METAL[3], -195, Y_STEP_N - 100, W + 195, Y_STEP_N + 100)
-    s.via(3, 0, Y_STEP_N)
-    s.via(3, W, Y_STEP_N)
+    center_stack(s, Y_STEP_N, False, m1=False, m2=(380, 380))
     # STEP0 and STEP1: PMOS row down to the gap, across to the NMOS row, down to the skew device's gate pad
     y_t, y_j = y_s, nbot + 95
     for rp, rn, sk, sign in ((p.row(1), n.row(0), sk0, 1), (p.row(3), n.row(4), sk1, -1)):
@@ -695,14 +690,7 @@ def input_pair(s, ytop):
     s.via(3, 0, r0)
     # the top dummy's VSS row: a stack at the centre (its Metal2 pad 245 above the TAIL track) onto a Metal3
     # rail to both VSS straps
-    rt = st.row(len(st.rows) - 1)["y"]
-    s.box(METAL[1], W // 2, rt, 300, 300)
-    s.via(1, W // 2, rt)
-    s.box(METAL[2], W // 2, rt, 380, 380)
-    s.via(2, W // 2, rt)
-    s.rect(METAL[3], -195, rt - 100, W + 195, rt + 100)
-    s.via(3, 0, rt)
-    s.via(3, W, rt)
+    center_stack(s, st.row(len(st.rows) - 1)["y"], False, m2=(380, 380))
     tracks = [(x, min(r["y"] for r in st.rows if r["net"] == net), max(r["y"] for r in st.rows if r["net"] == net))
               for x, net in ((W // 2, "TAIL"), (1175, "DRAIN0"), (W - 1175, "DRAIN1"))]
     for x, y0, y1 in tracks:
@@ -736,12 +724,13 @@ def net_of(st):
     return st.row(0)["net"]
 
 
-def center_stack(s, y, vdd):
+def center_stack(s, y, vdd, m1=True, m2=(200, 720)):
     """Row bar at the centre to Metal3: a VDD row on to the Metal4 strap, a VSS row onto a Metal3 rail
-    across the column to both VSS straps."""
-    s.box(METAL[1], W // 2, y, 300, 300)
+    across the column to both VSS straps. `m1` adds the Metal1 landing; `m2` is the Metal2 pad's size."""
+    if m1:
+        s.box(METAL[1], W // 2, y, 300, 300)
     s.via(1, W // 2, y)
-    s.box(METAL[2], W // 2, y, 200, 720)
+    s.box(METAL[2], W // 2, y, *m2)
     s.via(2, W // 2, y)
     if vdd:
         s.box(METAL[3], W // 2, y, 380, 380)
@@ -899,18 +888,8 @@ def latch(s, ytop):
         ("c", "VSS", 1000), ("g", "OUT0", 130, 1000, 180), ("c", None, 1000), ("g", "qlb", 130, 1000, 180),
         ("c", "ql", 1000)])
     q = strip_at_top(s, W // 2, n.bottom - 210, [("c", "Q", 600), ("g", "qlb", 130, 600, 180), ("c", "VSS", 600)])
-    track = {"ql": X_QL, "qlb": X_QLB, "OUT0": X_OUT0, "OUT1": X_OUT1}
     p.spine = vdd_spine(s, p)
-    for st in (p, n, q):
-        for i, g in enumerate(st.gates):
-            pad_via(s, st, i, track[g["net"]])
-        for i, r in enumerate(st.rows):
-            if r["net"] in track:
-                via_bar(s, st, i, track[r["net"]])
-            elif r["net"] == "VSS":
-                center_stack(s, r["y"], False)
-            elif r["net"] == "Q":
-                via_bar(s, st, i, X_Q)
+    wire_strips(s, (p, n, q), {"ql": X_QL, "qlb": X_QLB, "OUT0": X_OUT0, "OUT1": X_OUT1, "Q": X_Q})
     return p, n, q, yt
 
 
@@ -921,12 +900,19 @@ def step_logic(s, ytop):
     yt = ntap_row(s, ytop - 240, 1335, W - 1335)
     inv_p = strip_at_top(s, W // 2, yt - 210, [("c", "VDD", 300), ("g", "D", 130, 300, 180), ("c", "DB", 300)])
     inv_n = strip_at_top(s, W // 2, inv_p.bottom - 620, [("c", "VSS", 300), ("g", "D", 130, 200, 180), ("c", "DB", 300)])
-    track = {"D": XD, "DB": XDB}
     s.rect(NWELL, 1095, inv_p.bottom - 310, W - 1095, ytop)
     s.rect(PSD, 1135, inv_p.bottom - 180, W - 1135, inv_p.top + 180)
     s.box(METAL[1], W // 2, inv_p.row(0)["y"], 300, 300)                 # VDD: a stack to the strap, narrow on
     stack(s, W // 2, inv_p.row(0)["y"], 1, 4, pad=(200, 720))            # Metal3 beside D's line
-    for st in (inv_p, inv_n):
+    wire_strips(s, (inv_p, inv_n), {"D": XD, "DB": XDB})
+    return inv_p, inv_n
+
+
+
+def wire_strips(s, strips, track):
+    """Each strip's gates and diffusion rows onto the Metal2 track of their net in `track`, and its VSS rows
+    down the centre stack."""
+    for st in strips:
         for i, g in enumerate(st.gates):
             pad_via(s, st, i, track[g["net"]])
         for i, r in enumerate(st.rows):
@@ -934,7 +920,6 @@ def step_logic(s, ytop):
                 via_bar(s, st, i, track[r["net"]])
             elif r["net"] == "VSS":
                 center_stack(s, r["y"], False)
-    return inv_p, inv_n
 
 
 LABELS = []
