@@ -58,7 +58,7 @@ The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/
 
 ## Getting started
 
-You need the machine's EDA tools (ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`) and the sign-off command `signoff`. The sign-off is `signoff run signoff/krecalram.toml`, and only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` passed everything except the items in `signoff/pending`.
+You need the machine's EDA tools (ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`) and the sign-off command `signoff`. The sign-off is `signoff run` on each configuration in `signoff/`: `signoff/sram_column.toml` for the drawn column and `signoff/krecalram.toml` for the macro. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` passed everything except the items in `signoff/pending`.
 
 Two commands set up a fresh machine and run the macro and the tests:
 
