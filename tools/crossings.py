@@ -6,7 +6,8 @@ fast one with the high supply and heat. The crossings pair them the other way
 (process against supply and temperature) and cross the passives' corners
 against the transistors'. Then come the plan review's runs away from the
 sign-off's own: column_margin started from all-1 contents beside its all-0
-start on the same dies, and standby at ss_1p08V_m40C. Each run is `signoff sim`
+start on the same dies, standby at ss_1p08V_m40C, and sa_skew with the bitline
+25% under and over the column's own at the five corners. Each run is `signoff sim`
 of one bench at one point, one core each, in build/crossings/; the record,
 doc/crossings.md, keeps every result, failures too.
 
@@ -45,14 +46,17 @@ POINTS = (
 
 # (bench, label, corner, samples): the calibration from both power-up contents
 # on the same dies, where writes are weakest and at typical; standby with the
-# bias dropped after the last access at the slow corner
+# bias dropped after the last access at the slow corner; the skew offset with
+# the bitline 25% under and over the column's own at every corner
 REVIEW_RUNS = (
     ("column_margin", "all-0 power-up, tt", "tt_1p20V_27C", 2),
     ("column_margin_ones", "all-1 power-up, tt", "tt_1p20V_27C", 2),
     ("column_margin", "all-0 power-up, sf", "sf_1p08V_m40C", 2),
     ("column_margin_ones", "all-1 power-up, sf", "sf_1p08V_m40C", 2),
     ("standby", "bias dropped 0.2 ns after the last access, ss", "ss_1p08V_m40C", None),
-)
+) + tuple((bench, f"bitline {label}, {corner}", corner, None)
+          for bench, label in (("sa_skew_light", "25% under the column's"), ("sa_skew_heavy", "25% over the column's"))
+          for corner in ("tt_1p20V_27C", "ss_1p08V_m40C", "ff_1p32V_85C", "sf_1p08V_m40C", "fs_1p32V_85C"))
 
 
 def command(bench, corner, vdd, temp, out, samples=None):
