@@ -106,7 +106,7 @@ The first cut was reviewed once it had landed, against its netlists, benches, no
      - ``sa_skew`` drives SKEW and SAE from kit buffers, not from the control's timing.
      - the binding skew figure is not the macro's
      - The offset and the step's lead measured on the one-column slice with the control's timing.
-     - ``sa_skew`` on the slice: control_timing raises SKEW and SAE from the registered CAL, read and D, with the other columns' loads; it prints the offset and ``skew_lead_ps`` (the stepped node through 10% of VDD to SAE through 50%), a project row (above 0). On the schematic column at the five corners: offset 44.90 to 56.06 mV, lead 145 to 213 ps, met. On the first extraction of the drawn column the step nets were long and unequal and the offset split to -9.2 and 93.5 mV at tt; see the note on the column's step nets in doc/ for the fix and its run.
+     - ``sa_skew`` on the slice: control_timing raises SKEW and SAE from the registered CAL, read and D, with the other columns' loads; it prints the offset and ``skew_lead_ps`` (the stepped node through 10% of VDD to SAE through 50%), a project row (above 0). On the schematic column at the five corners: offset 44.90 to 56.06 mV, lead 145 to 213 ps, met. On the first extraction of the drawn column the step nets were long and unequal and the offset split to -9.2 and 93.5 mV at tt; see the note on the column's step nets in doc/ for the fix and its run. In the clean-clone run of 93f50cf (``.ci/run``, extracted column, five corners): offset 40.89 to 57.07 mV and lead 148.7 to 218.0 ps, met; the lowest offset is at ss.
    * - 17
      - No bench holds the collapse floor of 0.4 to 0.7 V.
      - risks retention during writes
@@ -116,7 +116,12 @@ The first cut was reviewed once it had landed, against its netlists, benches, no
      - ``signoff run`` takes about three times its budget.
      - blocks every later landing
      - Profile per deck, bracket the bisections, fewer and lighter decks.
-     - The README's CPU table and its profile of a ``column_margin`` sample. The later TDW bisections are bracketed around the die's first result (to 15% either side), and each TDW deck keeps only the row drivers, with the written row's selected, in place of the whole decoder (about 23% less CPU a bisection at tt, the TDW within 0.5%). Looser tolerances were tried on the margins deck at tt and not taken: trtol 20 cut the CPU by 20% but moved the kept pulse's width by -2.4%, reltol 2e-3 cut 17% and moved it -1.2%, trapezoidal integration cut 20% and moved it -3.1%. The whole run is still more than twice its 300 CPU-minutes: about 4 s of CPU a cycle on the one-column slice of about 900 transistors, 58 cycles a sample for the margins alone, so the 2 CPU-minutes a sample is not reached by these means.
+     - The README's CPU table and its profile of a ``column_margin`` sample. The later TDW bisections are bracketed around the die's first result (to 15% either side), and each TDW deck keeps only the row drivers, with the written row's selected, in place of the whole decoder (about 23% less CPU a bisection at tt, the TDW within 0.5%). Looser tolerances were tried on the margins deck at tt and not taken: trtol 20 cut the CPU by 20% but moved the kept pulse's width by -2.4%, reltol 2e-3 cut 17% and moved it -1.2%, trapezoidal integration cut 20% and moved it -3.1%. The whole run is still more than twice its 300 CPU-minutes: about 4 s of CPU a cycle on the one-column slice of about 900 transistors, 58 cycles a sample for the margins alone, so the 2 CPU-minutes a sample is not reached by these means. Then the TDW decks kept only the written row's driver and the idle rows' off pass devices and altered the end edge between trials without re-reading the netlist (33 s in place of 96 s a sample at tt, TDW within 0.8% at nominal and -2.1 to +1.0% on a die with mismatch), and every pin but CLK was driven through 1 kohm in place of a kit buffer (17% less on the search deck); tolerance trials are in the note on the sign-off's CPU profile. The clean-clone run of 93f50cf took about 740 CPU-minutes of run time (an upper bound: other simulations shared the machine for its first hour), still over the 300; ``run_cost`` stays on the pending list.
+   * - 19
+     - In the clean-clone run of 93f50cf, four dies of ``column_margin`` at ss_1p08V_m40C failed the calibration or 12 to 13 margin accesses, and ``column_drift`` seed 1 at ss failed. The control's registers took the next cycle's data: CK rose 0.37 ns after the CLK pin at ss, later than the pins' 0.3 ns hold.
+     - breaks mismatch_write_read and the calibration rows
+     - The clock drivers of ``control_timing`` from 1.5u/3u to 6u/12u (CK 0.15 ns after the CLK pin at ss); see the note on the control registers' hold time in doc/.
+     - ``signoff sim`` of ``column_margin`` at ss_1p08V_m40C, seeds 1, 4, 5, 11, 12, 13 and 20 (the dies that failed), extracted column: every die calibrated and kept code 1 with rw_fail 0. The whole sign-off is in the README's results.
 
 Supply and temperature drift after calibration
 -----------------------------------------------
