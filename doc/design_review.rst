@@ -121,7 +121,7 @@ The first cut was reviewed once it had landed, against its netlists, benches, no
      - In the clean-clone run of 93f50cf, four dies of ``column_margin`` at ss_1p08V_m40C failed the calibration or 12 to 13 margin accesses, and ``column_drift`` seed 1 at ss failed. The control's registers took the next cycle's data: CK rose 0.37 ns after the CLK pin at ss, later than the pins' 0.3 ns hold.
      - breaks mismatch_write_read and the calibration rows
      - The clock drivers of ``control_timing`` from 1.5u/3u to 6u/12u (CK 0.15 ns after the CLK pin at ss); see the note on the control registers' hold time in doc/.
-     - ``signoff sim`` of ``column_margin`` at ss_1p08V_m40C, seeds 1, 4, 5, 11, 12, 13 and 20 (the dies that failed), extracted column: every die calibrated and kept code 1 with rw_fail 0. The whole sign-off is in the README's results.
+     - The search deck of seed 1 at ss rerun with the new sizes: the register took the right data (see the note). ``column_margin`` at ss_1p08V_m40C on seven other dies (``signoff sim --seed``, mismatch seeds 10001, 40001, 50001, 110001, 120001, 130001 and 200001), extracted column: each calibrated and kept code 1 with rw_fail 0. In the clean-clone run of 5ca9104 (``.ci/run``) every one of the 100 dies of ``column_margin``, seeds 1 to 20 at each corner, calibrated (first passing code 0 or 1) with rw_fail 0, and the six dies of ``column_drift`` passed.
 
 Supply and temperature drift after calibration
 -----------------------------------------------

@@ -26,21 +26,21 @@ The circuits are hand-written SPICE at transistor level in `spice/`, one block a
 
 ## Results
 
-The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/table.md`) when `.ci/run` ran on a clean clone of the commit that gates the sense enable by the registered read, on 2026-12-24, with an empty HOME. Every figure comes from the schematic, with estimated wire loads; no block is drawn yet, so the rows marked extracted column are still judged on the schematic column. The model and controller rows are not built yet, and the two missed rows are on `signoff/pending` with their reasons. That run took 874 CPU-minutes, 111 minutes on 8 cores, and ended in SIGNOFF OPEN. The commit after it brackets the TDW bisections of `column_margin` around the die's first result; that change was run on two samples at each of tt_1p20V_27C, sf_1p08V_m40C and fs_1p32V_85C and on `column_drift`, not in a whole sign-off run.
+The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/table.md`) when `.ci/run` ran on a clean clone of commit 5ca9104 (the control's faster clock drivers) on 2026-12-25, with an empty HOME. Every bench simulates the drawn column's capacitance-only extraction in all 16 places and the other blocks' schematics with estimated wire loads; signoff's status words 'on the schematic' refer to those other blocks. The model and controller rows are not built yet, and the missed rows are on `signoff/pending` with their reasons. The macro's sign-off ended in SIGNOFF OPEN, as did the drawn column's, and the whole `.ci/run` took 148 minutes on 8 cores (exit 0); other simulations shared the machine for parts of it (seven from 09:10 to 09:22 and five at low priority from 09:42 to 10:22), and the decks that do not include the control ran about 1.5 times slower than the same decks in the run of 93f50cf, so its times are upper bounds. The run before it, of 93f50cf, failed at ss_1p08V_m40C on the control registers' hold time (see the note in doc/).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Bit errors, every row written and read at a pin-set code, 50 MHz | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | Bit errors on the full 16-row pattern after start-up calibration | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
-| Read access time, clock to data out, at the calibrated code (extracted column) | at most 6 | 3.4857 | ns | ss_1p08V_m40C | 1.5875 | 3.4857 | met on the schematic |
+| Read access time, clock to data out, at the calibrated code (extracted column) | at most 6 | 3.4459 | ns | ss_1p08V_m40C | 1.5763 | 3.4459 | met on the schematic |
 | Failed write or read-back at the calibrated code, skew off, collapse on (extracted column) | at most 0 | 0 | count | tt_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
-| Calibrated pulse over the larger of worst TDW without collapse and worst TDR | at most 2 | 2.8138 |  | fs_1p32V_85C sample 20 | 1.7431 | 2.8138 | missed on the schematic |
-| TDW shortening by cell-supply collapse | at least 20 | 23.05 | % | ss_1p08V_m40C | 23.05 | 23.05 | met on the schematic |
-| Designed sense-amplifier offset with the calibration skew device on | at least 40, at most 60 | 55.88 | mV | ff_1p32V_85C | 44.87 | 55.88 | met on the schematic |
-| Ratio of each wordline pulse width to the one of the code below | at least 1.3, at most 1.4 | 1.4771 |  | ff_1p32V_85C | 1.2988 | 1.4771 | missed on the schematic |
-| Energy per access, mean of one read and one write of a checkerboard word, controller excluded | at most 8 | 3.8078 | pJ | tt_1p20V_27C | 3.8078 | 3.8078 | met on the schematic |
-| Standby current of array and periphery, clocks stopped, pulse generator bias off | at most 6 | 1.7408 | uA | ff_1p32V_85C | 1.7239 | 1.7408 | met on the schematic |
-| Standby current at typical, 27 C | at most 0.1 | 0.08057 | uA | tt_1p20V_27C | 0.07596 | 0.08057 | met on the schematic (stretch) |
+| Calibrated pulse over the larger of worst TDW without collapse and worst TDR | at most 2 | 2.6248 |  | fs_1p32V_85C sample 17 | 1.7034 | 2.6248 | missed on the schematic |
+| TDW shortening by cell-supply collapse | at least 20 | 22.33 | % | ss_1p08V_m40C | 22.33 | 22.33 | met on the schematic |
+| Designed sense-amplifier offset with the calibration skew device on | at least 40, at most 60 | 41.03 | mV | ss_1p08V_m40C | 41.03 | 57.09 | met on the schematic |
+| Ratio of each wordline pulse width to the one of the code below | at least 1.3, at most 1.4 | 1.4627 |  | ff_1p32V_85C | 1.2996 | 1.4627 | missed on the schematic |
+| Energy per access, mean of one read and one write of a checkerboard word, controller excluded | at most 8 | 4.6499 | pJ | tt_1p20V_27C | 4.6499 | 4.6499 | met on the schematic |
+| Standby current of array and periphery, clocks stopped, pulse generator bias off | at most 6 | 3.2759 | uA | ff_1p32V_85C | 3.262 | 3.2759 | met on the schematic |
+| Standby current at typical, 27 C | at most 0.1 | 0.10759 | uA | tt_1p20V_27C | 0.09907 | 0.10759 | missed on the schematic (stretch) |
 | Model access time against the extracted column's, at the calibrated code | at most 15 |  | % |  |  |  | not measured |
 | Failed checks of the controller's self-checking bench around the model | at most 0 |  | count |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  | count |  |  |  | not measured |
@@ -52,56 +52,39 @@ The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/
 | First passing code of the calibration search | at most 6 | 0 |  | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | Calibration of a die with mismatch that found no passing code (FAIL) | at most 0 | 0 | count | tt_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
 | Calibration of a die with mismatch that passed only at code 7 (GUARD_LOST) | at most 0 | 0 | count | tt_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
-| First passing code of a die with mismatch | at most 6 | 0 |  | tt_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
+| First passing code of a die with mismatch | at most 6 | 1 |  | sf_1p08V_m40C sample 2 | 0 | 1 | met on the schematic |
 | Bit errors reading the pattern back after the standby gaps | at most 0 | 0 | bits | ff_1p32V_85C | 0 | 0 | met on the schematic |
 | Failed write or read-back after calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C, skew off, collapse on | at most 0 | 0 | count | ss_1p08V_m40C sample 1 | 0 | 0 | met on the schematic |
+| Lead of the calibration skew step over the sense enable: step node at 10% of VDD to SAE at 50%, column slice timed by the control | at least 0 | 148.32 | ps | ff_1p32V_85C | 148.32 | 217.37 | met on the schematic |
+| Lowest column cell supply while COLLAPSE is high, in a collapsed write with the WL held 3 ns | at least 0.4, at most 0.7 | 0.4334 | V | ff_1p32V_85C | 0.4334 | 0.5696 | met on the schematic |
 
-## Getting started
+The drawn column's own configuration, `signoff/sram_column.toml`, in the same run (extracted column):
 
-You need the machine's EDA tools (ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`) and the sign-off command `signoff`. The sign-off is `signoff run` on each configuration in `signoff/`: `signoff/sram_column.toml` for the drawn column and `signoff/krecalram.toml` for the macro. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` passed everything except the items in `signoff/pending`.
-
-Two commands set up a fresh machine and run the macro and the tests:
-
-```
-make macro    # installs the Python packages, draws the column, writes the netlists, runs macro_rw at tt_1p20V_27C
-make test     # the measurement code tests, then signoff run on the drawn column and on every bench at every corner
-```
-
-`make test` is what `.ci/run` calls: it draws the column, runs the tests, then `signoff run signoff/sram_column.toml` (the column's DRC, LVS, extraction, its own rows and its layout fault) and `signoff run signoff/krecalram.toml`. The sign-off needs Magic, netgen and KLayout beside ngspice, and `$PYTHON_EXE` with KLayout's Python module for the column's own rule check. Its CPU time is in the table under Benches. `make pytest` runs the measurement code tests alone, `make bench BENCH=tdw CORNER=ss_1p08V_m40C` runs one bench at one corner, and `make crossings` runs each block's shortest bench at the crossings of the ranges and the plan review's runs away from the locked corners, recording every result in `doc/crossings.md`.
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| CLK | input | An access starts at the rising edge |
-| EN | input | Access in this cycle |
-| WE | input | 1 writes, 0 reads |
-| A[3:0] | input | Row address |
-| D[15:0] | input | Write data; on a calibration read, the expected data |
-| Q[15:0] | output | Read data, valid within 6 ns of the rising edge, held until the next read |
-| CODE[2:0] | input | WL pulse code, 0 is the shortest |
-| CAL | input | Calibration access: write without collapse, read with the skew on |
-| BIAS_EN | input | Pulse generator bias, high from one cycle before the first access to one cycle after the last |
-| VDD, VSS | supply | One supply for cells and periphery |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bitline capacitance of the drawn column, BL at the read state | at least 14, at most 18 | 20.317 | fF | sf_1p08V_m40C | 20.018 | 20.317 | missed |
+| N+ Activ in the PWell farther than LU.b (20 um) from a substrate tie | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
+| P+ Activ in an NWell farther than LU.a (20 um) from a tie in that NWell | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
+| Metal1 to Metal5 spacings under M1.e, M1.f, Mn.e or Mn.f beside a wide line | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
 
 Every input but BIAS_EN is registered at the rising edge of CLK (0.5 ns setup, 0.3 ns hold). In standby, CLK and EN rest low and BIAS_EN is low.
 
 ## Benches
 
-Each bench below runs at every corner that its rows name. Each ngspice run takes one core, so the CPU time of a run is the time from its first file to its last in the run folders of the sign-off run named under Results, where eight runs shared the eight cores. `tdw` runs at ss_1p08V_m40C alone, so its figure is from there. The plan column is the budget of the architecture.
+Each bench below runs at every corner that its rows name. Each ngspice run takes one core, so the CPU time of a run is the time from its first file to its last in the run folders of the sign-off run named under Results (for `standby`, the CPU time that the process list showed near its end), where eight runs shared the eight cores. That run shared the machine with other simulations for part of its time and its decks ran about 1.5 times slower than the same decks of the run of 93f50cf, so these figures are upper bounds. The plan column is the budget of the architecture.
 
 | Bench | Form | What it does | CPU at tt | Slowest corner | Plan |
 |---|---|---|---|---|---|
-| `macro_rw` | deck | krecalram at code 4 by pin, the 16 rows written with a 2-D checkerboard and read back | 12.0 min | tt only | 10 min |
-| `macro_cal` | command | the calibration search by pin, the checkerboard at the kept code, one write and one read for energy | 15.9 min | 24.1 min at ss | 30 min |
-| `column_margin` | command | one column of a die with mismatch: calibration on rows 0 and 15, rows 1 to 14 written with collapse and read with the skew off, TDR and TDW | 7.2 min a sample (6.8 with the bracketed TDW) | 7.3 min a sample at fs | 90 s a sample |
-| `column_drift` | command | `column_margin` calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C | none | 7.1 min a sample | none |
-| `tdw` | command | TDW of the nominal column with and without collapse | ss only | 1.0 min | 60 s |
-| `sa_skew` | command | split that flips the sense amplifier with each skew device on | 1.0 min | 1.1 min at ff | 60 s |
-| `pulse_steps` | deck | control, pulse_gen, row_decoder and one loaded row at all 8 codes | 1.4 min | 1.6 min at ss | 3 min |
-| `standby` | deck | two standby gaps with BIAS_EN dropped 0.2 ns after the last access, then every row read back | 8.2 min | 7.8 min at ff | 5 min |
+| `macro_rw` | deck | krecalram at code 4 by pin, the 16 rows written with a 2-D checkerboard and read back | 21.0 min | tt only | 10 min |
+| `macro_cal` | command | the calibration search by pin, the checkerboard at the kept code, one write and one read for energy | 27.0 min | 36.6 min at ss | 30 min |
+| `column_margin` | command | one column of a die with mismatch: calibration on rows 0 and 15, rows 1 to 14 written with collapse and read with the skew off, TDR and TDW | 8.0 min a sample | 9.8 min a sample at sf | 90 s a sample |
+| `column_drift` | command | `column_margin` calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C, writes and reads only | none | 6.4 min a sample at ss | none |
+| `tdw` | command | TDW of the nominal column with and without collapse, and the collapse floor | 1.7 min | 1.8 min at ss | 60 s |
+| `sa_skew` | command | split that flips the sense amplifier with each skew device on, on the slice timed by the control | 4.6 min | 4.6 min at ss | 60 s |
+| `pulse_steps` | deck | control, pulse_gen, row_decoder and one loaded row at all 8 codes | 2.5 min | 2.5 min at tt | 3 min |
+| `standby` | deck | two standby gaps with BIAS_EN dropped 0.2 ns after the last access, then every row read back | about 10.7 min | about 10.7 min at ff | 5 min |
 
-The whole run took 874 CPU-minutes, of which `column_margin` took 712 (100 samples) and `column_drift` 42. `column_margin` runs about 4.5 times over its plan, and the whole run about 3.6 times over the plan's 240 CPU-minutes. In a sample at tt the 58 cycles of writes and reads take about 4 minutes, at about 4 s of CPU a cycle, almost all of it in device evaluation, the calibration search about 1 minute, the two TDR reads 30 s, and the six TDW bisections about 2 minutes (about 1.6 minutes once bracketed). The rows `drift_write_read` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
+The whole run took about 1130 CPU-minutes of run time on these terms, of which `column_margin` took 849 (100 samples), against the plan's 300; the run of 93f50cf, whose first hour also shared the machine, took about 840. In a `column_margin` sample at fs in the later run the search took 73 s, the 58 write and read cycles of the margins 334 s, the two TDR reads 58 s and the six TDW bisections 50 s; the same sample in the run of 93f50cf took 50, 218, 32 and 34 s. The note on the sign-off's CPU profile in doc/ has the profile and the tolerance trials. The rows `drift_write_read`, `skew_lead`, `collapse_floor` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
 
 ## Files
 

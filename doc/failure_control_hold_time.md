@@ -12,4 +12,4 @@ The pins' 0.3 ns hold is the specification's, so the register's hold time at ss 
 
 ## Fix
 
-The two clock drivers of `control_timing` went from 1.5u/3u to 6u/12u. The same search deck of seed 1 at ss, rerun with the new sizes (schematic control, extracted column), brought CK past 0.65 V 154 ps after the CLK pin's mid-point, D moved 208 ps after it, and the register took 0 at the 30 ns edge as it should. The dies that failed were run again with `signoff sim` at ss; the result is in the design review's table (finding 19).
+The two clock drivers of `control_timing` went from 1.5u/3u to 6u/12u. The same search deck of seed 1 at ss, rerun with the new sizes (schematic control, extracted column), brought CK past 0.65 V 154 ps after the CLK pin's mid-point, D moved 208 ps after it, and the register took 0 at the 30 ns edge as it should. Seven other dies at ss (`signoff sim --seed`, which draws seeds apart from the sign-off's 1 to 20) then calibrated and passed their margins; in the clean-clone run of 5ca9104 every die of the sign-off, seeds 1 to 20 at each corner, calibrated with no failed access.
