@@ -76,7 +76,7 @@ Xsk sf si ckb ck vdd vss ctl_tg
 + AR0 AR1 AR2 AR3 CR0 CR1 CR2 CK CKB ACT START PRE_B WE_INT COLLAPSE SAE SKEW VDD VSS
 
 * clock drivers
-* 6u/12u: 27 registers, four transmission gates each, about 90 fF a phase
+* 6u/12u: 26 registers, four transmission gates each, about 90 fF a phase
 * with wire. A register's master stays open until CK rises, so CK's delay
 * after CLK is the registers' hold time: about 0.15 ns at ss_1p08V_m40C with
 * these sizes, against the pins' 0.3 ns (1.5u/3u gave 0.37 ns, and dies with
