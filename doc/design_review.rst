@@ -91,7 +91,7 @@ The first cut was reviewed once it had landed, against its netlists, benches, no
      - Code 0 passes on every die at every corner, so every die keeps code 1 and pulse_ratio reaches 2.06 to 2.83, and the first step reaches 1.457 at ff.
      - blocks pulse_ratio and pulse_step
      - Start and end edges to a WL driver per row, and the ladder moved down.
-     - Not built yet. Both rows are on the pending list with their figures.
+     - Not on main. Tried on a branch (see the note on the pulse path as edges in doc/): a start node pulled down by a fixed device met the steps on a block testbench (1.306 to 1.383) but in ``pulse_steps`` with the control its code 0 formed no WL at the cold corners; both edges from one node at two thresholds (``pulse_steps`` at the five corners) compressed the ladder to 2.3 from code 0 to code 7, because a CMOS detector's threshold on a falling node cannot be placed far enough up the rail; a replica start node pulled by leg units held steps 1 to 6 within 1.293 to 1.386 at the five corners but step 0 at 1.367 to 1.519, because the legs sag the timing node by a code-dependent amount before its release. Both rows stay on the pending list with the first cut's figures; the note names the next design.
    * - 14
      - Legs of 0.59 to 3.28 um at 2 um give a step sigma of 1.2 to 2.7%.
      - risks pulse_ratio
@@ -116,7 +116,7 @@ The first cut was reviewed once it had landed, against its netlists, benches, no
      - ``signoff run`` takes about three times its budget.
      - blocks every later landing
      - Profile per deck, bracket the bisections, fewer and lighter decks.
-     - The README's CPU table and its profile of a ``column_margin`` sample. The later TDW bisections are bracketed around the die's first result (to 15% either side), and each TDW deck keeps only the row drivers, with the written row's selected, in place of the whole decoder (about 23% less CPU a bisection at tt, the TDW within 0.5%). Looser tolerances were tried on the margins deck at tt and not taken: trtol 20 cut the CPU by 20% but moved the kept pulse's width by -2.4%, reltol 2e-3 cut 17% and moved it -1.2%, trapezoidal integration cut 20% and moved it -3.1%. The whole run is still more than twice its 300 CPU-minutes: about 4 s of CPU a cycle on the one-column slice of about 900 transistors, 58 cycles a sample for the margins alone, so the 2 CPU-minutes a sample is not reached by these means. Then the TDW decks kept only the written row's driver and the idle rows' off pass devices and altered the end edge between trials without re-reading the netlist (33 s in place of 96 s a sample at tt, TDW within 0.8% at nominal and -2.1 to +1.0% on a die with mismatch), and every pin but CLK was driven through 1 kohm in place of a kit buffer (17% less on the search deck); tolerance trials are in the note on the sign-off's CPU profile. The clean-clone run of 93f50cf took about 740 CPU-minutes of run time (an upper bound: other simulations shared the machine for its first hour), still over the 300; ``run_cost`` stays on the pending list.
+     - The README's CPU table and its profile of a ``column_margin`` sample. The later TDW bisections are bracketed around the die's first result (to 15% either side), and each TDW deck keeps only the row drivers, with the written row's selected, in place of the whole decoder (about 23% less CPU a bisection at tt, the TDW within 0.5%). Looser tolerances were tried on the margins deck at tt and not taken: trtol 20 cut the CPU by 20% but moved the kept pulse's width by -2.4%, reltol 2e-3 cut 17% and moved it -1.2%, trapezoidal integration cut 20% and moved it -3.1%. The whole run is still more than twice its 300 CPU-minutes: about 4 s of CPU a cycle on the one-column slice of about 900 transistors, 58 cycles a sample for the margins alone, so the 2 CPU-minutes a sample is not reached by these means. Then the TDW decks kept only the written row's driver and the idle rows' off pass devices and altered the end edge between trials without re-reading the netlist (33 s in place of 96 s a sample at tt, TDW within 0.8% at nominal and -2.1 to +1.0% on a die with mismatch), and every pin but CLK was driven through 1 kohm in place of a kit buffer (17% less on the search deck); tolerance trials are in the note on the sign-off's CPU profile. The clean-clone run of 93f50cf took about 840 CPU-minutes of run time (an upper bound: other simulations shared the machine for its first hour), still over the 300; ``run_cost`` stays on the pending list. The note on the sign-off's CPU profile shows why the budget is out of reach for this bench: device evaluation is 92% of a slice deck's CPU, and the column and pulse generator alone, which every form of the bench keeps, would cost about 2.9 CPU-minutes a sample over its 70 cycles and its need runs.
    * - 19
      - In the clean-clone run of 93f50cf, four dies of ``column_margin`` at ss_1p08V_m40C failed the calibration or 12 to 13 margin accesses, and ``column_drift`` seed 1 at ss failed. The control's registers took the next cycle's data: CK rose 0.37 ns after the CLK pin at ss, later than the pins' 0.3 ns hold.
      - breaks mismatch_write_read and the calibration rows

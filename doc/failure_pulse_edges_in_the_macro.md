@@ -32,4 +32,36 @@ The far-end WL width was within 5 ps of the edge separation at every point. Ever
 - Code 0 at most about 72 ps at ff, under the cell's TDW there (81 to 84 ps in `column_margin` at ff_1p32V_85C in the clean-clone run named in the README), and at least about 90 ps at sf, over the row driver's shortest full WL (76 ps). The ladder itself moves little over the corners (code 1 is 1.22 times longer at sf than at ff), which leaves a narrow window.
 - A start reference that is released the same way as the timing node. The plan for the next attempt is to take both edges from the one timing node at two thresholds (start at a high one, end at a low one), so that the release of the precharge lies before the measured interval and the width is the node's capacitance times the threshold difference over the leg current. The present start node, pulled down by one 0.332u NMOS after T, does not track the legs' release.
 
+## Both edges from the one timing node at two thresholds: failed
+
+Tried on the branch `pulse-edges` (its second commit): the start node and its 0.332u pull-down removed, and both detectors on the timing node X, the start one a NAND2 of 0.3u NMOS and 3u PMOS (meant to trip high on the rail), the end one of 1.5u NMOS and 0.6u PMOS (meant to trip low). `pulse_steps` at the five corners (`signoff sim signoff/krecalram.toml pulse_steps --corner C` on that commit, schematic blocks):
+
+| Corner | far-end WL width, codes 0 to 7 (ps) | steps 0 to 6 |
+|---|---|---|
+| tt_1p20V_27C | 122 132 134 151 168 194 231 283 | 1.075 1.017 1.130 1.115 1.154 1.190 1.224 |
+| ss_1p08V_m40C | 171 187 203 218 237 267 284 318 | 1.097 1.083 1.075 1.089 1.126 1.065 1.118 |
+| ff_1p32V_85C | 100 103 120 147 183 233 292 376 | 1.037 1.157 1.225 1.250 1.268 1.255 1.289 |
+| sf_1p08V_m40C | 134 143 152 166 184 202 222 259 | 1.071 1.063 1.089 1.106 1.100 1.101 1.164 |
+| fs_1p32V_85C | 114 119 138 163 197 249 310 396 | 1.045 1.158 1.182 1.209 1.262 1.244 1.278 |
+
+Cause, from the nodes of the tt run (a copy of its deck writing the pulse path's nodes): a CMOS gate on a falling node cannot trip above VDD less the PMOS threshold, however wide its PMOS, nor below the NMOS threshold, however wide its NMOS, and the ratioed start detector is slow besides (its 0.3u stack pulls against nothing while its PMOS turns on late). Its output crossed mid-rail when X was at about 0.39 V for code 0 and 0.44 V for code 7, the end detector's at about 0.32 V and 0.34 V: some 0.1 V apart, where the plan wanted most of the rail. The interval that scales with the leg current is then a small part of each width (code 7 over code 0 is 2.3, not 8), and the detectors' and chains' fixed delays (about 100 ps) dominate. At 1.08 V and -40 C the window between the two thresholds closes further. Two thresholds on one node do not work at this supply; the start has to come from a second node whose fall tracks the legs (a replica node discharged by a fixed fraction of the code's current, or X's own release seen through a matched detector), or the code-0 target has to move up so that the cold corners' release delay is a small part of it.
+
+## A replica start node pulled by leg units: closer, step 0 not held
+
+The start node XR made a scaled replica of X (third commit of the branch): released by the same T, pulled down by 16 leg units on the same bias and switched on with the always-on segment, its precharge PMOS scaled with its units (1.9u against X's 8u for 66), so that its fall tracks the legs' current over the corners. X got a 5.3u by 5.1u MIM so that XR falls in a fraction of code 0's time, the reference resistor went from 90u to 35u long (about 2.6 times the unit current) to bring code 0 back down, and the counts became 66, 47, 36, 27, 20, 15, 11 and 8. `pulse_steps` at the five corners on that commit (schematic blocks):
+
+| Corner | far-end WL width, codes 0 to 7 (ps) | steps 0 to 6 |
+|---|---|---|
+| tt_1p20V_27C | 104 146 189 253 343 454 611 825 | 1.400 1.293 1.341 1.354 1.326 1.345 1.350 |
+| ss_1p08V_m40C | 147 224 294 387 523 686 914 1220 | 1.519 1.312 1.319 1.350 1.312 1.333 1.335 |
+| ff_1p32V_85C | 78 106 141 196 264 356 477 652 | 1.367 1.327 1.386 1.349 1.348 1.342 1.366 |
+| sf_1p08V_m40C | 117 168 219 287 383 505 677 907 | 1.431 1.307 1.308 1.337 1.318 1.340 1.340 |
+| fs_1p32V_85C | 94 131 178 246 337 452 611 828 | 1.393 1.361 1.383 1.370 1.342 1.351 1.356 |
+
+Steps 1 to 6 lie within 1.293 to 1.386 at every corner, and code 0 (78 ps at ff, 117 at sf) sits in the window named above. Step 0 spreads from 1.367 to 1.519. Cause, from the nodes of the ss run: the legs turn on at ACT, some 0.3 ns before T releases X, and pull X down against its precharge PMOS by a code-dependent amount. At ss X sat at 0.933 V before the release at code 0 and at 1.066 V at code 7 (VDD 1.08 V), so the strongest code starts some 0.13 V nearer its threshold; with 2.6 times the unit current the sag grew as much. Rerunning the ss deck with NBIAS started at its settled value gave the same code-0 width (146.7 ps), so the bias is not the cause. Two fixes were tried and not kept: a 32u precharge PMOS (and XR's 7.6u, T's driver 8u/16u) left step 0 at 1.411 to 1.602; steering each unit's drain to VDD until the release (two switches a unit) removed the sag but gave X each unit's drain node and coupled G's edge into X (X at 1.55 V at the release, tt), which put step 0 at 1.60 to 1.77. The design, its runs and the steering trial are on the local branch `pulse-edges`.
+
+## Next design, not yet tried
+
+Keep the replica start node and take the sag out at its source: the legs' source switches on at ACT as now, but X held by a precharge that does not fight them, for example a clamp that returns the legs' current to VDD through one common device until T, so that X and XR start from the same level at every code. A second option, one detector that X crosses twice, is this: X is a small node that the legs pull down from VDD once T releases it; its detector's first crossing is the start edge, which closes a switch sharing X with a larger capacitor held at VDD, and the legs pull both down through the same detector again for the end edge. The release then falls wholly before the start and both edges pass the same detector, but how far X has fallen when the switch closes moves the lift, and so code 0, by a share of that fall.
+
 The rows `pulse_ratio` and `pulse_step` stay on `signoff/pending` with the figures of the first cut; `pulse_edges`, `step_sigma` and `first_access_pulse` stay there as not built.
