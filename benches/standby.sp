@@ -17,61 +17,61 @@ VDDIO VDDIO 0 {vdd}
 Xmac CLK EN WE CAL BIAS_EN A0 A1 A2 A3 CODE0 CODE1 CODE2 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD_CONTROL VDD_PULSE_GEN VDD_DECODER VDD_COLUMNS 0 krecalram_supplies
 
 * input pins from sources through 1 kohm, CLK through a kit buffer, changing 0.3 ns after CLK
-Vsrc_EN src_EN 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 540.3000n 0 540.3600n {vdd} 860.3000n {vdd} 860.3600n 0 900.0000n 0)
+Vsrc_EN src_EN 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 3060.3000n 0 3060.3600n {vdd} 3080.3000n {vdd} 3080.3600n 0 6100.3000n 0 6100.3600n {vdd} 6420.3000n {vdd} 6420.3600n 0 6460.0000n 0)
 Rsrc_EN EN src_EN 1000
-Vsrc_WE src_WE 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
+Vsrc_WE src_WE 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 6460.0000n 0)
 Rsrc_WE WE src_WE 1000
-Vsrc_CAL src_CAL 0 pwl(0.0000n 0 900.0000n 0)
+Vsrc_CAL src_CAL 0 pwl(0.0000n 0 6460.0000n 0)
 Rsrc_CAL CAL src_CAL 1000
-Vsrc_A0 src_A0 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 560.3000n 0 560.3600n {vdd} 580.3000n {vdd} 580.3600n 0 600.3000n 0 600.3600n {vdd} 620.3000n {vdd} 620.3600n 0 640.3000n 0 640.3600n {vdd} 660.3000n {vdd} 660.3600n 0 680.3000n 0 680.3600n {vdd} 700.3000n {vdd} 700.3600n 0 720.3000n 0 720.3600n {vdd} 740.3000n {vdd} 740.3600n 0 760.3000n 0 760.3600n {vdd} 780.3000n {vdd} 780.3600n 0 800.3000n 0 800.3600n {vdd} 820.3000n {vdd} 820.3600n 0 840.3000n 0 840.3600n {vdd} 860.3000n {vdd} 860.3600n 0 900.0000n 0)
+Vsrc_A0 src_A0 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 6120.3000n 0 6120.3600n {vdd} 6140.3000n {vdd} 6140.3600n 0 6160.3000n 0 6160.3600n {vdd} 6180.3000n {vdd} 6180.3600n 0 6200.3000n 0 6200.3600n {vdd} 6220.3000n {vdd} 6220.3600n 0 6240.3000n 0 6240.3600n {vdd} 6260.3000n {vdd} 6260.3600n 0 6280.3000n 0 6280.3600n {vdd} 6300.3000n {vdd} 6300.3600n 0 6320.3000n 0 6320.3600n {vdd} 6340.3000n {vdd} 6340.3600n 0 6360.3000n 0 6360.3600n {vdd} 6380.3000n {vdd} 6380.3600n 0 6400.3000n 0 6400.3600n {vdd} 6420.3000n {vdd} 6420.3600n 0 6460.0000n 0)
 Rsrc_A0 A0 src_A0 1000
-Vsrc_A1 src_A1 0 pwl(0.0000n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 580.3000n 0 580.3600n {vdd} 620.3000n {vdd} 620.3600n 0 660.3000n 0 660.3600n {vdd} 700.3000n {vdd} 700.3600n 0 740.3000n 0 740.3600n {vdd} 780.3000n {vdd} 780.3600n 0 820.3000n 0 820.3600n {vdd} 860.3000n {vdd} 860.3600n 0 900.0000n 0)
+Vsrc_A1 src_A1 0 pwl(0.0000n 0 3060.3000n 0 3060.3600n {vdd} 3080.3000n {vdd} 3080.3600n 0 6140.3000n 0 6140.3600n {vdd} 6180.3000n {vdd} 6180.3600n 0 6220.3000n 0 6220.3600n {vdd} 6260.3000n {vdd} 6260.3600n 0 6300.3000n 0 6300.3600n {vdd} 6340.3000n {vdd} 6340.3600n 0 6380.3000n 0 6380.3600n {vdd} 6420.3000n {vdd} 6420.3600n 0 6460.0000n 0)
 Rsrc_A1 A1 src_A1 1000
-Vsrc_A2 src_A2 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 280.3000n 0 280.3600n {vdd} 300.3000n {vdd} 300.3600n 0 620.3000n 0 620.3600n {vdd} 700.3000n {vdd} 700.3600n 0 780.3000n 0 780.3600n {vdd} 860.3000n {vdd} 860.3600n 0 900.0000n 0)
+Vsrc_A2 src_A2 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 3060.3000n 0 3060.3600n {vdd} 3080.3000n {vdd} 3080.3600n 0 6180.3000n 0 6180.3600n {vdd} 6260.3000n {vdd} 6260.3600n 0 6340.3000n 0 6340.3600n {vdd} 6420.3000n {vdd} 6420.3600n 0 6460.0000n 0)
 Rsrc_A2 A2 src_A2 1000
-Vsrc_A3 src_A3 0 pwl(0.0000n 0 700.3000n 0 700.3600n {vdd} 860.3000n {vdd} 860.3600n 0 900.0000n 0)
+Vsrc_A3 src_A3 0 pwl(0.0000n 0 6260.3000n 0 6260.3600n {vdd} 6420.3000n {vdd} 6420.3600n 0 6460.0000n 0)
 Rsrc_A3 A3 src_A3 1000
-Vsrc_CODE0 src_CODE0 0 pwl(0.0000n 0 900.0000n 0)
+Vsrc_CODE0 src_CODE0 0 pwl(0.0000n 0 6460.0000n 0)
 Rsrc_CODE0 CODE0 src_CODE0 1000
-Vsrc_CODE1 src_CODE1 0 pwl(0.0000n 0 900.0000n 0)
+Vsrc_CODE1 src_CODE1 0 pwl(0.0000n 0 6460.0000n 0)
 Rsrc_CODE1 CODE1 src_CODE1 1000
-Vsrc_CODE2 src_CODE2 0 pwl(0.0000n {vdd} 900.0000n {vdd})
+Vsrc_CODE2 src_CODE2 0 pwl(0.0000n {vdd} 6460.0000n {vdd})
 Rsrc_CODE2 CODE2 src_CODE2 1000
-Vsrc_D0 src_D0 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
+Vsrc_D0 src_D0 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 6460.0000n 0)
 Rsrc_D0 D0 src_D0 1000
-Vsrc_D1 src_D1 0 pwl(0.0000n 0 900.0000n 0)
+Vsrc_D1 src_D1 0 pwl(0.0000n 0 6460.0000n 0)
 Rsrc_D1 D1 src_D1 1000
-Vsrc_D2 src_D2 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
+Vsrc_D2 src_D2 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 6460.0000n 0)
 Rsrc_D2 D2 src_D2 1000
-Vsrc_D3 src_D3 0 pwl(0.0000n 0 900.0000n 0)
+Vsrc_D3 src_D3 0 pwl(0.0000n 0 6460.0000n 0)
 Rsrc_D3 D3 src_D3 1000
-Vsrc_D4 src_D4 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
+Vsrc_D4 src_D4 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 6460.0000n 0)
 Rsrc_D4 D4 src_D4 1000
-Vsrc_D5 src_D5 0 pwl(0.0000n 0 900.0000n 0)
+Vsrc_D5 src_D5 0 pwl(0.0000n 0 6460.0000n 0)
 Rsrc_D5 D5 src_D5 1000
-Vsrc_D6 src_D6 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
+Vsrc_D6 src_D6 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 6460.0000n 0)
 Rsrc_D6 D6 src_D6 1000
-Vsrc_D7 src_D7 0 pwl(0.0000n 0 900.0000n 0)
+Vsrc_D7 src_D7 0 pwl(0.0000n 0 6460.0000n 0)
 Rsrc_D7 D7 src_D7 1000
-Vsrc_D8 src_D8 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
+Vsrc_D8 src_D8 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 6460.0000n 0)
 Rsrc_D8 D8 src_D8 1000
-Vsrc_D9 src_D9 0 pwl(0.0000n 0 900.0000n 0)
+Vsrc_D9 src_D9 0 pwl(0.0000n 0 6460.0000n 0)
 Rsrc_D9 D9 src_D9 1000
-Vsrc_D10 src_D10 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
+Vsrc_D10 src_D10 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 6460.0000n 0)
 Rsrc_D10 D10 src_D10 1000
-Vsrc_D11 src_D11 0 pwl(0.0000n 0 900.0000n 0)
+Vsrc_D11 src_D11 0 pwl(0.0000n 0 6460.0000n 0)
 Rsrc_D11 D11 src_D11 1000
-Vsrc_D12 src_D12 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
+Vsrc_D12 src_D12 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 6460.0000n 0)
 Rsrc_D12 D12 src_D12 1000
-Vsrc_D13 src_D13 0 pwl(0.0000n 0 900.0000n 0)
+Vsrc_D13 src_D13 0 pwl(0.0000n 0 6460.0000n 0)
 Rsrc_D13 D13 src_D13 1000
-Vsrc_D14 src_D14 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 900.0000n 0)
+Vsrc_D14 src_D14 0 pwl(0.0000n 0 20.3000n 0 20.3600n {vdd} 40.3000n {vdd} 40.3600n 0 6460.0000n 0)
 Rsrc_D14 D14 src_D14 1000
-Vsrc_D15 src_D15 0 pwl(0.0000n 0 900.0000n 0)
+Vsrc_D15 src_D15 0 pwl(0.0000n 0 6460.0000n 0)
 Rsrc_D15 D15 src_D15 1000
-Vsrc_BIAS_EN src_BIAS_EN 0 pwl(0.0000n {vdd} 40.2000n {vdd} 40.2600n 0 280.2000n 0 280.2600n {vdd} 300.2000n {vdd} 300.2600n 0 540.2000n 0 540.2600n {vdd} 900.0000n {vdd})
+Vsrc_BIAS_EN src_BIAS_EN 0 pwl(0.0000n {vdd} 40.2000n {vdd} 40.2600n 0 3060.2000n 0 3060.2600n {vdd} 3080.2000n {vdd} 3080.2600n 0 6100.2000n 0 6100.2600n {vdd} 6460.0000n {vdd})
 Rsrc_BIAS_EN BIAS_EN src_BIAS_EN 1000
-Vsrc_CLK src_CLK 0 pwl(0.0000n 0 20.0000n 0 20.0600n {vdd} 30.0000n {vdd} 30.0600n 0 40.0000n 0 40.0600n {vdd} 50.0000n {vdd} 50.0600n 0 300.0000n 0 300.0600n {vdd} 310.0000n {vdd} 310.0600n 0 560.0000n 0 560.0600n {vdd} 570.0000n {vdd} 570.0600n 0 580.0000n 0 580.0600n {vdd} 590.0000n {vdd} 590.0600n 0 600.0000n 0 600.0600n {vdd} 610.0000n {vdd} 610.0600n 0 620.0000n 0 620.0600n {vdd} 630.0000n {vdd} 630.0600n 0 640.0000n 0 640.0600n {vdd} 650.0000n {vdd} 650.0600n 0 660.0000n 0 660.0600n {vdd} 670.0000n {vdd} 670.0600n 0 680.0000n 0 680.0600n {vdd} 690.0000n {vdd} 690.0600n 0 700.0000n 0 700.0600n {vdd} 710.0000n {vdd} 710.0600n 0 720.0000n 0 720.0600n {vdd} 730.0000n {vdd} 730.0600n 0 740.0000n 0 740.0600n {vdd} 750.0000n {vdd} 750.0600n 0 760.0000n 0 760.0600n {vdd} 770.0000n {vdd} 770.0600n 0 780.0000n 0 780.0600n {vdd} 790.0000n {vdd} 790.0600n 0 800.0000n 0 800.0600n {vdd} 810.0000n {vdd} 810.0600n 0 820.0000n 0 820.0600n {vdd} 830.0000n {vdd} 830.0600n 0 840.0000n 0 840.0600n {vdd} 850.0000n {vdd} 850.0600n 0 860.0000n 0 860.0600n {vdd} 870.0000n {vdd} 870.0600n 0 880.0000n 0 880.0600n {vdd} 890.0000n {vdd} 890.0600n 0)
+Vsrc_CLK src_CLK 0 pwl(0.0000n 0 20.0000n 0 20.0600n {vdd} 30.0000n {vdd} 30.0600n 0 40.0000n 0 40.0600n {vdd} 50.0000n {vdd} 50.0600n 0 3080.0000n 0 3080.0600n {vdd} 3090.0000n {vdd} 3090.0600n 0 6120.0000n 0 6120.0600n {vdd} 6130.0000n {vdd} 6130.0600n 0 6140.0000n 0 6140.0600n {vdd} 6150.0000n {vdd} 6150.0600n 0 6160.0000n 0 6160.0600n {vdd} 6170.0000n {vdd} 6170.0600n 0 6180.0000n 0 6180.0600n {vdd} 6190.0000n {vdd} 6190.0600n 0 6200.0000n 0 6200.0600n {vdd} 6210.0000n {vdd} 6210.0600n 0 6220.0000n 0 6220.0600n {vdd} 6230.0000n {vdd} 6230.0600n 0 6240.0000n 0 6240.0600n {vdd} 6250.0000n {vdd} 6250.0600n 0 6260.0000n 0 6260.0600n {vdd} 6270.0000n {vdd} 6270.0600n 0 6280.0000n 0 6280.0600n {vdd} 6290.0000n {vdd} 6290.0600n 0 6300.0000n 0 6300.0600n {vdd} 6310.0000n {vdd} 6310.0600n 0 6320.0000n 0 6320.0600n {vdd} 6330.0000n {vdd} 6330.0600n 0 6340.0000n 0 6340.0600n {vdd} 6350.0000n {vdd} 6350.0600n 0 6360.0000n 0 6360.0600n {vdd} 6370.0000n {vdd} 6370.0600n 0 6380.0000n 0 6380.0600n {vdd} 6390.0000n {vdd} 6390.0600n 0 6400.0000n 0 6400.0600n {vdd} 6410.0000n {vdd} 6410.0600n 0 6420.0000n 0 6420.0600n {vdd} 6430.0000n {vdd} 6430.0600n 0 6440.0000n 0 6440.0600n {vdd} 6450.0000n {vdd} 6450.0600n 0)
 Xbuf_CLK CLK src_CLK VDDIO 0 sg13g2_buf_8
 
 * Q loads
@@ -412,7 +412,8 @@ Cload15 Q15 0 10f
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vvdd_control) i(vvdd_pulse_gen) i(vvdd_decoder) i(vvdd_columns)
-tran 20p 902.0n 0 0.5n
+tran 20p 6462.0n 0 10n
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vvdd_control) i(vvdd_pulse_gen) i(vvdd_decoder) i(vvdd_columns)

@@ -17,6 +17,9 @@ OPTIONS = ".option method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-4 klu"
 STRICT_OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 klu"
 STDCELLS = "sg13g2_stdcell.spice"
 MACRO_COLUMN = "xmac.xcol{column}"
+# Step limit of a transient: the default limit is the print step, which makes
+# idle stretches as slow as edges
+MAX_STEP = 0.5e-9
 # slave latches of the control block's registers, all cleared at power-up
 TIMING_REGISTERS = ["xract", "xrwe", "xrcal"] + [f"xra{bit}" for bit in range(4)] + [f"xrc{bit}" for bit in range(3)]
 CONTROL_REGISTERS = ([f"xtiming.{name}" for name in TIMING_REGISTERS]
@@ -144,8 +147,12 @@ def stdcells_path():
 
 def bench_deck(title, includes, body, accesses, start_state, saves, period=PERIOD,
                supplies=("VDD",), q_columns=range(WORD_BITS), header_comment=None,
-               stdcells=STDCELLS, unused_pins=()):
-    """A testbench around `body`: supplies, pin sources, Q loads, start state and a transient."""
+               stdcells=STDCELLS, unused_pins=(), max_step=MAX_STEP, profile=False):
+    """A testbench around `body`: supplies, pin sources, Q loads, start state and a transient.
+
+    `max_step` limits the transient's time step; `profile` has ngspice print
+    its time and step counts (rusage) into the log.
+    """
     stop = edge_time(len(accesses), period=period) + 2e-9
     out = [title]
     if header_comment:
@@ -162,22 +169,23 @@ def bench_deck(title, includes, body, accesses, start_state, saves, period=PERIO
 
     out += ["", "* start state"] + list(start_state)
 
-    # A step limit of 0.5 ns: the default limit is the print step, which makes idle
-    # stretches as slow as edges.
     out += ["", ".control", "save " + " ".join(saves),
-            f"tran 20p {stop * 1e9:.1f}n 0 0.5n",
-            "set wr_singlescale", "set wr_vecnames",
+            f"tran 20p {stop * 1e9:.1f}n 0 {max_step * 1e9:g}n"]
+    out += ["rusage all"] if profile else []
+    out += ["set wr_singlescale", "set wr_vecnames",
             "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
     return "\n".join(out) + "\n"
 
 
 def macro_deck(title, includes, accesses, contents, latch_word, saves,
-               top="krecalram", supplies=("VDD",), header_comment=None, stdcells=STDCELLS, flat=None):
+               top="krecalram", supplies=("VDD",), header_comment=None, stdcells=STDCELLS, flat=None,
+               max_step=MAX_STEP, profile=False):
     """A whole-macro testbench."""
     body = ["* macro", macro_instance(top=top, supplies=supplies)]
     start_state = cell_ic(contents, flat=flat) + latch_ic(latch_word, flat=flat) + control_ic()
     return bench_deck(title, includes, body, accesses, start_state, saves,
-                      supplies=supplies, header_comment=header_comment, stdcells=stdcells)
+                      supplies=supplies, header_comment=header_comment, stdcells=stdcells,
+                      max_step=max_step, profile=profile)
 
 
 

@@ -240,3 +240,13 @@ def integral(time, value, start, stop):
 def average(time, value, start, stop):
     """Time-weighted mean of value from start to stop (mean supply current)."""
     return integral(time, value, start, stop) / (_number(stop, "stop") - _number(start, "start"))
+
+
+def slice_averages(time, value, bounds):
+    """Time-weighted mean of value between each pair of neighbouring bounds (a current's tail in slices)."""
+    bounds = _values(bounds, "bounds")
+    if len(bounds) < 2:
+        raise MeasureError("slices need at least two bounds")
+    if any(later <= earlier for earlier, later in zip(bounds, bounds[1:])):
+        raise MeasureError("slice bounds must increase")
+    return [average(time, value, start, stop) for start, stop in zip(bounds, bounds[1:])]

@@ -1,6 +1,8 @@
 """Access sequences of the macro testbenches."""
 
-from .stimulus import Access, ROWS, checkerboard, inverse
+import math
+
+from .stimulus import PERIOD, Access, ROWS, checkerboard, inverse
 
 IDLE = Access(en=0, label="idle")
 
@@ -72,7 +74,14 @@ def energy_pair(code):
             read(ENERGY_ROW, checkerboard(ENERGY_ROW), code, label="energy_read")]
 
 
-STANDBY_GAP = 11
+# The standby current is averaged over STANDBY_WINDOW from STANDBY_SETTLE after
+# the clock edge of the access that starts a gap; the gap's stopped-clock cycles
+# cover both, and the bias returns one cycle later. After the last access the
+# inner nodes of series stacks relax through off devices for microseconds; from
+# 2.8 us the window's mean is within 1% of the current at the end of a 5 us gap.
+STANDBY_SETTLE = 2800e-9
+STANDBY_WINDOW = 200e-9
+STANDBY_GAP = math.ceil(round((STANDBY_SETTLE + STANDBY_WINDOW) / PERIOD, 6))
 
 
 def standby(code=4):

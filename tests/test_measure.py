@@ -311,6 +311,28 @@ def test_average_current_over_a_window():
     assert measure.integral(time, current, 6e-9, 8e-9) == pytest.approx(6e-15, rel=1e-6)
 
 
+def test_slice_averages_follow_a_tail():
+    time = numpy.linspace(0, 100e-9, 10001)
+    tail = 50e-9 + 100e-9 * numpy.exp(-time / 20e-9)
+    means = measure.slice_averages(time, tail, [0, 20e-9, 40e-9, 100e-9])
+    assert len(means) == 3
+    assert means[0] > means[1] > means[2] > 50e-9
+    # mean of the exponential over 0 to 20 ns: 100 nA * (1 - 1/e)
+    assert means[0] == pytest.approx(50e-9 + 100e-9 * (1 - numpy.exp(-1)), rel=1e-4)
+    assert measure.slice_averages(time, tail, [60e-9, 100e-9])[0] == pytest.approx(
+        measure.average(time, tail, 60e-9, 100e-9))
+
+
+def test_slice_averages_reject_bad_bounds():
+    time = numpy.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError, match="at least two"):
+        measure.slice_averages(time, numpy.ones(11), [1e-9])
+    with pytest.raises(MeasureError, match="increase"):
+        measure.slice_averages(time, numpy.ones(11), [1e-9, 5e-9, 5e-9])
+    with pytest.raises(MeasureError, match="does not lie inside"):
+        measure.slice_averages(time, numpy.ones(11), [5e-9, 20e-9])
+
+
 def test_average_outside_the_waveform_fails():
     time = numpy.linspace(0, 10e-9, 11)
     with pytest.raises(MeasureError, match="does not lie inside"):

@@ -13,6 +13,11 @@ from tools.gen_krecalram import SPLIT
 
 HEADER = "* Written by tools/gen_benches.py; edit the script, not this file."
 CONFIG = Path(__file__).resolve().parent.parent / "signoff/krecalram.toml"
+# Step limit of the standby deck. ngspice 45 keeps one TMAX through a transient
+# (resume after a stop reads it again from the same analysis), so the limit is
+# the whole deck's: the idle gaps are crossed in 10 ns steps, and in the accesses
+# the steps stay set by the pin edges' breakpoints and the truncation error.
+IDLE_STEP = 10e-9
 
 
 def column_drawn(config=CONFIG):
@@ -41,7 +46,7 @@ def standby():
         accesses, sequences.initial_contents("checkerboard"), 0xAAAA, saves,
         top="krecalram_supplies", supplies=supplies,
         header_comment=HEADER + "\n* The macro's connections with one supply pin a block split the current.",
-        flat=column_drawn())
+        flat=column_drawn(), max_step=IDLE_STEP, profile=True)
 
 
 def main():
