@@ -71,7 +71,7 @@ Every input but BIAS_EN is registered at the rising edge of CLK (0.5 ns setup, 0
 
 ## Benches
 
-Each bench below runs at every corner that its rows name. Each ngspice run takes one core, so the CPU time of a run is the time from its first file to its last in the run folders of the sign-off run named under Results (for `standby`, the CPU time that the process list showed near its end), where eight runs shared the eight cores. That run shared the machine with other simulations for part of its time and its decks ran about 1.5 times slower than the same decks of the run of 93f50cf, so these figures are upper bounds. The plan column is the budget of the architecture.
+Each bench below runs at every corner that its rows name. Each ngspice run takes one core, so the CPU time of a run is the time from its first file to its last in the run folders of the sign-off run named under Results, where eight runs shared the eight cores; for `standby` it is ngspice's own analysis time, printed by `rusage` in the deck, in the `signoff sim` runs of 275a77b at tt and ff, two at once on a machine shared with other simulations (see the note on the standby current's settling in doc/). That run shared the machine with other simulations for part of its time and its decks ran about 1.5 times slower than the same decks of the run of 93f50cf, so these figures are upper bounds. The plan column is the budget of the architecture.
 
 | Bench | Form | What it does | CPU at tt | Slowest corner | Plan |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ Each bench below runs at every corner that its rows name. Each ngspice run takes
 | `tdw` | command | TDW of the nominal column with and without collapse, and the collapse floor | 1.7 min | 1.8 min at ss | 60 s |
 | `sa_skew` | command | split that flips the sense amplifier with each skew device on, on the slice timed by the control | 4.6 min | 4.6 min at ss | 60 s |
 | `pulse_steps` | deck | control, pulse_gen, row_decoder and one loaded row at all 8 codes | 2.5 min | 2.5 min at tt | 3 min |
-| `standby` | deck | two standby gaps with BIAS_EN dropped 0.2 ns after the last access, then every row read back | about 10.7 min | about 10.7 min at ff | 5 min |
+| `standby` | deck | two standby gaps of 3 us with BIAS_EN dropped 0.2 ns after the last access, the current averaged from 2.8 to 3.0 us after the access's edge, where it has settled, then every row read back | 8.5 min | 8.5 min at tt (7.9 min at ff) | 5 min |
 
 The whole run took about 1130 CPU-minutes of run time on these terms, of which `column_margin` took 849 (100 samples), against the plan's 300; the run of 93f50cf, whose first hour also shared the machine, took about 840. In a `column_margin` sample at fs in the later run the search took 73 s, the 58 write and read cycles of the margins 334 s, the two TDR reads 58 s and the six TDW bisections 50 s; the same sample in the run of 93f50cf took 50, 218, 32 and 34 s. The note on the sign-off's CPU profile in doc/ has the profile and the tolerance trials. The rows `drift_write_read`, `skew_lead`, `collapse_floor` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
 
