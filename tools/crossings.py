@@ -74,7 +74,8 @@ def run(bench, point, samples=None):
     label, corner, vdd, temp = point
     slug = "".join(c if c.isalnum() else "_" for c in f"{bench}_{label}")
     out = ROOT / "build/crossings" / slug
-    words = command(bench, corner, vdd, temp, out, samples)
+    # the run folder relative to the checkout, so that the record names no machine's path
+    words = command(bench, corner, vdd, temp, out.relative_to(ROOT), samples)
     done = subprocess.run(words, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, check=False)
     (ROOT / "build/crossings").mkdir(parents=True, exist_ok=True)
     (out.parent / f"{slug}.log").write_text(done.stdout)

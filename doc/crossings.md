@@ -1,0 +1,178 @@
+# Crossings of the ranges
+
+Written by tools/crossings.py (`make crossings`); edit the script, not this file.
+Run on 2026-12-25 at commit eed5df2, on the drawn column's extraction and the other blocks' schematics, as signoff/krecalram.toml simulates them.
+Each entry is one `signoff sim` of the bench at the point, with the figures and row verdicts that it printed.
+
+## pulse_steps at the crossings
+
+- pulse_steps, ss process, 1.32 V, 85 C (`signoff sim tools/crossings.toml pulse_steps --corner ss_1p08V_m40C -j 1 --out build/crossings/pulse_steps_ss_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
+  - pulse_steps ss_1p08V_m40C temp=85.0 vdd=1.32: bias_ua=15.618, pulse_ps=222.25..1778.6, step_ratio=1.3195..1.36
+  - row pulse_step, met on the schematic: 1.31951 (at least 1.3, at most 1.4) at ss_1p08V_m40C temp=85.0 vdd=1.32; 7 values from 1.3195 to 1.36
+- pulse_steps, sf process, 1.32 V, 85 C (`signoff sim tools/crossings.toml pulse_steps --corner sf_1p08V_m40C -j 1 --out build/crossings/pulse_steps_sf_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
+  - pulse_steps sf_1p08V_m40C temp=85.0 vdd=1.32: bias_ua=17.414, pulse_ps=160.9..1417.4, step_ratio=1.3453..1.4138
+  - row pulse_step, missed on the schematic: 1.41378 (at least 1.3, at most 1.4) at sf_1p08V_m40C temp=85.0 vdd=1.32; 7 values from 1.3453 to 1.4138, 1 outside
+  - run failed (exit 1): pulse_steps sf_1p08V_m40C temp=85.0 vdd=1.32: bias_ua=17.414, pulse_ps=160.9..1417.4, step_ratio=1.3453..1.4138 / row pulse_step, missed on the schematic: 1.41378 (at least 1.3, at most 1.4) at sf_1p08V_m40C temp=85.0 vdd=1.32; 7 values from 1.3453 to 1.4138, 1 outside / Not a sign-off. Schematic of control, pulse_gen, row_decoder, sg13g2_buf_8, sg13g2_buf_2; runs in build/crossings/pulse_steps_sf_process__1_32_V__85_C/spec
+- pulse_steps, ss process, 1.08 V, 85 C (`signoff sim tools/crossings.toml pulse_steps --corner ss_1p08V_m40C -j 1 --out build/crossings/pulse_steps_ss_process__1_08_V__85_C --at temp=85`)
+  - pulse_steps ss_1p08V_m40C temp=85.0: bias_ua=11.125, pulse_ps=319.25..2285.9, step_ratio=1.2912..1.3462
+  - row pulse_step, missed on the schematic: 1.29122 (at least 1.3, at most 1.4) at ss_1p08V_m40C temp=85.0; 7 values from 1.2912 to 1.3462, 1 outside
+  - run failed (exit 1): pulse_steps ss_1p08V_m40C temp=85.0: bias_ua=11.125, pulse_ps=319.25..2285.9, step_ratio=1.2912..1.3462 / row pulse_step, missed on the schematic: 1.29122 (at least 1.3, at most 1.4) at ss_1p08V_m40C temp=85.0; 7 values from 1.2912 to 1.3462, 1 outside / Not a sign-off. Schematic of control, pulse_gen, row_decoder, sg13g2_buf_8, sg13g2_buf_2; runs in build/crossings/pulse_steps_ss_process__1_08_V__85_C/spec
+- pulse_steps, ff process, 1.08 V, -40 C (`signoff sim tools/crossings.toml pulse_steps --corner ff_1p32V_85C -j 1 --out build/crossings/pulse_steps_ff_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
+  - pulse_steps ff_1p32V_85C temp=-40.0 vdd=1.08: bias_ua=16.866, pulse_ps=193.24..1420.5, step_ratio=1.2968..1.4066
+  - row pulse_step, missed on the schematic: 1.40664 (at least 1.3, at most 1.4) at ff_1p32V_85C temp=-40.0 vdd=1.08; 7 values from 1.2968 to 1.4066, 2 outside
+  - run failed (exit 1): pulse_steps ff_1p32V_85C temp=-40.0 vdd=1.08: bias_ua=16.866, pulse_ps=193.24..1420.5, step_ratio=1.2968..1.4066 / row pulse_step, missed on the schematic: 1.40664 (at least 1.3, at most 1.4) at ff_1p32V_85C temp=-40.0 vdd=1.08; 7 values from 1.2968 to 1.4066, 2 outside / Not a sign-off. Schematic of control, pulse_gen, row_decoder, sg13g2_buf_8, sg13g2_buf_2; runs in build/crossings/pulse_steps_ff_process__1_08_V___40_C/spec
+- pulse_steps, fs process, 1.08 V, -40 C (`signoff sim tools/crossings.toml pulse_steps --corner fs_1p32V_85C -j 1 --out build/crossings/pulse_steps_fs_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
+  - pulse_steps fs_1p32V_85C temp=-40.0 vdd=1.08: bias_ua=14.813, pulse_ps=270.77..1854.3, step_ratio=1.2968..1.3318
+  - row pulse_step, missed on the schematic: 1.29675 (at least 1.3, at most 1.4) at fs_1p32V_85C temp=-40.0 vdd=1.08; 7 values from 1.2968 to 1.3318, 1 outside
+  - run failed (exit 1): pulse_steps fs_1p32V_85C temp=-40.0 vdd=1.08: bias_ua=14.813, pulse_ps=270.77..1854.3, step_ratio=1.2968..1.3318 / row pulse_step, missed on the schematic: 1.29675 (at least 1.3, at most 1.4) at fs_1p32V_85C temp=-40.0 vdd=1.08; 7 values from 1.2968 to 1.3318, 1 outside / Not a sign-off. Schematic of control, pulse_gen, row_decoder, sg13g2_buf_8, sg13g2_buf_2; runs in build/crossings/pulse_steps_fs_process__1_08_V___40_C/spec
+- pulse_steps, ff process, 1.32 V, -40 C (`signoff sim tools/crossings.toml pulse_steps --corner ff_1p32V_85C -j 1 --out build/crossings/pulse_steps_ff_process__1_32_V___40_C --at temp=-40`)
+  - pulse_steps ff_1p32V_85C temp=-40.0: bias_ua=23.285, pulse_ps=153.87..1144.5, step_ratio=1.3079..1.3484
+  - row pulse_step, met on the schematic: 1.30786 (at least 1.3, at most 1.4) at ff_1p32V_85C temp=-40.0; 7 values from 1.3079 to 1.3484
+- pulse_steps, tt process, 1.08 V, -40 C (`signoff sim tools/crossings.toml pulse_steps --corner tt_1p20V_27C -j 1 --out build/crossings/pulse_steps_tt_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
+  - pulse_steps tt_1p20V_27C temp=-40.0 vdd=1.08: bias_ua=14.24, pulse_ps=256.98..1870, step_ratio=1.31..1.3367
+  - row pulse_step, met on the schematic: 1.31003 (at least 1.3, at most 1.4) at tt_1p20V_27C temp=-40.0 vdd=1.08; 7 values from 1.31 to 1.3367
+- pulse_steps, tt process, 1.32 V, 85 C (`signoff sim tools/crossings.toml pulse_steps --corner tt_1p20V_27C -j 1 --out build/crossings/pulse_steps_tt_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
+  - pulse_steps tt_1p20V_27C temp=85.0 vdd=1.32: bias_ua=17.955, pulse_ps=173.84..1428.1, step_ratio=1.3304..1.3798
+  - row pulse_step, met on the schematic: 1.37977 (at least 1.3, at most 1.4) at tt_1p20V_27C temp=85.0 vdd=1.32; 7 values from 1.3304 to 1.3798
+- pulse_steps, ss transistors, bcs passives (`signoff sim tools/crossings.toml pulse_steps --corner ss_1p08V_m40C_passives_bcs -j 1 --out build/crossings/pulse_steps_ss_transistors__bcs_passives`)
+  - pulse_steps ss_1p08V_m40C_passives_bcs: bias_ua=13.747, pulse_ps=287.61..2233.9, step_ratio=1.2972..1.3663
+  - row pulse_step, missed on the schematic: 1.29722 (at least 1.3, at most 1.4) at ss_1p08V_m40C_passives_bcs; 7 values from 1.2972 to 1.3663, 1 outside
+  - run failed (exit 1): pulse_steps ss_1p08V_m40C_passives_bcs: bias_ua=13.747, pulse_ps=287.61..2233.9, step_ratio=1.2972..1.3663 / row pulse_step, missed on the schematic: 1.29722 (at least 1.3, at most 1.4) at ss_1p08V_m40C_passives_bcs; 7 values from 1.2972 to 1.3663, 1 outside / Not a sign-off. Schematic of control, pulse_gen, row_decoder, sg13g2_buf_8, sg13g2_buf_2; runs in build/crossings/pulse_steps_ss_transistors__bcs_passives/spec
+- pulse_steps, ff transistors, wcs passives (`signoff sim tools/crossings.toml pulse_steps --corner ff_1p32V_85C_passives_wcs -j 1 --out build/crossings/pulse_steps_ff_transistors__wcs_passives`)
+  - pulse_steps ff_1p32V_85C_passives_wcs: bias_ua=18.307, pulse_ps=156.46..1293.7, step_ratio=1.3125..1.3984
+  - row pulse_step, met on the schematic: 1.3984 (at least 1.3, at most 1.4) at ff_1p32V_85C_passives_wcs; 7 values from 1.3125 to 1.3984
+
+## sa_skew at the crossings
+
+- sa_skew, ss process, 1.32 V, 85 C (`signoff sim tools/crossings.toml sa_skew --corner ss_1p08V_m40C -j 1 --out build/crossings/sa_skew_ss_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
+  - sa_skew ss_1p08V_m40C temp=85.0 vdd=1.32: skew_lead_ps=189.76..191.82, offset_mv=45.56..54.42
+  - row skew_offset, met on the schematic: 45.56 mV (at least 40, at most 60) at ss_1p08V_m40C temp=85.0 vdd=1.32; 2 values from 45.56 to 54.42
+  - row skew_lead, met on the schematic: 189.76 ps (at least 0) at ss_1p08V_m40C temp=85.0 vdd=1.32; 2 values from 189.76 to 191.82
+- sa_skew, sf process, 1.32 V, 85 C (`signoff sim tools/crossings.toml sa_skew --corner sf_1p08V_m40C -j 1 --out build/crossings/sa_skew_sf_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
+  - sa_skew sf_1p08V_m40C temp=85.0 vdd=1.32: skew_lead_ps=164.61..166.43, offset_mv=45.61..55.28
+  - row skew_offset, met on the schematic: 55.28 mV (at least 40, at most 60) at sf_1p08V_m40C temp=85.0 vdd=1.32; 2 values from 45.61 to 55.28
+  - row skew_lead, met on the schematic: 164.61 ps (at least 0) at sf_1p08V_m40C temp=85.0 vdd=1.32; 2 values from 164.61 to 166.43
+- sa_skew, ss process, 1.08 V, 85 C (`signoff sim tools/crossings.toml sa_skew --corner ss_1p08V_m40C -j 1 --out build/crossings/sa_skew_ss_process__1_08_V__85_C --at temp=85`)
+  - sa_skew ss_1p08V_m40C temp=85.0: skew_lead_ps=257.5..261.78, offset_mv=38.45..44.94
+  - row skew_offset, missed on the schematic: 38.45 mV (at least 40, at most 60) at ss_1p08V_m40C temp=85.0; 2 values from 38.45 to 44.94, 1 outside
+  - row skew_lead, met on the schematic: 257.5 ps (at least 0) at ss_1p08V_m40C temp=85.0; 2 values from 257.5 to 261.78
+  - run failed (exit 1): row skew_offset, missed on the schematic: 38.45 mV (at least 40, at most 60) at ss_1p08V_m40C temp=85.0; 2 values from 38.45 to 44.94, 1 outside / row skew_lead, met on the schematic: 257.5 ps (at least 0) at ss_1p08V_m40C temp=85.0; 2 values from 257.5 to 261.78 / Not a sign-off. Schematic of row_decoder, control; runs in build/crossings/sa_skew_ss_process__1_08_V__85_C/spec
+- sa_skew, ff process, 1.08 V, -40 C (`signoff sim tools/crossings.toml sa_skew --corner ff_1p32V_85C -j 1 --out build/crossings/sa_skew_ff_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
+  - sa_skew ff_1p32V_85C temp=-40.0 vdd=1.08: skew_lead_ps=166.59..168.37, offset_mv=40.59..47.26
+  - row skew_offset, met on the schematic: 40.59 mV (at least 40, at most 60) at ff_1p32V_85C temp=-40.0 vdd=1.08; 2 values from 40.59 to 47.26
+  - row skew_lead, met on the schematic: 166.59 ps (at least 0) at ff_1p32V_85C temp=-40.0 vdd=1.08; 2 values from 166.59 to 168.37
+- sa_skew, fs process, 1.08 V, -40 C (`signoff sim tools/crossings.toml sa_skew --corner fs_1p32V_85C -j 1 --out build/crossings/sa_skew_fs_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
+  - sa_skew fs_1p32V_85C temp=-40.0 vdd=1.08: skew_lead_ps=198.9..202.63, offset_mv=40.78..46.79
+  - row skew_offset, met on the schematic: 40.78 mV (at least 40, at most 60) at fs_1p32V_85C temp=-40.0 vdd=1.08; 2 values from 40.78 to 46.79
+  - row skew_lead, met on the schematic: 198.9 ps (at least 0) at fs_1p32V_85C temp=-40.0 vdd=1.08; 2 values from 198.9 to 202.63
+- sa_skew, ff process, 1.32 V, -40 C (`signoff sim tools/crossings.toml sa_skew --corner ff_1p32V_85C -j 1 --out build/crossings/sa_skew_ff_process__1_32_V___40_C --at temp=-40`)
+  - sa_skew ff_1p32V_85C temp=-40.0: skew_lead_ps=125.06..126.58, offset_mv=49.05..57.98
+  - row skew_offset, met on the schematic: 57.98 mV (at least 40, at most 60) at ff_1p32V_85C temp=-40.0; 2 values from 49.05 to 57.98
+  - row skew_lead, met on the schematic: 125.06 ps (at least 0) at ff_1p32V_85C temp=-40.0; 2 values from 125.06 to 126.58
+- sa_skew, tt process, 1.08 V, -40 C (`signoff sim tools/crossings.toml sa_skew --corner tt_1p20V_27C -j 1 --out build/crossings/sa_skew_tt_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
+  - sa_skew tt_1p20V_27C temp=-40.0 vdd=1.08: skew_lead_ps=190.96..194.55, offset_mv=40.58..45.92
+  - row skew_offset, met on the schematic: 40.58 mV (at least 40, at most 60) at tt_1p20V_27C temp=-40.0 vdd=1.08; 2 values from 40.58 to 45.92
+  - row skew_lead, met on the schematic: 190.96 ps (at least 0) at tt_1p20V_27C temp=-40.0 vdd=1.08; 2 values from 190.96 to 194.55
+- sa_skew, tt process, 1.32 V, 85 C (`signoff sim tools/crossings.toml sa_skew --corner tt_1p20V_27C -j 1 --out build/crossings/sa_skew_tt_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
+  - sa_skew tt_1p20V_27C temp=85.0 vdd=1.32: skew_lead_ps=169.23..170.46, offset_mv=45.55..55.8
+  - row skew_offset, met on the schematic: 55.8 mV (at least 40, at most 60) at tt_1p20V_27C temp=85.0 vdd=1.32; 2 values from 45.55 to 55.8
+  - row skew_lead, met on the schematic: 169.23 ps (at least 0) at tt_1p20V_27C temp=85.0 vdd=1.32; 2 values from 169.23 to 170.46
+- sa_skew, ss transistors, bcs passives (`signoff sim tools/crossings.toml sa_skew --corner ss_1p08V_m40C_passives_bcs -j 1 --out build/crossings/sa_skew_ss_transistors__bcs_passives`)
+  - sa_skew ss_1p08V_m40C_passives_bcs: skew_lead_ps=213.46..217.37, offset_mv=41.03..45.57
+  - row skew_offset, met on the schematic: 41.03 mV (at least 40, at most 60) at ss_1p08V_m40C_passives_bcs; 2 values from 41.03 to 45.57
+  - row skew_lead, met on the schematic: 213.46 ps (at least 0) at ss_1p08V_m40C_passives_bcs; 2 values from 213.46 to 217.37
+- sa_skew, ff transistors, wcs passives (`signoff sim tools/crossings.toml sa_skew --corner ff_1p32V_85C_passives_wcs -j 1 --out build/crossings/sa_skew_ff_transistors__wcs_passives`)
+  - sa_skew ff_1p32V_85C_passives_wcs: skew_lead_ps=148.32..149.03, offset_mv=46.32..57.09
+  - row skew_offset, met on the schematic: 57.09 mV (at least 40, at most 60) at ff_1p32V_85C_passives_wcs; 2 values from 46.32 to 57.09
+  - row skew_lead, met on the schematic: 148.32 ps (at least 0) at ff_1p32V_85C_passives_wcs; 2 values from 148.32 to 149.03
+
+## tdw at the crossings
+
+- tdw, ss process, 1.32 V, 85 C (`signoff sim tools/crossings.toml tdw --corner ss_1p08V_m40C -j 1 --out build/crossings/tdw_ss_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
+  - tdw ss_1p08V_m40C temp=85.0 vdd=1.32: tdw_collapse_ps=66.8, tdw_plain_ps=99.22, collapse_gain_pct=32.68, vddc_floor_v=0.5263
+  - row collapse_gain, met on the schematic: 32.68 % (at least 20) at ss_1p08V_m40C temp=85.0 vdd=1.32
+  - row collapse_floor, met on the schematic: 0.5263 V (at least 0.4, at most 0.7) at ss_1p08V_m40C temp=85.0 vdd=1.32
+- tdw, sf process, 1.32 V, 85 C (`signoff sim tools/crossings.toml tdw --corner sf_1p08V_m40C -j 1 --out build/crossings/tdw_sf_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
+  - tdw sf_1p08V_m40C temp=85.0 vdd=1.32: tdw_collapse_ps=52.04, tdw_plain_ps=82.96, collapse_gain_pct=37.27, vddc_floor_v=0.5124
+  - row collapse_gain, met on the schematic: 37.27 % (at least 20) at sf_1p08V_m40C temp=85.0 vdd=1.32
+  - row collapse_floor, met on the schematic: 0.5124 V (at least 0.4, at most 0.7) at sf_1p08V_m40C temp=85.0 vdd=1.32
+- tdw, ss process, 1.08 V, 85 C (`signoff sim tools/crossings.toml tdw --corner ss_1p08V_m40C -j 1 --out build/crossings/tdw_ss_process__1_08_V__85_C --at temp=85`)
+  - tdw ss_1p08V_m40C temp=85.0: tdw_collapse_ps=110.73, tdw_plain_ps=145, collapse_gain_pct=23.64, vddc_floor_v=0.4914
+  - row collapse_gain, met on the schematic: 23.64 % (at least 20) at ss_1p08V_m40C temp=85.0
+  - row collapse_floor, met on the schematic: 0.4914 V (at least 0.4, at most 0.7) at ss_1p08V_m40C temp=85.0
+- tdw, ff process, 1.08 V, -40 C (`signoff sim tools/crossings.toml tdw --corner ff_1p32V_85C -j 1 --out build/crossings/tdw_ff_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
+  - tdw ff_1p32V_85C temp=-40.0 vdd=1.08: tdw_collapse_ps=55.93, tdw_plain_ps=77.71, collapse_gain_pct=28.03, vddc_floor_v=0.4865
+  - row collapse_gain, met on the schematic: 28.03 % (at least 20) at ff_1p32V_85C temp=-40.0 vdd=1.08
+  - row collapse_floor, met on the schematic: 0.4865 V (at least 0.4, at most 0.7) at ff_1p32V_85C temp=-40.0 vdd=1.08
+- tdw, fs process, 1.08 V, -40 C (`signoff sim tools/crossings.toml tdw --corner fs_1p32V_85C -j 1 --out build/crossings/tdw_fs_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
+  - tdw fs_1p32V_85C temp=-40.0 vdd=1.08: tdw_collapse_ps=75.77, tdw_plain_ps=98.66, collapse_gain_pct=23.2, vddc_floor_v=0.4959
+  - row collapse_gain, met on the schematic: 23.2 % (at least 20) at fs_1p32V_85C temp=-40.0 vdd=1.08
+  - row collapse_floor, met on the schematic: 0.4959 V (at least 0.4, at most 0.7) at fs_1p32V_85C temp=-40.0 vdd=1.08
+- tdw, ff process, 1.32 V, -40 C (`signoff sim tools/crossings.toml tdw --corner ff_1p32V_85C -j 1 --out build/crossings/tdw_ff_process__1_32_V___40_C --at temp=-40`)
+  - tdw ff_1p32V_85C temp=-40.0: tdw_collapse_ps=33.22, tdw_plain_ps=54.34, collapse_gain_pct=38.87, vddc_floor_v=0.5196
+  - row collapse_gain, met on the schematic: 38.87 % (at least 20) at ff_1p32V_85C temp=-40.0
+  - row collapse_floor, met on the schematic: 0.5196 V (at least 0.4, at most 0.7) at ff_1p32V_85C temp=-40.0
+- tdw, tt process, 1.08 V, -40 C (`signoff sim tools/crossings.toml tdw --corner tt_1p20V_27C -j 1 --out build/crossings/tdw_tt_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
+  - tdw tt_1p20V_27C temp=-40.0 vdd=1.08: tdw_collapse_ps=80.38, tdw_plain_ps=106.11, collapse_gain_pct=24.25, vddc_floor_v=0.5291
+  - row collapse_gain, met on the schematic: 24.25 % (at least 20) at tt_1p20V_27C temp=-40.0 vdd=1.08
+  - row collapse_floor, met on the schematic: 0.5291 V (at least 0.4, at most 0.7) at tt_1p20V_27C temp=-40.0 vdd=1.08
+- tdw, tt process, 1.32 V, 85 C (`signoff sim tools/crossings.toml tdw --corner tt_1p20V_27C -j 1 --out build/crossings/tdw_tt_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
+  - tdw tt_1p20V_27C temp=85.0 vdd=1.32: tdw_collapse_ps=48.22, tdw_plain_ps=76.03, collapse_gain_pct=36.58, vddc_floor_v=0.4805
+  - row collapse_gain, met on the schematic: 36.58 % (at least 20) at tt_1p20V_27C temp=85.0 vdd=1.32
+  - row collapse_floor, met on the schematic: 0.4805 V (at least 0.4, at most 0.7) at tt_1p20V_27C temp=85.0 vdd=1.32
+- tdw, ss transistors, bcs passives (`signoff sim tools/crossings.toml tdw --corner ss_1p08V_m40C_passives_bcs -j 1 --out build/crossings/tdw_ss_transistors__bcs_passives`)
+  - tdw ss_1p08V_m40C_passives_bcs: tdw_collapse_ps=113.91, tdw_plain_ps=146.66, collapse_gain_pct=22.33, vddc_floor_v=0.5696
+  - row collapse_gain, met on the schematic: 22.33 % (at least 20) at ss_1p08V_m40C_passives_bcs
+  - row collapse_floor, met on the schematic: 0.5696 V (at least 0.4, at most 0.7) at ss_1p08V_m40C_passives_bcs
+- tdw, ff transistors, wcs passives (`signoff sim tools/crossings.toml tdw --corner ff_1p32V_85C_passives_wcs -j 1 --out build/crossings/tdw_ff_transistors__wcs_passives`)
+  - tdw ff_1p32V_85C_passives_wcs: tdw_collapse_ps=34.26, tdw_plain_ps=59.78, collapse_gain_pct=42.7, vddc_floor_v=0.4334
+  - row collapse_gain, met on the schematic: 42.7 % (at least 20) at ff_1p32V_85C_passives_wcs
+  - row collapse_floor, met on the schematic: 0.4334 V (at least 0.4, at most 0.7) at ff_1p32V_85C_passives_wcs
+
+## The plan review's runs at corners
+
+- column_margin, all-0 power-up, tt (`signoff sim tools/crossings.toml column_margin --corner tt_1p20V_27C -j 1 --out build/crossings/column_margin_all_0_power_up__tt --samples 2`)
+  - column_margin tt_1p20V_27C mismatch: rw_fail=0, pulse_ratio=2.066..2.2777(sigma 0.15), tdw_ps=128.04..128.51(sigma 0.332), tdr_ps=81.18..81.92(sigma 0.523), first_pass_code=0, cal_fail=0, guard_lost=0, cal_code=1, split_mv=388.05..446.48(sigma 41.3), pulse_ps=265.5..291.64(sigma 18.5)
+  - row mismatch_write_read, met on the schematic: 0 count (at most 0) at tt_1p20V_27C sample 1; 2 values from 0 to 0
+  - row pulse_ratio, missed on the schematic: 2.2777 (at most 2) at tt_1p20V_27C sample 1; 2 values from 2.066 to 2.2777, 2 outside
+  - row margin_calibration_no_fail, met on the schematic: 0 count (at most 0) at tt_1p20V_27C sample 1; 2 values from 0 to 0
+  - row margin_calibration_guard, met on the schematic: 0 count (at most 0) at tt_1p20V_27C sample 1; 2 values from 0 to 0
+  - row margin_calibration_first_pass, met on the schematic: 0 (at most 6) at tt_1p20V_27C sample 1; 2 values from 0 to 0
+  - run failed (exit 1): row margin_calibration_guard, met on the schematic: 0 count (at most 0) at tt_1p20V_27C sample 1; 2 values from 0 to 0 / row margin_calibration_first_pass, met on the schematic: 0 (at most 6) at tt_1p20V_27C sample 1; 2 values from 0 to 0 / Not a sign-off. Schematic of row_decoder, pulse_gen, control; runs in build/crossings/column_margin_all_0_power_up__tt/spec
+- column_margin_ones, all-1 power-up, tt (`signoff sim tools/crossings.toml column_margin_ones --corner tt_1p20V_27C -j 1 --out build/crossings/column_margin_ones_all_1_power_up__tt --samples 2`)
+  - column_margin_ones tt_1p20V_27C mismatch: rw_fail=0, pulse_ratio=2.066..2.2777(sigma 0.15), tdw_ps=128.04..128.51(sigma 0.332), tdr_ps=81.18..81.92(sigma 0.523), first_pass_code=0, cal_fail=0, guard_lost=0, cal_code=1, split_mv=388.05..446.48(sigma 41.3), pulse_ps=265.5..291.64(sigma 18.5)
+- column_margin, all-0 power-up, sf (`signoff sim tools/crossings.toml column_margin --corner sf_1p08V_m40C -j 1 --out build/crossings/column_margin_all_0_power_up__sf --samples 2`)
+  - column_margin sf_1p08V_m40C mismatch: rw_fail=0, pulse_ratio=1.9776..2.3863(sigma 0.289), tdw_ps=171.79..174.05(sigma 1.6), tdr_ps=119.59..120.84(sigma 0.884), first_pass_code=0..1(sigma 0.707), cal_fail=0, guard_lost=0, cal_code=1..2(sigma 0.707), split_mv=328.17..402.61(sigma 52.6), pulse_ps=339.74..415.34(sigma 53.5)
+  - row mismatch_write_read, met on the schematic: 0 count (at most 0) at sf_1p08V_m40C sample 1; 2 values from 0 to 0
+  - row pulse_ratio, missed on the schematic: 2.3863 (at most 2) at sf_1p08V_m40C sample 2; 2 values from 1.9776 to 2.3863, 1 outside
+  - row margin_calibration_no_fail, met on the schematic: 0 count (at most 0) at sf_1p08V_m40C sample 1; 2 values from 0 to 0
+  - row margin_calibration_guard, met on the schematic: 0 count (at most 0) at sf_1p08V_m40C sample 1; 2 values from 0 to 0
+  - row margin_calibration_first_pass, met on the schematic: 1 (at most 6) at sf_1p08V_m40C sample 2; 2 values from 0 to 1
+  - run failed (exit 1): row margin_calibration_guard, met on the schematic: 0 count (at most 0) at sf_1p08V_m40C sample 1; 2 values from 0 to 0 / row margin_calibration_first_pass, met on the schematic: 1 (at most 6) at sf_1p08V_m40C sample 2; 2 values from 0 to 1 / Not a sign-off. Schematic of row_decoder, pulse_gen, control; runs in build/crossings/column_margin_all_0_power_up__sf/spec
+- column_margin_ones, all-1 power-up, sf (`signoff sim tools/crossings.toml column_margin_ones --corner sf_1p08V_m40C -j 1 --out build/crossings/column_margin_ones_all_1_power_up__sf --samples 2`)
+  - column_margin_ones sf_1p08V_m40C mismatch: rw_fail=0, pulse_ratio=1.9776..2.3863(sigma 0.289), tdw_ps=171.79..174.05(sigma 1.6), tdr_ps=119.59..120.84(sigma 0.884), first_pass_code=0..1(sigma 0.707), cal_fail=0, guard_lost=0, cal_code=1..2(sigma 0.707), split_mv=328.17..402.61(sigma 52.6), pulse_ps=339.74..415.34(sigma 53.5)
+- standby, bias dropped 0.2 ns after the last access, ss (`signoff sim tools/crossings.toml standby --corner ss_1p08V_m40C -j 1 --out build/crossings/standby_bias_dropped_0_2_ns_after_the_last_access__ss`)
+  - standby ss_1p08V_m40C: leak_control_ua=0.00286..0.00406, leak_pulse_gen_ua=0.00072..0.00087, leak_row_decoder_ua=0.00094..0.00181, leak_sram_column_ua=0.03335..0.03569, leakage_ua=0.03888..0.04141, bit_errors=0
+  - row standby_leakage, met on the schematic: 0.04141 uA (at most 6) at ss_1p08V_m40C; 2 values from 0.03888 to 0.04141
+  - row standby_leakage_typical, met on the schematic: 0.04141 uA (at most 0.1) at ss_1p08V_m40C; 2 values from 0.03888 to 0.04141
+  - row standby_retention, met on the schematic: 0 bits (at most 0) at ss_1p08V_m40C
+- sa_skew_light, bitline 25% under the column's, tt_1p20V_27C (`signoff sim tools/crossings.toml sa_skew_light --corner tt_1p20V_27C -j 1 --out build/crossings/sa_skew_light_bitline_25__under_the_column_s__tt_1p20V_27C`)
+  - sa_skew_light tt_1p20V_27C: skew_lead_ps=181.73..184.07, offset_mv=61.12..66.06
+- sa_skew_light, bitline 25% under the column's, ss_1p08V_m40C (`signoff sim tools/crossings.toml sa_skew_light --corner ss_1p08V_m40C -j 1 --out build/crossings/sa_skew_light_bitline_25__under_the_column_s__ss_1p08V_m40C`)
+  - sa_skew_light ss_1p08V_m40C: skew_lead_ps=213.58..217.53, offset_mv=56.6..58.87
+- sa_skew_light, bitline 25% under the column's, ff_1p32V_85C (`signoff sim tools/crossings.toml sa_skew_light --corner ff_1p32V_85C -j 1 --out build/crossings/sa_skew_light_bitline_25__under_the_column_s__ff_1p32V_85C`)
+  - sa_skew_light ff_1p32V_85C: skew_lead_ps=148.34..149.06, offset_mv=68.1..74.65
+- sa_skew_light, bitline 25% under the column's, sf_1p08V_m40C (`signoff sim tools/crossings.toml sa_skew_light --corner sf_1p08V_m40C -j 1 --out build/crossings/sa_skew_light_bitline_25__under_the_column_s__sf_1p08V_m40C`)
+  - sa_skew_light sf_1p08V_m40C: skew_lead_ps=182.38..185.76, offset_mv=56.63..59.69
+- sa_skew_light, bitline 25% under the column's, fs_1p32V_85C (`signoff sim tools/crossings.toml sa_skew_light --corner fs_1p32V_85C -j 1 --out build/crossings/sa_skew_light_bitline_25__under_the_column_s__fs_1p32V_85C`)
+  - sa_skew_light fs_1p32V_85C: skew_lead_ps=173.11..174.07, offset_mv=66.03..72.7
+- sa_skew_heavy, bitline 25% over the column's, tt_1p20V_27C (`signoff sim tools/crossings.toml sa_skew_heavy --corner tt_1p20V_27C -j 1 --out build/crossings/sa_skew_heavy_bitline_25__over_the_column_s__tt_1p20V_27C`)
+  - sa_skew_heavy tt_1p20V_27C: skew_lead_ps=181.56..183.85, offset_mv=32.73..42.02
+- sa_skew_heavy, bitline 25% over the column's, ss_1p08V_m40C (`signoff sim tools/crossings.toml sa_skew_heavy --corner ss_1p08V_m40C -j 1 --out build/crossings/sa_skew_heavy_bitline_25__over_the_column_s__ss_1p08V_m40C`)
+  - sa_skew_heavy ss_1p08V_m40C: skew_lead_ps=212.87..216.96, offset_mv=31.76..37.64
+- sa_skew_heavy, bitline 25% over the column's, ff_1p32V_85C (`signoff sim tools/crossings.toml sa_skew_heavy --corner ff_1p32V_85C -j 1 --out build/crossings/sa_skew_heavy_bitline_25__over_the_column_s__ff_1p32V_85C`)
+  - sa_skew_heavy ff_1p32V_85C: skew_lead_ps=148.21..148.92, offset_mv=34.2..46.98
+- sa_skew_heavy, bitline 25% over the column's, sf_1p08V_m40C (`signoff sim tools/crossings.toml sa_skew_heavy --corner sf_1p08V_m40C -j 1 --out build/crossings/sa_skew_heavy_bitline_25__over_the_column_s__sf_1p08V_m40C`)
+  - sa_skew_heavy sf_1p08V_m40C: skew_lead_ps=182.95..185.82, offset_mv=31.7..37.97
+- sa_skew_heavy, bitline 25% over the column's, fs_1p32V_85C (`signoff sim tools/crossings.toml sa_skew_heavy --corner fs_1p32V_85C -j 1 --out build/crossings/sa_skew_heavy_bitline_25__over_the_column_s__fs_1p32V_85C`)
+  - sa_skew_heavy fs_1p32V_85C: skew_lead_ps=173.63..174.7, offset_mv=33.66..46.26
