@@ -67,6 +67,34 @@ The drawn column's own configuration, `signoff/sram_column.toml`, in the same ru
 | P+ Activ in an NWell farther than LU.a (20 um) from a tie in that NWell | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
 | Metal1 to Metal5 spacings under M1.e, M1.f, Mn.e or Mn.f beside a wide line | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
 
+## Getting started
+
+You need the machine's EDA tools (ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`) and the sign-off command `signoff`. The sign-off is `signoff run` on each configuration in `signoff/`: `signoff/sram_column.toml` for the drawn column and `signoff/krecalram.toml` for the macro. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` passed everything except the items in `signoff/pending`.
+
+Two commands set up a fresh machine and run the macro and the tests:
+
+```
+make macro    # installs the Python packages, draws the column, writes the netlists, runs macro_rw at tt_1p20V_27C
+make test     # the measurement code tests, then signoff run on the drawn column and on every bench at every corner
+```
+
+`make test` is what `.ci/run` calls: it draws the column, runs the tests, then `signoff run signoff/sram_column.toml` (the column's DRC, LVS, extraction, its own rows and its layout fault) and `signoff run signoff/krecalram.toml`. The sign-off needs Magic, netgen and KLayout beside ngspice, and `$PYTHON_EXE` with KLayout's Python module for the column's own rule check. Its CPU time is in the table under Benches. `make pytest` runs the measurement code tests alone, `make bench BENCH=tdw CORNER=ss_1p08V_m40C` runs one bench at one corner, and `make crossings` runs each block's shortest bench at the crossings of the ranges and the plan review's runs away from the locked corners, recording every result in `doc/crossings.md`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | An access starts at the rising edge |
+| EN | input | Access in this cycle |
+| WE | input | 1 writes, 0 reads |
+| A[3:0] | input | Row address |
+| D[15:0] | input | Write data; on a calibration read, the expected data |
+| Q[15:0] | output | Read data, valid within 6 ns of the rising edge, held until the next read |
+| CODE[2:0] | input | WL pulse code, 0 is the shortest |
+| CAL | input | Calibration access: write without collapse, read with the skew on |
+| BIAS_EN | input | Pulse generator bias, high from one cycle before the first access to one cycle after the last |
+| VDD, VSS | supply | One supply for cells and periphery |
+
 Every input but BIAS_EN is registered at the rising edge of CLK (0.5 ns setup, 0.3 ns hold). In standby, CLK and EN rest low and BIAS_EN is low.
 
 ## Benches
