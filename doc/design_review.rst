@@ -116,7 +116,7 @@ The first cut was reviewed once it had landed, against its netlists, benches, no
      - ``signoff run`` takes about three times its budget.
      - blocks every later landing
      - Profile per deck, bracket the bisections, fewer and lighter decks.
-     - The README's CPU table and its profile of a ``column_margin`` sample. The later TDW bisections are bracketed around the die's first result (to 15% either side), and each TDW deck keeps only the row drivers, with the written row's selected, in place of the whole decoder (about 23% less CPU a bisection at tt, the TDW within 0.5%). Looser tolerances were tried on the margins deck at tt and not taken: trtol 20 cut the CPU by 20% but moved the kept pulse's width by -2.4%, reltol 2e-3 cut 17% and moved it -1.2%, trapezoidal integration cut 20% and moved it -3.1%. The whole run is still more than twice its 300 CPU-minutes: about 4 s of CPU a cycle on the one-column slice of about 900 transistors, 58 cycles a sample for the margins alone, so the 2 CPU-minutes a sample is not reached by these means. Then the TDW decks kept only the written row's driver and the idle rows' off pass devices and altered the end edge between trials without re-reading the netlist (33 s in place of 96 s a sample at tt, TDW within 0.8% at nominal and -2.1 to +1.0% on a die with mismatch), and every pin but CLK was driven through 1 kohm in place of a kit buffer (17% less on the search deck); tolerance trials are in the note on the sign-off's CPU profile. The clean-clone run of 93f50cf took about 840 CPU-minutes of run time (an upper bound: other simulations shared the machine for its first hour), still over the 300; ``run_cost`` stays on the pending list. The note on the sign-off's CPU profile shows why the budget is out of reach for this bench: device evaluation is 92% of a slice deck's CPU, and the column and pulse generator alone, which every form of the bench keeps, would cost about 2.9 CPU-minutes a sample over its 70 cycles and its need runs.
+     - The README's CPU table and its profile of a ``column_margin`` sample. The later TDW bisections are bracketed around the die's first result (to 15% either side), and each TDW deck keeps only the row drivers, with the written row's selected, in place of the whole decoder (about 23% less CPU a bisection at tt, the TDW within 0.5%). Looser tolerances were tried on the margins deck at tt and not taken: trtol 20 cut the CPU by 20% but moved the kept pulse's width by -2.4%, reltol 2e-3 cut 17% and moved it -1.2%, trapezoidal integration cut 20% and moved it -3.1%. The whole run is still more than twice its 300 CPU-minutes: about 4 s of CPU a cycle on the one-column slice of about 900 transistors, 58 cycles a sample for the margins alone, so the 2 CPU-minutes a sample is not reached by these means. Then the TDW decks kept only the written row's driver and the idle rows' off pass devices and altered the end edge between trials without re-reading the netlist (33 s in place of 96 s a sample at tt, TDW within 0.8% at nominal and -2.1 to +1.0% on a die with mismatch), and every pin but CLK was driven through 1 kohm in place of a kit buffer (17% less on the search deck); tolerance trials are in the note on the sign-off's CPU profile. The clean-clone run of 93f50cf took about 840 CPU-minutes of run time (an upper bound: other simulations shared the machine for its first hour), still over the 300; ``run_cost`` stays on the pending list. The note on the sign-off's CPU profile shows why the budget is out of reach for this bench: device evaluation is 92% of a slice deck's CPU, and the column and pulse generator alone, which every form of the bench keeps, would cost about 2.9 CPU-minutes a sample over its 70 cycles and its need runs. The clean-clone run of 73049cf, alone on the machine, took about 894 CPU-minutes and 117 minutes on 8 cores, close to CI's 120.
    * - 19
      - In the clean-clone run of 93f50cf, four dies of ``column_margin`` at ss_1p08V_m40C failed the calibration or 12 to 13 margin accesses, and ``column_drift`` seed 1 at ss failed. The control's registers took the next cycle's data: CK rose 0.37 ns after the CLK pin at ss, later than the pins' 0.3 ns hold.
      - breaks mismatch_write_read and the calibration rows

@@ -26,7 +26,7 @@ The circuits are hand-written SPICE at transistor level in `spice/`, one block a
 
 ## Results
 
-The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/table.md`) when `.ci/run` ran on a clean clone of commit 5ca9104 (the control's faster clock drivers) on 2026-12-25, with an empty HOME. Every bench simulates the drawn column's capacitance-only extraction in all 16 places and the other blocks' schematics with estimated wire loads; signoff's status words 'on the schematic' refer to those other blocks. The model and controller rows are not built yet, and the missed rows are on `signoff/pending` with their reasons. The macro's sign-off ended in SIGNOFF OPEN, as did the drawn column's, and the whole `.ci/run` took 148 minutes on 8 cores (exit 0); other simulations shared the machine for parts of it (seven from 09:10 to 09:22 and five at low priority from 09:42 to 10:22), and the decks that do not include the control ran about 1.5 times slower than the same decks in the run of 93f50cf, so its times are upper bounds. The run before it, of 93f50cf, failed at ss_1p08V_m40C on the control registers' hold time (see the note in doc/).
+The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/table.md`) when `.ci/run` ran on a clean clone of commit 73049cf on 2026-12-25, with an empty HOME and no other work on the machine. Every bench simulates the drawn column's capacitance-only extraction in all 16 places and the other blocks' schematics with estimated wire loads; signoff's status words 'on the schematic' refer to those other blocks. The model and controller rows are not built yet, and the missed rows are on `signoff/pending` with their reasons. The macro's sign-off ended in SIGNOFF OPEN, as did the drawn column's, and the whole `.ci/run` took 117 minutes on 8 cores (exit 0), against CI's 120. The transistor rows read as in the run of 5ca9104 before it, but for the standby rows, which the standby bench now takes where the current has settled (see the note on the standby current's settling in doc/).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,8 +39,8 @@ The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/
 | Designed sense-amplifier offset with the calibration skew device on | at least 40, at most 60 | 41.03 | mV | ss_1p08V_m40C | 41.03 | 57.09 | met on the schematic |
 | Ratio of each wordline pulse width to the one of the code below | at least 1.3, at most 1.4 | 1.4627 |  | ff_1p32V_85C | 1.2996 | 1.4627 | missed on the schematic |
 | Energy per access, mean of one read and one write of a checkerboard word, controller excluded | at most 8 | 4.6499 | pJ | tt_1p20V_27C | 4.6499 | 4.6499 | met on the schematic |
-| Standby current of array and periphery, clocks stopped, pulse generator bias off | at most 6 | 3.2759 | uA | ff_1p32V_85C | 3.262 | 3.2759 | met on the schematic |
-| Standby current at typical, 27 C | at most 0.1 | 0.10759 | uA | tt_1p20V_27C | 0.09907 | 0.10759 | missed on the schematic (stretch) |
+| Standby current of array and periphery, clocks stopped, pulse generator bias off | at most 6 | 3.2837 | uA | ff_1p32V_85C | 3.2724 | 3.2837 | met on the schematic |
+| Standby current at typical, 27 C | at most 0.1 | 0.05385 | uA | tt_1p20V_27C | 0.05374 | 0.05385 | met on the schematic (stretch) |
 | Model access time against the extracted column's, at the calibrated code | at most 15 |  | % |  |  |  | not measured |
 | Failed checks of the controller's self-checking bench around the model | at most 0 |  | count |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  | count |  |  |  | not measured |
@@ -99,20 +99,22 @@ Every input but BIAS_EN is registered at the rising edge of CLK (0.5 ns setup, 0
 
 ## Benches
 
-Each bench below runs at every corner that its rows name. Each ngspice run takes one core, so the CPU time of a run is the time from its first file to its last in the run folders of the sign-off run named under Results, where eight runs shared the eight cores; for `standby` it is ngspice's own analysis time, printed by `rusage` in the deck, in the `signoff sim` runs of 275a77b at tt and ff, two at once on a machine shared with other simulations (see the note on the standby current's settling in doc/). That run shared the machine with other simulations for part of its time and its decks ran about 1.5 times slower than the same decks of the run of 93f50cf, so these figures are upper bounds. The plan column is the budget of the architecture.
+Each bench below runs at every corner that its rows name. Each ngspice run takes one core, so the CPU time of a run is the time from its first file to its last in the run folders of the sign-off run named under Results, where eight runs shared the eight cores and nothing else ran. The plan column is the budget of the architecture.
 
 | Bench | Form | What it does | CPU at tt | Slowest corner | Plan |
 |---|---|---|---|---|---|
-| `macro_rw` | deck | krecalram at code 4 by pin, the 16 rows written with a 2-D checkerboard and read back | 21.0 min | tt only | 10 min |
-| `macro_cal` | command | the calibration search by pin, the checkerboard at the kept code, one write and one read for energy | 27.0 min | 36.6 min at ss | 30 min |
-| `column_margin` | command | one column of a die with mismatch: calibration on rows 0 and 15, rows 1 to 14 written with collapse and read with the skew off, TDR and TDW | 8.0 min a sample | 9.8 min a sample at sf | 90 s a sample |
-| `column_drift` | command | `column_margin` calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C, writes and reads only | none | 6.4 min a sample at ss | none |
-| `tdw` | command | TDW of the nominal column with and without collapse, and the collapse floor | 1.7 min | 1.8 min at ss | 60 s |
-| `sa_skew` | command | split that flips the sense amplifier with each skew device on, on the slice timed by the control | 4.6 min | 4.6 min at ss | 60 s |
-| `pulse_steps` | deck | control, pulse_gen, row_decoder and one loaded row at all 8 codes | 2.5 min | 2.5 min at tt | 3 min |
-| `standby` | deck | two standby gaps of 3 us with BIAS_EN dropped 0.2 ns after the last access, the current averaged from 2.8 to 3.0 us after the access's edge, where it has settled, then every row read back | 8.5 min | 8.5 min at tt (7.9 min at ff) | 5 min |
+| `macro_rw` | deck | krecalram at code 4 by pin, the 16 rows written with a 2-D checkerboard and read back | 14.7 min | tt only | 10 min |
+| `macro_cal` | command | the calibration search by pin, the checkerboard at the kept code, one write and one read for energy | 20.5 min | 28.7 min at ss | 30 min |
+| `column_margin` | command | one column of a die with mismatch: calibration on rows 0 and 15, rows 1 to 14 written with collapse and read with the skew off, TDR and TDW | 6.2 min a sample | 7.5 min a sample at ss | 90 s a sample |
+| `column_drift` | command | `column_margin` calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C, writes and reads only | none | 5.5 min a sample at sf | none |
+| `tdw` | command | TDW of the nominal column with and without collapse, and the collapse floor | 1.4 min | 1.4 min at tt | 60 s |
+| `sa_skew` | command | split that flips the sense amplifier with each skew device on, on the slice timed by the control | 3.4 min | 3.7 min at ss | 60 s |
+| `pulse_steps` | deck | control, pulse_gen, row_decoder and one loaded row at all 8 codes | 1.8 min | 1.9 min at fs | 3 min |
+| `standby` | deck | two standby gaps of 3 us with BIAS_EN dropped 0.2 ns after the last access, the current averaged from 2.8 to 3.0 us after the access's edge, where it has settled, then every row read back | 9.5 min | 9.5 min at tt (9.0 min at ff) | 5 min |
 
-The whole run took about 1130 CPU-minutes of run time on these terms, of which `column_margin` took 849 (100 samples), against the plan's 300; the run of 93f50cf, whose first hour also shared the machine, took about 840. In a `column_margin` sample at fs in the later run the search took 73 s, the 58 write and read cycles of the margins 334 s, the two TDR reads 58 s and the six TDW bisections 50 s; the same sample in the run of 93f50cf took 50, 218, 32 and 34 s. The note on the sign-off's CPU profile in doc/ has the profile and the tolerance trials. The rows `drift_write_read`, `skew_lead`, `collapse_floor` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
+The whole run took about 894 CPU-minutes of run time on these terms, of which `column_margin` took 678 (100 samples), against the plan's 300; the note on the sign-off's CPU profile in doc/ shows why the plan's 2 CPU-minutes a `column_margin` sample is out of reach for this bench, and `run_cost` stays on `signoff/pending`. In the first `column_margin` sample at tt the search took 60 s, the 58 write and read cycles of the margins 238 s, the two TDR reads 37 s and the six TDW bisections 36 s (50, 266, 43 and 35 s at fs). The rows `drift_write_read`, `skew_lead`, `collapse_floor` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
+
+`make crossings` runs each block's shortest bench at the crossings of the ranges and the plan review's runs away from the locked corners; its last record, of commit eed5df2, is the crossings record in `doc/`.
 
 ## Files
 

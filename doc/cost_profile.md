@@ -56,6 +56,8 @@ A converged reference of the same deck (reltol 1e-4, trtol 2, step at most 0.1 n
 
 With these changes a sample is about 5.9 CPU-minutes at tt, three times its budget, and the margin cycles are two thirds of it. A sample of the same commit's bench run again on 2026-12-25 (`signoff sim signoff/krecalram.toml column_margin --corner tt_1p20V_27C --samples 2`, run folders' file times, eight to ten simulations sharing the eight cores) took 45 s for the search, 218 s for the 58 margin cycles, 40 s for the two TDR reads and 37 s for the six TDW bisections: 5.7 minutes.
 
+The clean-clone run of 73049cf (`.ci/run`, nothing else on the machine) took about 894 CPU-minutes of run time for `signoff run signoff/krecalram.toml`, `column_margin` 678 of them (6.2 CPU-minutes a sample at tt, 7.5 at ss), and 117 minutes on 8 cores in all.
+
 Three attempts are recorded above and in the notes of the runs that made them: the later TDW bisections bracketed around the die's first result (about 40 CPU-minutes off the whole run), the TDW decks lightened and altered instead of re-read (96 s to 33 s a sample), and the pins driven through 1 kohm with the solver settings tried one by one (the margins from 273 s to 230 s; no tolerance was loosened, because each looser one moved the WL widths by more than the step budget allows).
 
 Why 2 CPU-minutes a sample is out of reach while the bench checks what it must: matrix load, that is the evaluation of the kit's PSP devices, is 92% of a slice deck's CPU (52.2 of 56.8 s on the search deck), so a cycle costs in proportion to the devices that it evaluates. The margin and search cycles cannot fall below 70 (12 of search with code 0 passing, 58 for rows 1 to 14 written and read in both values). The part of the slice that no form of the bench can leave out, the column (174 devices) and the pulse generator (185) that times the WL, is 38% of its 941 devices, so even a slice of those two alone, driven from ideal sources, would take about 0.38 times 4 s for each of 70 cycles, about 106 s, and with TDR and TDW (about 70 s) about 2.9 CPU-minutes a sample, over the budget before the control or the decoder is added. The 100 locked samples then take at least some 290 CPU-minutes, the whole run's budget, before `macro_cal`, `macro_rw`, `standby` and the rest. So `run_cost` stays on the pending list with the whole run's figure, as a figure missed after three attempts, and the control and decoder stay in the slice: they are what makes the margins cycles a check of the macro's own timing (the hold fault of the registers at ss was found there).
