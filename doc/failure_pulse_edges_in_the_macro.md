@@ -60,10 +60,10 @@ The start node XR made a scaled replica of X (third commit of the branch): relea
 
 Steps 1 to 6 lie within 1.293 to 1.386 at every corner, and code 0 (78 ps at ff, 117 at sf) sits in the window named above. Step 0 spreads from 1.367 to 1.519. Cause, from the nodes of the ss run: the legs turn on at ACT, some 0.3 ns before T releases X, and pull X down against its precharge PMOS by a code-dependent amount. At ss X sat at 0.933 V before the release at code 0 and at 1.066 V at code 7 (VDD 1.08 V), so the strongest code starts some 0.13 V nearer its threshold; with 2.6 times the unit current the sag grew as much. Rerunning the ss deck with NBIAS started at its settled value gave the same code-0 width (146.7 ps), so the bias is not the cause. Two fixes were tried and not kept: a 32u precharge PMOS (and XR's 7.6u, T's driver 8u/16u) left step 0 at 1.411 to 1.602; steering each unit's drain to VDD until the release (two switches a unit) removed the sag but gave X each unit's drain node and coupled G's edge into X (X at 1.55 V at the release, tt), which put step 0 at 1.60 to 1.77. The design, its runs and the steering trial are on the local branch `pulse-edges`.
 
-A third fix was started late and not finished (fourth commit of the branch): every selected unit and every spare sources through one common release switch (48u, gate driven with T), so that nothing flows before the release and the switch carries 66 units at every code, with the precharge PMOS down to 2u. `pulse_steps` at tt, ss and ff gave widths that fit A/n plus a constant of 50 to 63 ps (code 0 152 ps at tt, steps 1.21 to 1.34), and at tt X rose to 1.74 V and XR to 2.05 V some 50 ps after the release at code 0, while NBIAS fell from 0.843 to 0.767 V (a copy of its deck that writes the pulse path's nodes). The likely cause, from those nodes: before the release the common source node floats, held only by the code switches' and the release switch's junctions, and the rising gate of the 48u release switch lifts it through the switch's gate-drain capacitance, so the units' sources rise above X and they conduct backwards into X until the switch pulls the node down. A capacitor or a weak pull-down on the common node, or a half-size dummy switch driven by the inverse edge, would keep it down; not tried yet.
+A third fix was started late and not finished (fourth commit of the branch): every selected unit and every spare sources through one common release switch (48u, gate driven with T), so that nothing flows before the release and the switch carries 66 units at every code, with the precharge PMOS down to 2u. `pulse_steps` at tt, ss and ff gave widths that fit A/n plus a constant of 50 to 63 ps (code 0 152 ps at tt, steps 1.21 to 1.34), and at tt X rose to 1.74 V and XR to 2.05 V some 50 ps after the release at code 0, while NBIAS fell from 0.843 to 0.767 V (a copy of its deck that writes the pulse path's nodes). The likely cause, from those nodes: before the release the common source node floats, held only by the code switches' and the release switch's junctions, and the rising gate of the 48u release switch lifts it through the switch's gate-drain capacitance, so the units' sources rise above X and they conduct backwards into X until the switch pulls the node down. A run with the common nodes held (a 4u/4u and a 1u/4u gate on them and a weak pull-down each, fifth commit of the branch, tt) ruled that out: the common node sat at 0.45 V before the release and fell to 0.02 V within 75 ps of it, and X still rose from 1.19 to 1.65 V and XR to 1.95 V while it fell. What lifts X is the units' own channel charge. A 0.3u/2u unit that turns on at about 0.4 V of overdrive forms some 2 fC of inversion charge, and the drain supplies about half of it, so X, at about 100 fF, gains about 0.5 V at code 0's 66 units and less at the weaker codes; XR, with fewer units on a smaller node, gains more. Any form that turns the units on at the release (their sources released, or their drains steered onto X) moves X by a code-dependent charge, and the form that keeps them on before it (the replica design above) sags X by a code-dependent current instead. Widths there fit A/n plus 50 to 63 ps at tt, ss and ff, with steps 1.20 to 1.32.
 
 ## Next design, not yet tried
 
-Keep the replica start node and take the sag out at its source: with the common release switch of the fourth commit, hold its common node down at the release and then trace the constant in the widths (the start and end chains differ by one NMOS-pulled stage, which no sizing at tt matches at every corner), so that X and XR start from the same level at every code. A second option, one detector that X crosses twice, is this: X is a small node that the legs pull down from VDD once T releases it; its detector's first crossing is the start edge, which closes a switch sharing X with a larger capacitor held at VDD, and the legs pull both down through the same detector again for the end edge. The release then falls wholly before the start and both edges pass the same detector, but how far X has fallen when the switch closes moves the lift, and so code 0, by a share of that fall.
+Keep the replica start node and the units on before the release (the replica design above), and make the sag the same at every code: the legs and the spares of the unselected segments both drain into X's precharge until T, so that the precharge carries 66 units' current at every code and X sits at one level, and at T the spares' drains turn to VDD and the precharge turns off together. The start and end chains differ by one NMOS-pulled stage, which no sizing at tt matches at every corner; that shows as the constant in the widths and has to be measured at the five corners once X starts from one level. A second option, one detector that X crosses twice, is this: X is a small node that the legs pull down from VDD once T releases it; its detector's first crossing is the start edge, which closes a switch sharing X with a larger capacitor held at VDD, and the legs pull both down through the same detector again for the end edge. The release then falls wholly before the start and both edges pass the same detector, but how far X has fallen when the switch closes moves the lift, and so code 0, by a share of that fall.
 
 The rows `pulse_ratio` and `pulse_step` stay on `signoff/pending` with the figures of the first cut; `pulse_edges`, `step_sigma` and `first_access_pulse` stay there as not built.
