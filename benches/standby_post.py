@@ -40,6 +40,9 @@ def main():
 
     # mean current of each block in each standby gap, and at the window's end
     time = waves["time"]
+    # the macro's current and the slices of its tail, the same for every gap
+    macro = -sum(waves[name] for name in supplies.values())
+    bounds = slice_bounds(SETTLE + WINDOW)
     for gap, index in enumerate(starts):
         edge = edge_time(index)
         begin = edge + SETTLE
@@ -57,8 +60,6 @@ def main():
         print(f"leakage_end_ua = {total_end * 1e6:.5f}")
 
         # the tail: the macro's current in slices from the gap's first edge
-        bounds = slice_bounds(SETTLE + WINDOW)
-        macro = -sum(waves[name] for name in supplies.values())
         means = slice_averages(time, macro, [edge + b for b in bounds])
         slices = ", ".join(f"{a * 1e9:.0f}-{b * 1e9:.0f} ns {m * 1e9:.1f}"
                            for a, b, m in zip(bounds, bounds[1:], means))
