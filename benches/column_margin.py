@@ -2,18 +2,21 @@
 """One die's column under mismatch: calibration, write and read margins."""
 
 import argparse
+import dataclasses
 import os
+import resource
 import sys
 from pathlib import Path
 
 from krecalram import calibration, sequences
 from krecalram.deck import (OPTIONS, TIMING_REGISTERS, bench_deck, cell_ic, column_is_flat, column_net, control_ic,
                             idle_row_loads, latch_ic, pin_waves, run_deck, stdcells_path)
+from krecalram.light import light_control_timing, light_row_decoder
 from krecalram.measure import (MeasureError, pulse_ratio, pulse_width, split_at_sae,
                                tdr_from_read, worst)
 from krecalram.readback import check_reads
 from krecalram.spice import parse_figures, read_wrdata
-from krecalram.stimulus import EDGE, ROWS, WORD_BITS, Access, format_pwl
+from krecalram.stimulus import EDGE, ROWS, WORD_BITS, Access, format_pwl, pin_levels
 
 ROOT = Path.cwd()
 # The access is self-timed and ends within 3 ns at every corner, so a 10 ns
@@ -31,11 +34,24 @@ WL_LOAD_PER_COLUMN = 1.25e-15
 DATA_LOAD = 6e-15
 CLOCK_LOAD_PER_REGISTER = 3e-15
 UNUSED_PINS = [f"D{bit}" for bit in range(1, WORD_BITS)]
-SLICE_REGISTERS = [f"xctl.{name}" for name in TIMING_REGISTERS] + ["xrd0"]
+# the registers of control_timing whose pins may hold one level through a deck
+HOLDING_REGISTERS = {"CAL": "xrcal", "CODE0": "xrc0", "CODE1": "xrc1", "CODE2": "xrc2"}
+# every part in its full form, for the check of the lighter forms against it
+FULL_SLICE = [False]
 
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
+
+
+def run_timed(deck, folder):
+    """run_deck, logging the ngspice run's CPU time (the note on the sign-off's CPU profile reads it)."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = run_deck(deck, folder, log)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    log(f"{Path(deck).name}: {used:.1f} s of CPU")
+    return text
 
 
 # supply and temperature of each phase, None for the corner's own
@@ -76,9 +92,7 @@ def column_and_rows(selected=None):
     come from the static nets STATIC0 and STATIC1 where the deck does not drive
     them (names that the bisection's vectors do not take).
     """
-    out = ["* column under test at the far end of the row",
-           f"{COLUMN} " + " ".join(f"WL{r}_FAR" for r in range(ROWS))
-           + " PRE_B WE_INT COLLAPSE SAE SKEW DR0 Q0 VDD 0 sram_column"]
+    out = column_line()
     if selected is None:
         out.append("xdec AR0 AR1 AR2 AR3 PULSE " + " ".join(f"WL{r}" for r in range(ROWS)) + " VDD 0 row_decoder")
     else:
@@ -87,7 +101,17 @@ def column_and_rows(selected=None):
         out += idle_row_loads(os.environ["SIGNOFF_NETLIST"], {r: f"WL{r}" for r in range(ROWS) if r != selected},
                               {"pulse": "PULSE", "vdd": "VDD", "vss": "0"}, "STATIC0", "STATIC1")
         out += [f"Rhold_wl{r} WL{r} STATIC0 1" for r in range(ROWS) if r != selected]
-    out += ["", "* WL wire and the gates of the other 15 columns"]
+    return out + wl_loads()
+
+
+def column_line():
+    return ["* column under test at the far end of the row",
+            f"{COLUMN} " + " ".join(f"WL{r}_FAR" for r in range(ROWS))
+            + " PRE_B WE_INT COLLAPSE SAE SKEW DR0 Q0 VDD 0 sram_column"]
+
+
+def wl_loads():
+    out = ["", "* WL wire and the gates of the other 15 columns"]
     for r in range(ROWS):
         out.append(f"Rwl{r} WL{r} WL{r}_FAR 6")
         out.append(f"Cwl_near{r} WL{r} 0 {8 * WL_LOAD_PER_COLUMN:.4g}")
@@ -104,20 +128,52 @@ def other_column_loads(data=True):
     return out
 
 
-def slice_body():
-    """Column, decoder, pulse generator, the control's timing and one data register: one column of a die."""
+def slice_forms(accesses):
+    """Rows that the accesses select, and the holding registers whose pin keeps one level through them."""
+    rows = sorted({a.address for a in accesses if a.en})
+    levels = [pin_levels(a) for a in accesses]
+    constant = {register: levels[0][pin] for pin, register in HOLDING_REGISTERS.items()
+                if all(level[pin] == levels[0][pin] for level in levels)}
+    return rows, constant
+
+
+def slice_body(rows, constant):
+    """Column, pulse generator, decoder, the control's timing and one data register: one column of a die.
+
+    The column and the pulse generator come first, so that their mismatch
+    draws are the same in every slice deck of a die whatever lighter forms
+    follow. Rows that no access selects, and registers whose pin holds one
+    level, are in their lighter forms (krecalram/light.py) unless FULL_SLICE.
+    """
+    netlist = os.environ["SIGNOFF_NETLIST"]
     ctl = (["CLK", "EN", "WE", "CAL"] + [f"A{i}" for i in range(4)] + [f"CODE{i}" for i in range(3)]
            + ["PEND"] + [f"AR{i}" for i in range(4)] + [f"CR{i}" for i in range(3)]
            + ["CK", "CKB", "ACT", "START", "PRE_B", "WE_INT", "COLLAPSE", "SAE", "SKEW", "VDD", "0"])
-    return (column_and_rows()
-            + ["", "* pulse generator, the control's timing and this column's data register",
-               "xpg START ACT BIAS_EN CR0 CR1 CR2 PULSE PEND VDD 0 pulse_gen",
-               "xctl " + " ".join(ctl) + " control_timing",
-               "xrd0 D0 DR0 CK CKB VDD 0 ctl_dff",
-               "", "* clock load of the other 15 data registers, four gates of 0.3u and 0.45u each",
-               f"Cload_CK CK 0 {15 * CLOCK_LOAD_PER_REGISTER:.4g}",
-               f"Cload_CKB CKB 0 {15 * CLOCK_LOAD_PER_REGISTER:.4g}"]
-            + other_column_loads(data=False))
+    out = column_line() + ["", "* pulse generator", "xpg START ACT BIAS_EN CR0 CR1 CR2 PULSE PEND VDD 0 pulse_gen"]
+    decoder, control = "row_decoder", "control_timing"
+    if not FULL_SLICE[0] and len(rows) < ROWS:
+        decoder = "row_decoder_idle_rows"
+        out += ["", f"* the decoder with rows {', '.join(str(r) for r in rows)} selectable, the others idle"]
+        out += light_row_decoder(netlist, rows, decoder)
+    if not FULL_SLICE[0] and constant:
+        control = "control_timing_holding"
+        out += ["", "* the control's timing with " + ", ".join(f"{r} at {v}" for r, v in sorted(constant.items()))]
+        out += light_control_timing(netlist, constant, control)
+    out += ["", "xdec AR0 AR1 AR2 AR3 PULSE " + " ".join(f"WL{r}" for r in range(ROWS)) + f" VDD 0 {decoder}"]
+    out += wl_loads()
+    out += ["", "* the control's timing and this column's data register",
+            "xctl " + " ".join(ctl) + f" {control}",
+            "xrd0 D0 DR0 CK CKB VDD 0 ctl_dff",
+            "", "* clock load of the other 15 data registers, four gates of 0.3u and 0.45u each",
+            f"Cload_CK CK 0 {15 * CLOCK_LOAD_PER_REGISTER:.4g}",
+            f"Cload_CKB CKB 0 {15 * CLOCK_LOAD_PER_REGISTER:.4g}"]
+    return out + other_column_loads(data=False)
+
+
+def slice_registers(constant):
+    """The slave latches that the start state clears: every register in its full form."""
+    held = () if FULL_SLICE[0] else constant
+    return [f"xctl.{name}" for name in TIMING_REGISTERS if name not in held] + ["xrd0"]
 
 
 def alias(waves, saves):
@@ -125,15 +181,17 @@ def alias(waves, saves):
     return waves
 
 
-def run_slice(name, accesses, contents, saves, folder):
-    """Simulate accesses on the slice from the given row contents (bit 0 of each word)."""
-    start_state = (cell_ic(contents, COLUMN, columns=[0]) + latch_ic(0, COLUMN, columns=[0])
-                   + control_ic("", SLICE_REGISTERS))
+def run_slice(name, accesses, contents, saves, folder, latch=0):
+    """Simulate accesses on the slice from the given row contents (bit 0 of each word) and output latch."""
+    rows, constant = slice_forms(accesses)
+    start_state = (cell_ic(contents, COLUMN, columns=[0]) + latch_ic(latch, COLUMN, columns=[0])
+                   + control_ic("", slice_registers(constant)))
     deck = folder / f"{name}.sp"
-    deck.write_text(bench_deck(f"column margin, {name}", includes(), slice_body(), accesses,
+    deck.write_text(bench_deck(f"column margin, {name}", includes(), slice_body(rows, constant), accesses,
                                start_state, saves, period=PERIOD, q_columns=[0],
-                               stdcells=stdcells_path(), unused_pins=UNUSED_PINS))
-    run_deck(deck, folder, log)
+                               stdcells=stdcells_path(), unused_pins=UNUSED_PINS,
+                               light_q_load=not FULL_SLICE[0], profile=True))
+    run_timed(deck, folder)
     waves = alias(read_wrdata(folder / "waves.txt", saves), saves)
     (folder / "waves.txt").rename(folder / f"{name}.waves.txt")
     log(f"{name}: {len(accesses)} cycles simulated")
@@ -144,6 +202,7 @@ def calibrate(folder, vdd, contents):
     cal_nodes = [f"v({column_net(COLUMN, f'xcell{r}.q', column_is_flat())})" for r in (0, 15)]
 
     def run_code(code, accesses, contents):
+        accesses = held_idles(accesses)
         waves = run_slice(f"search_code{code}", accesses, contents, pin_waves([0]) + cal_nodes, folder)
         result = check_reads(waves, accesses, vdd, period=PERIOD, sample_delay=CAL_SAMPLE, columns=[0])
         after = list(contents)
@@ -155,33 +214,66 @@ def calibrate(folder, vdd, contents):
                               lambda code, errors: log(f"code {code}: {errors} calibration read errors"))
 
 
-def margin_word(row, second):
-    """Word of a row in the first or second margin pass, alternating down the column."""
-    word = 0xFFFF if row % 2 else 0x0000
-    return sequences.inverse(word) if second else word
+def held_idles(accesses):
+    """The accesses with each idle cycle's CODE and CAL held at those of the access next to it.
 
-
-def margin_accesses(code):
-    """Rows 1 to 14 written with collapse and read with the skew off, in both values.
-
-    Neighbouring rows hold opposite values, so each read but the first of the
-    second pass moves Q.
+    An idle cycle starts nothing, so its CODE and CAL pins are free; holding
+    them lets a deck whose accesses share one code and one CAL level keep
+    those registers in their lighter form.
     """
-    cycles = [sequences.IDLE]
-    for second in (False, True):
-        cycles += [sequences.write(r, margin_word(r, second), code) for r in range(1, ROWS - 1)]
-        cycles += [sequences.read(r, margin_word(r, second), code) for r in range(1, ROWS - 1)]
-    return cycles + [sequences.IDLE]
+    active = [a for a in accesses if a.en]
+    if not active:
+        return list(accesses)
+    out = []
+    for k, access in enumerate(accesses):
+        if not access.en:
+            near = next((a for a in accesses[k:] if a.en), active[-1])
+            access = dataclasses.replace(access, code=near.code, cal=near.cal)
+        out.append(access)
+    return out
+
+
+def seed():
+    """The sample's mismatch seed, 0 where signoff runs the bench without one."""
+    return int(os.environ.get("SIGNOFF_SEED") or 0)
+
+
+def margin_word(row, sample_seed):
+    """Target word of a row in the margins: alternating down the column and between seeds."""
+    return 0xFFFF if (row + sample_seed) % 2 else 0x0000
+
+
+MARGIN_ROWS = range(1, ROWS - 1)
+
+
+def margin_accesses(code, sample_seed):
+    """Rows 1 to 14 each written once with collapse and read once with the skew off.
+
+    Every cell starts at the inverse of its target (margin_contents), so each
+    write flips it; neighbouring rows hold opposite targets, so each read
+    moves Q. A seed of the other parity writes every row the other way, so
+    each row is written both ways at every corner of the sign-off.
+    """
+    words = {r: margin_word(r, sample_seed) for r in MARGIN_ROWS}
+    cycles = [sequences.write(r, words[r], code) for r in MARGIN_ROWS]
+    cycles += [sequences.read(r, words[r], code) for r in MARGIN_ROWS]
+    idle = Access(en=0, code=code)
+    return [idle] + cycles + [idle]
+
+
+def margin_contents(sample_seed):
+    """Start state of the margins: every cell at the inverse of its row's target (rows 0 and 15 too)."""
+    return [sequences.inverse(margin_word(r, sample_seed)) & 1 for r in range(ROWS)]
 
 
 def margins(folder, vdd, code):
     """Failed accesses, the smallest split at SAE and the WL width at the kept code."""
-    accesses = margin_accesses(code)
+    sample_seed = seed()
+    accesses = margin_accesses(code, sample_seed)
     saves = pin_waves([0]) + [f"v({COLUMN}.bl)", f"v({COLUMN}.blb)", "v(sae)", "v(wl1_far)"]
-    # every cell starts at the other value, so that every write flips it; the
-    # latch starts at 0 and the first read expects 1
-    contents = [margin_word(r, True) & 1 for r in range(ROWS)]
-    waves = run_slice("margins", accesses, contents, saves, folder)
+    # the latch starts at the inverse of the first read's target, so that read moves Q too
+    latch = sequences.inverse(margin_word(MARGIN_ROWS[0], sample_seed)) & 1
+    waves = run_slice("margins", accesses, margin_contents(sample_seed), saves, folder, latch=latch)
     result = check_reads(waves, accesses, vdd, period=PERIOD, columns=[0])
     splits = []
     for k, access in enumerate(accesses):
@@ -194,7 +286,11 @@ def margins(folder, vdd, code):
 
 
 def driven_lines(sources, vdd_net="VDDIO"):
-    """Nets of the column and decoder driven from PWL sources through kit buffers."""
+    """Nets of the column and decoder driven from PWL sources through kit buffers.
+
+    A source resistance in place of these buffers moved TDW by up to 2.5% and
+    TDR by up to 1.1% (the note on the sign-off's CPU profile), so they stay.
+    """
     out = ["", "* column inputs from sources through kit buffers"]
     for net, points in sources.items():
         out.append(f"Vsrc_{net} src_{net} 0 {format_pwl(points)}")
@@ -245,7 +341,7 @@ def tdr_all(folder, vdd):
         text, saves, begin, slot = tdr_deck(stored, vdd)
         deck = folder / f"tdr{stored}.sp"
         deck.write_text(text)
-        run_deck(deck, folder, log)
+        run_timed(deck, folder)
         waves = alias(read_wrdata(folder / "waves.txt", saves), saves)
         for r in range(ROWS):
             values.append(tdr_from_read(waves["time"], waves[f"wl{r}_far"], waves[f"{COLUMN}.bl"],
@@ -359,7 +455,7 @@ def tdw_all(folder, vdd):
         for value in (1, 0):
             deck = folder / f"tdw_row{row}_{value}.sp"
             deck.write_text(tdw_deck(row, value, vdd, guess))
-            figures = parse_figures(run_deck(deck, folder, log))
+            figures = parse_figures(run_timed(deck, folder))
             if figures.get("top_flips") != [1.0]:
                 raise MeasureError(f"row {row} never takes {value} even at a 2 ns pulse")
             if guess is None:
@@ -375,11 +471,14 @@ def main():
     parser.add_argument("--operate-at", type=condition, help="supply and temperature after calibration, as 1.08,-40")
     parser.add_argument("--power-up", type=int, choices=(0, 1), default=0,
                         help="the value that every cell holds at power-up")
+    parser.add_argument("--full-slice", action="store_true",
+                        help="every part of the slice decks in its full form, for the check of the lighter forms")
     parser.add_argument("--margins-only", action="store_true",
                         help="leave out the die's need (TDR and TDW), and so pulse_ratio, for a run that judges only "
                              "the writes and reads")
     arguments = parser.parse_args()
     CONDITIONS.update(calibrate=arguments.calibrate_at, operate=arguments.operate_at)
+    FULL_SLICE[0] = arguments.full_slice
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # calibration of this die on rows 0 and 15

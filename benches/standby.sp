@@ -75,40 +75,22 @@ Vsrc_CLK src_CLK 0 pwl(0.0000n 0 20.0000n 0 20.0600n {vdd} 30.0000n {vdd} 30.060
 Xbuf_CLK CLK src_CLK VDDIO 0 sg13g2_buf_8
 
 * Q loads
-Vclk_load clk_load 0 0
-Vreset_load reset_load 0 {vdd}
-Xload0 load_q0 load_qn0 clk_load Q0 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload0 Q0 0 10f
-Xload1 load_q1 load_qn1 clk_load Q1 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload1 Q1 0 10f
-Xload2 load_q2 load_qn2 clk_load Q2 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload2 Q2 0 10f
-Xload3 load_q3 load_qn3 clk_load Q3 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload3 Q3 0 10f
-Xload4 load_q4 load_qn4 clk_load Q4 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload4 Q4 0 10f
-Xload5 load_q5 load_qn5 clk_load Q5 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload5 Q5 0 10f
-Xload6 load_q6 load_qn6 clk_load Q6 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload6 Q6 0 10f
-Xload7 load_q7 load_qn7 clk_load Q7 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload7 Q7 0 10f
-Xload8 load_q8 load_qn8 clk_load Q8 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload8 Q8 0 10f
-Xload9 load_q9 load_qn9 clk_load Q9 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload9 Q9 0 10f
-Xload10 load_q10 load_qn10 clk_load Q10 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload10 Q10 0 10f
-Xload11 load_q11 load_qn11 clk_load Q11 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload11 Q11 0 10f
-Xload12 load_q12 load_qn12 clk_load Q12 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload12 Q12 0 10f
-Xload13 load_q13 load_qn13 clk_load Q13 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload13 Q13 0 10f
-Xload14 load_q14 load_qn14 clk_load Q14 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload14 Q14 0 10f
-Xload15 load_q15 load_qn15 clk_load Q15 reset_load VDDIO 0 sg13g2_dfrbp_1
-Cload15 Q15 0 10f
+Cload0 Q0 0 1.155e-14
+Cload1 Q1 0 1.155e-14
+Cload2 Q2 0 1.155e-14
+Cload3 Q3 0 1.155e-14
+Cload4 Q4 0 1.155e-14
+Cload5 Q5 0 1.155e-14
+Cload6 Q6 0 1.155e-14
+Cload7 Q7 0 1.155e-14
+Cload8 Q8 0 1.155e-14
+Cload9 Q9 0 1.155e-14
+Cload10 Q10 0 1.155e-14
+Cload11 Q11 0 1.155e-14
+Cload12 Q12 0 1.155e-14
+Cload13 Q13 0 1.155e-14
+Cload14 Q14 0 1.155e-14
+Cload15 Q15 0 1.155e-14
 
 * start state
 .ic v(xmac.xcol0.xcell0_qb)={vdd} v(xmac.xcol0.xcell0_q)=0

@@ -117,8 +117,66 @@ The first cut was reviewed once it had landed, against its netlists, benches, no
      - blocks every later landing
      - Profile per deck, bracket the bisections, fewer and lighter decks.
      - The README's CPU table and its profile of a ``column_margin`` sample. The later TDW bisections are bracketed around the die's first result (to 15% either side), and each TDW deck keeps only the row drivers, with the written row's selected, in place of the whole decoder (about 23% less CPU a bisection at tt, the TDW within 0.5%). Looser tolerances were tried on the margins deck at tt and not taken: trtol 20 cut the CPU by 20% but moved the kept pulse's width by -2.4%, reltol 2e-3 cut 17% and moved it -1.2%, trapezoidal integration cut 20% and moved it -3.1%. The whole run is still more than twice its 300 CPU-minutes: about 4 s of CPU a cycle on the one-column slice of about 900 transistors, 58 cycles a sample for the margins alone, so the 2 CPU-minutes a sample is not reached by these means. Then the TDW decks kept only the written row's driver and the idle rows' off pass devices and altered the end edge between trials without re-reading the netlist (33 s in place of 96 s a sample at tt, TDW within 0.8% at nominal and -2.1 to +1.0% on a die with mismatch), and every pin but CLK was driven through 1 kohm in place of a kit buffer (17% less on the search deck); tolerance trials are in the note on the sign-off's CPU profile. The clean-clone run of 93f50cf took about 840 CPU-minutes of run time (an upper bound: other simulations shared the machine for its first hour), still over the 300; ``run_cost`` stays on the pending list. The note on the sign-off's CPU profile shows why the budget is out of reach for this bench: device evaluation is 92% of a slice deck's CPU, and the column and pulse generator alone, which every form of the bench keeps, would cost about 2.9 CPU-minutes a sample over its 70 cycles and its need runs. The clean-clone run of 73049cf, alone on the machine, took about 894 CPU-minutes and 117 minutes on 8 cores, close to CI's 120.
+
+Review of the corners and the drawn column
+------------------------------------------
+
+Held when the column had been drawn, extracted and returned to the macro (main at a9cb4ba). Its repairs belong to the work on room in CI (21 and 23), on the capacitance-coded ladder (24), and on the drawn column's own offset and neighbours (19, 20 and 22).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 19
-     - In the clean-clone run of 93f50cf, four dies of ``column_margin`` at ss_1p08V_m40C failed the calibration or 12 to 13 margin accesses, and ``column_drift`` seed 1 at ss failed. The control's registers took the next cycle's data: CK rose 0.37 ns after the CLK pin at ss, later than the pins' 0.3 ns hold.
+     - The extraction gives each skew device's source the bitline's whole Metal1 as junction (BL as 1.7616p, ps 21.36u against 0.2652p, 2.24u drawn), and the width was re-centred on that heavier bitline; with the drawn junctions the ff high side is 62.21 mV.
+     - a figure that reads better than the design; risks skew_offset
+     - Keep the 'tool:' reason on the bitline row; hold the offset within 40 to 60 mV both on the extraction as it comes and with the drawn junctions, and re-size.
+     - Not yet run: ``sa_skew`` with the skew devices' drawn junctions is not built.
+   * - 20
+     - The drawn sense amplifier has an offset of its own: the two skew sides differ by 4.5 mV at ss and 10.8 mV at ff on the extraction, against 0.2 to 0.7 mV on the schematic (DRAIN0 7.79 against DRAIN1 7.34 fF, their coupling to TAIL 1.905 and 1.626 fF, PRE_B into BL 0.084 and BLB 0.228 fF).
+     - risks skew_offset and every die's offset in mismatch_write_read
+     - Balance the drawn halves; ``sa_skew`` prints the amplifier's own offset, half the difference of the two sides, with a project row of at most 2 mV.
+     - Not yet run: the drawn halves are not rebalanced and the row is not built. The crossing miss of 38.45 mV (ss process, 1.08 V, 85 C) is still listed under ``skew_offset_range`` with the bitline spread as its reason.
+   * - 21
+     - The slices loaded the control nets and the WLs with constants that predate the present sizing: per column the extraction loads a WL with 1.66 fF (benches 1.25), COLLAPSE with 5.6 to 11.7 fF (5.1), SAE with 10.5 to 20 fF (7.2), and ``tdw`` drove COLLAPSE from a kit buffer with a fixed lead.
+     - risks collapse_gain, mismatch_write_read and pulse_step
+     - The other columns' loads from a probe of the extracted column at the run's corner; COLLAPSE in ``tdw`` from control_timing.
+     - SLICE_LOADS_RUN
+   * - 22
+     - Every pattern read is a checkerboard, under which neighbouring bitlines move together, and the single extraction placed 16 times has no coupling between columns (about 1 fF from BL of one column to BLB of the next on Metal2).
+     - risks calibrated_bit_errors in use
+     - Coupling from an extraction of three abutted columns between the macro's column instances; solid words in the 16-row patterns.
+     - Not yet run.
+   * - 23
+     - The clean-clone run of 73049cf took 117 of CI's 120 minutes (about 894 CPU-minutes, ``column_margin`` 678 at 6.2 a sample) while the calibration still passed at code 0; a searching ladder and the controller, flow and model would not fit.
+     - blocks every later landing
+     - Rows 1 to 14 started by ``.ic`` and written and read once a sample, targets alternating down the column and between seeds; rows that no access reaches, registers that hold a level and the held Q-load flops in lighter forms, each checked against the full slice within 1%.
+     - COST_RUN
+   * - 24
+     - Four forms of the edge design with the code in the leg current failed step 0 in ``pulse_steps`` (1.367 to 1.519 at the best): legs on before the release sag the timing node by a code-dependent current, legs switched at the release lift it by a code-dependent channel charge.
+     - blocks pulse_step and pulse_ratio
+     - The code in capacitance: one fixed current on before the release, matched MIM units switched on the node's side, a replica start node with the same base capacitance, current and detector.
+     - Not yet run: the capacitance-coded ladder is not built. pulse_ratio, pulse_step, pulse_edges, step_sigma and first_access_pulse stay on the pending list.
+
+Found in the sign-off's own runs
+--------------------------------
+
+A clean-clone run of the sign-off found one more case after the first cut's review. It is not numbered, so that the numbers above stay those of the reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 28 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - In the clean-clone run of 93f50cf, four dies of ``column_margin`` at ss_1p08V_m40C failed the calibration or 12 to 13 margin accesses, and ``column_drift`` seed 1 at ss failed. The control's registers took the next cycle's data: CK rose 0.37 ns after the CLK pin at ss, later than the pins' 0.3 ns hold.
      - breaks mismatch_write_read and the calibration rows
      - The clock drivers of ``control_timing`` from 1.5u/3u to 6u/12u (CK 0.15 ns after the CLK pin at ss); see the note on the control registers' hold time in doc/.
      - The search deck of seed 1 at ss rerun with the new sizes: the register took the right data (see the note). ``column_margin`` at ss_1p08V_m40C on seven other dies (``signoff sim --seed``, mismatch seeds 10001, 40001, 50001, 110001, 120001, 130001 and 200001), extracted column: each calibrated and kept code 1 with rw_fail 0. In the clean-clone run of 5ca9104 (``.ci/run``) every one of the 100 dies of ``column_margin``, seeds 1 to 20 at each corner, calibrated (first passing code 0 or 1) with rw_fail 0, and the six dies of ``column_drift`` passed.

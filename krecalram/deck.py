@@ -147,11 +147,12 @@ def stdcells_path():
 
 def bench_deck(title, includes, body, accesses, start_state, saves, period=PERIOD,
                supplies=("VDD",), q_columns=range(WORD_BITS), header_comment=None,
-               stdcells=STDCELLS, unused_pins=(), max_step=MAX_STEP, profile=False):
+               stdcells=STDCELLS, unused_pins=(), max_step=MAX_STEP, profile=False, light_q_load=False):
     """A testbench around `body`: supplies, pin sources, Q loads, start state and a transient.
 
     `max_step` limits the transient's time step; `profile` has ngspice print
-    its time and step counts (rusage) into the log.
+    its time and step counts (rusage) into the log; `light_q_load` loads each
+    Q with its flop's D capacitance in place of the held flop.
     """
     stop = edge_time(len(accesses), period=period) + 2e-9
     out = [title]
@@ -165,7 +166,7 @@ def bench_deck(title, includes, body, accesses, start_state, saves, period=PERIO
 
     out.append("* input pins from sources through 1 kohm, CLK through a kit buffer, changing 0.3 ns after CLK")
     out += source_lines(accesses, period=period, skip=unused_pins)
-    out += ["", "* Q loads"] + q_load_lines(q_columns)
+    out += ["", "* Q loads"] + q_load_lines(q_columns, light=light_q_load)
 
     out += ["", "* start state"] + list(start_state)
 
@@ -179,13 +180,18 @@ def bench_deck(title, includes, body, accesses, start_state, saves, period=PERIO
 
 def macro_deck(title, includes, accesses, contents, latch_word, saves,
                top="krecalram", supplies=("VDD",), header_comment=None, stdcells=STDCELLS, flat=None,
-               max_step=MAX_STEP, profile=False):
-    """A whole-macro testbench."""
+               max_step=MAX_STEP, profile=False, light_q_load=True):
+    """A whole-macro testbench.
+
+    Each Q is loaded with its flop's D capacitance and 10 fF of wire: the load
+    flops' clocks are held, so their 544 devices would only hold a constant
+    (the note on the sign-off's CPU profile has the check against them).
+    """
     body = ["* macro", macro_instance(top=top, supplies=supplies)]
     start_state = cell_ic(contents, flat=flat) + latch_ic(latch_word, flat=flat) + control_ic()
     return bench_deck(title, includes, body, accesses, start_state, saves,
                       supplies=supplies, header_comment=header_comment, stdcells=stdcells,
-                      max_step=max_step, profile=profile)
+                      max_step=max_step, profile=profile, light_q_load=light_q_load)
 
 
 

@@ -147,8 +147,18 @@ def pin_list():
             + [f"Q{i}" for i in range(WORD_BITS)] + ["VDD", "VSS"])
 
 
-def q_load_lines(columns=range(WORD_BITS), supply="VDDIO"):
-    """Each Q pin loads a kit flip-flop's D input plus 10 fF of wire."""
+# D pin capacitance of sg13g2_dfrbp_1 in the kit's Liberty (sg13g2_stdcell_typ_1p20V_25C)
+FLOP_D_CAPACITANCE = 1.55e-15
+
+
+def q_load_lines(columns=range(WORD_BITS), supply="VDDIO", light=False):
+    """Each Q pin loads a kit flip-flop's D input plus 10 fF of wire.
+
+    The load flop's clock is held, so nothing but its D input moves in a
+    deck; with `light` that input is its Liberty capacitance alone.
+    """
+    if light:
+        return [f"Cload{i} Q{i} 0 {10e-15 + FLOP_D_CAPACITANCE:.4g}" for i in columns]
     lines = ["Vclk_load clk_load 0 0", "Vreset_load reset_load 0 {vdd}"]
     for i in columns:
         lines.append(f"Xload{i} load_q{i} load_qn{i} clk_load Q{i} reset_load {supply} 0 sg13g2_dfrbp_1")

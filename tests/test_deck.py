@@ -75,3 +75,7 @@ def test_pins_but_the_clock_have_a_source_resistance():
     assert "Rsrc_EN EN src_EN 1000" in lines
     assert "Xbuf_CLK CLK src_CLK VDDIO 0 sg13g2_buf_8" in lines
     assert not [line for line in lines if "buf_2" in line]
+
+
+def test_light_q_load_is_the_flop_input_and_wire():
+    assert q_load_lines([0], light=True) == ["Cload0 Q0 0 1.155e-14"]

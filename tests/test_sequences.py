@@ -38,24 +38,46 @@ def test_checkerboard_reads_all_move_q():
     assert (moved, total) == (ROWS, ROWS)
 
 
-def test_margin_reads_move_q_on_all_but_one():
-    accesses = column_margin.margin_accesses(1)
-    moved, total = moving_reads(accesses, 0, mask=1)
-    assert total == 28
-    assert moved == 27
+def test_margin_reads_all_move_q():
+    for seed in (1, 2):
+        accesses = column_margin.margin_accesses(1, seed)
+        latch = sequences.inverse(column_margin.margin_word(1, seed)) & 1
+        moved, total = moving_reads(accesses, latch, mask=1)
+        assert (moved, total) == (14, 14)
 
 
-def test_margin_writes_all_flip_their_cell():
-    contents = [column_margin.margin_word(r, True) & 1 for r in range(ROWS)]
-    flips = 0
-    writes = 0
-    for access in column_margin.margin_accesses(1):
-        if access.is_write:
-            writes += 1
-            flips += contents[access.address] != access.data & 1
-            contents[access.address] = access.data & 1
-    assert writes == 28
-    assert flips == 28
+def test_margin_writes_all_flip_their_cell_once():
+    for seed in (1, 2):
+        contents = column_margin.margin_contents(seed)
+        flips = writes = 0
+        for access in column_margin.margin_accesses(1, seed):
+            if access.is_write:
+                writes += 1
+                flips += contents[access.address] != access.data & 1
+                contents[access.address] = access.data & 1
+        assert (writes, flips) == (14, 14)
+
+
+def test_margin_targets_alternate_between_seeds():
+    """Two seeds of other parity write every row of 1 to 14 both ways."""
+    for row in range(1, ROWS - 1):
+        assert {column_margin.margin_word(row, 1) & 1, column_margin.margin_word(row, 2) & 1} == {0, 1}
+
+
+def test_margin_idle_cycles_hold_the_code_and_cal():
+    accesses = column_margin.margin_accesses(3, 1)
+    assert {(a.code, a.cal) for a in accesses} == {(3, 0)}
+
+
+def test_held_idles_take_the_next_access_code():
+    accesses = column_margin.held_idles(calibration.code_accesses(0))
+    assert (accesses[0].code, accesses[0].cal) == (7, 0)
+    assert (accesses[-1].code, accesses[-1].cal) == (0, 1)
+    accesses = column_margin.held_idles(calibration.code_accesses(2))
+    assert {(a.code, a.cal) for a in accesses} == {(2, 1)}
+    rows, constant = column_margin.slice_forms(accesses)
+    assert rows == [0, 15]
+    assert constant == {"xrcal": 1, "xrc0": 0, "xrc1": 1, "xrc2": 0}
 
 
 def test_energy_read_moves_every_q():

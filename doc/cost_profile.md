@@ -1,8 +1,41 @@
 # Where the sign-off's CPU time goes
 
-The architecture holds `signoff run` of every configuration to 300 CPU-minutes, `column_margin` to 2 CPU-minutes a sample and `macro_cal` to 20 at tt. This note keeps the profile behind the README's CPU table and what was tried to cut it. Every figure is from ngspice's own `rusage` or from the run folders' file times, on the drawn column's extraction with the other blocks' schematics, tt_1p20V_27C, sample 1 unless it says otherwise.
+The architecture first held `signoff run` of every configuration to 300 CPU-minutes and `column_margin` to 2 CPU-minutes a sample; after the drawn column came back it holds the whole `.ci/run` to 75 minutes on 8 cores, `signoff run` of both configurations to 550 CPU-minutes and `column_margin` to 3 CPU-minutes a sample at tt and 3.5 at ss. This note keeps the profile behind the README's CPU table, what was tried to cut it, and the check of each lighter form against the full slice. Every figure is from ngspice's own `rusage`, from the CPU time that the bench logs for each deck, or from the run folders' file times, on the drawn column's extraction with the other blocks' schematics, tt_1p20V_27C, sample 1 unless it says otherwise.
 
-## One column_margin sample
+## Margins once a sample, and lighter slices
+
+A slice cycle costs in proportion to the devices that ngspice evaluates (see the profile of a sample below: matrix load is about 92% of a deck), so the cuts are in cycles and devices, not in tolerances.
+
+- **Margins once a sample.** Each cell of rows 1 to 14 starts from the inverse of its target by `.ic` and is written once with collapse and read once with the skew off: 14 writes and 14 reads and two idle cycles, where the bench wrote and read every row both ways (58 cycles). The targets alternate down the column, so every read moves Q (the latch starts at the inverse of the first read's target), and between seeds (`margin_word` in benches/column_margin.py takes the row plus the sample's seed), so a sample writes each cell one way and the 20 seeds of a corner write every row both ways, ten dies each. What a single sample no longer shows is one die's cell taking both values; mismatch_write_read is still judged on every write and read of every die.
+- **Rows that no access selects.** In the search deck (rows 0 and 15 only) rows 1 to 14, and in the margins deck rows 0 and 15, keep only their devices on PULSE and on their own WL (the two pass devices and the hold device, gates at the unselected row's levels); their select gates are left out. The predecode stays whole. `light_row_decoder` in krecalram/light.py writes this form from the decoder's own netlist.
+- **Registers whose pin holds one level.** Idle cycles now hold CODE and CAL at those of the access next to them, so in the margins deck (one code, CAL low) and in every search deck after code 0 (one code, CAL high) the CAL and CODE registers hold a constant; each keeps its output inverter, fed from the rail that gives its level, and loads the clock phases with 3 fF each for its four clock gates (`light_control_timing`).
+- **The Q load.** The load flop's clock is held, so only its D input moves: the slices and the macro decks load each Q with the flop's Liberty D capacitance (1.55 fF, sg13g2_dfrbp_1, typical) plus the 10 fF of wire, in place of its 34 devices (544 in a macro deck).
+- **The mismatch draws.** The column and then the pulse generator come first in every slice deck, so their draws are the same in the search and margins decks whatever lighter forms follow. This reordering gave every die a new draw of its pulse generator, so the dies are not those of earlier runs.
+
+`benches/column_margin.py --full-slice` writes every deck in its full form. The check, `signoff sim` of the bench with and without it on the same dies (the full form from a scratch configuration that adds the flag; 8 to 11 simulations sharing the 8 cores):
+
+| Corner, sample | First pass, kept | rw_fail | Split at SAE, full / light | Kept pulse, full / light | pulse_ratio, full / light |
+|---|---|---|---|---|---|
+| tt, 1 | 0, 1 both | 0 both | 442.80 / 440.14 mV (-0.60%) | 287.18 / 287.09 ps (-0.03%) | 2.2428 / 2.2421 |
+| tt, 2 | 0, 1 both | 0 both | 430.92 / 431.17 mV (+0.06%) | 287.76 / 288.22 ps (+0.16%) | 2.2392 / 2.2428 |
+| ss, 1 | 0, 1 both | 0 both | 345.24 / 343.81 mV (-0.41%) | 436.43 / 439.48 ps (+0.70%) | 1.9264 / 1.9399 |
+| ss, 2 | 0, 1 both | 0 both | 329.41 / 331.95 mV (+0.77%) | 432.36 / 433.54 ps (+0.27%) | 1.8575 / 1.8625 |
+
+TDR and TDW decks are the same in both forms, and gave the same figures (tt: TDR 81.18 and 81.92 ps, worst TDW 128.04 and 128.51 ps; ss: TDR 147.9 and 149.8 ps, worst TDW 226.6 and 232.8 ps). Every figure is within 1%.
+
+CPU of the decks at tt, seconds, in the same runs (search and margins; the TDR and TDW decks did not change):
+
+| Deck | Full slice | Lighter forms |
+|---|---|---|
+| search, 12 cycles | 60.5, 64.6 | 56.6, 47.0 |
+| margins, 30 cycles | 144.4, 132.1 | 121.1, 123.4 |
+| sample, all decks | 280.3, 273.8 | 256.1, 249.0 |
+
+and at ss: search 78.8 and 74.2 against 63.8 and 66.9 s, margins 170.7 and 174.4 against 141.7 and 145.5 s. The sample of commit a9cb4ba, with the 58 margin cycles, took 53 s for the search, 255 s for the margins, 45 s for TDR and 42 s for TDW at tt by its run folder's file times (`signoff sim signoff/krecalram.toml column_margin --corner tt_1p20V_27C --samples 2` on a clean clone, beside the runs above).
+
+Tried and not taken: the TDR and TDW decks' control lines (PRE_B, WE_INT, the address and static levels) from sources through 300 ohm in place of kit buffers cut TDR from about 20 to 16 s a deck, but moved TDR by +0.6 and +1.1% and TDW by -0.5 to +2.5% on the same two dies at tt (run of the same bench with that change, against the runs above), so the buffers stay.
+
+## One column_margin sample, before the margins were cut
 
 | Part | Decks | Before | After | What changed |
 |---|---|---|---|---|
