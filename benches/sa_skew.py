@@ -5,7 +5,8 @@ on its BL steps, the other holds 0 and expects 0, so the one on its BLB steps.
 The control's own timing block (control_timing) raises SKEW and SAE from the
 pulse end, with its registers clocked by CLK through a kit buffer, CAL and a
 read registered, each column's D from its own data register, and the loads of
-the other 14 columns on the control lines. The split that flips each latch
+the other 14 columns, probed from the extracted column, on the row and the
+control lines. The split that flips each latch
 against its step is bisected over the WL pulse width; the offset is the split
 at SAE of a read at that width with CAL low, so with no step.
 """
@@ -14,11 +15,10 @@ import argparse
 import resource
 import sys
 
-from benches.column_margin import CLOCK_LOAD_PER_REGISTER, OTHER_COLUMNS
-from benches.tdw import environment, start_guesses
-from krecalram.deck import TIMING_REGISTERS, column_flat_here, control_ic, flat_names, row_load_includes, stdcells_path
+from krecalram import loads
+from krecalram.deck import TIMING_REGISTERS, column_flat_here, control_ic, flat_names, stdcells_path
 from krecalram.measure import MeasureError, crossing, split_at_sae
-from krecalram.spice import SpiceError, read_wrdata, run_ngspice
+from krecalram.spice import SpiceError, read_wrdata, run_ngspice, signoff_environment as environment
 
 CLOCK_EDGE = 0.2e-9
 # The first read starts its WL pulse this late, after START at every corner;
@@ -39,9 +39,8 @@ AIM_STEP = 0.001
 # the macro has 16 columns, two of them here
 COLUMNS_HERE = 2
 OTHER_HERE = 16 - COLUMNS_HERE
-WL_LOAD_CELLS = 14
-# the control's nets that each column loads, and the loads of one other column on them
-PER_COLUMN = {net.lower(): value / 15 for net, value in OTHER_COLUMNS.items()}
+# the row's and the control's nets that each other column loads, by probed net
+LOADED = {"wl": "wl0", "pre_b": "pre_b", "we_int": "we_int", "collapse": "collapse", "sae": "sae", "skew": "skew"}
 # an AC probe of the bitline at this frequency, for its capacitance
 PROBE_FREQUENCY = 1e9
 
@@ -67,7 +66,7 @@ def wl_drive(address):
     return netlist, control
 
 
-def netlist_lines(header, netlist, vdd, bl_extra=0.0):
+def netlist_lines(header, netlist, vdd, column, bl_extra=0.0):
     ctl_ports = ("clk high low cal low low low low low low low pend ar0 ar1 ar2 ar3 cr0 cr1 cr2 ck ckb "
                  "act start pre_b we_int collapse sae skew vdd 0")
     wl_lines, _ = wl_drive("ar0 ar1 ar2 ar3")
@@ -76,7 +75,6 @@ def netlist_lines(header, netlist, vdd, bl_extra=0.0):
         f".include {header}",
         f".include {netlist}",
         f".include {stdcells_path()}",
-    ] + row_load_includes(column_flat_here()) + [
         ".option method=gear reltol=1e-4",
         "",
         f"vdd vdd 0 {vdd:g}",
@@ -116,16 +114,12 @@ def netlist_lines(header, netlist, vdd, bl_extra=0.0):
         "xflop_zero nc_zero ncb_zero low q_zero high vdd 0 sg13g2_dfrbp_1",
         "cq_zero q_zero 0 10f",
         "",
-        f"* the other {OTHER_HERE} columns on the control lines, and their data registers on the clock",
+        f"* the other {OTHER_HERE} columns on the row and the control lines, as probed, and their data",
+        "* registers on the clock",
     ]
-    lines += [f"cload_{net} {net} 0 {OTHER_HERE * value:.4g}" for net, value in PER_COLUMN.items()]
-    lines += [f"cload_ck ck 0 {OTHER_HERE * CLOCK_LOAD_PER_REGISTER:.4g}",
-              f"cload_ckb ckb 0 {OTHER_HERE * CLOCK_LOAD_PER_REGISTER:.4g}", ""]
-    lines.append("* rest of the row on WL0, with its wire")
-    for column in range(WL_LOAD_CELLS):
-        lines.append(f"xload{column} vdd vdd wl0 vdd vdd 0 sram_cell")
-        lines.append(f"cwire{column} wl0 0 0.25f")
-    lines.append("")
+    lines += loads.load_lines(column, OTHER_HERE, LOADED)
+    lines += [f"cload_ck ck 0 {OTHER_HERE * loads.CLOCK_LOAD_PER_REGISTER:.4g}",
+              f"cload_ckb ckb 0 {OTHER_HERE * loads.CLOCK_LOAD_PER_REGISTER:.4g}", ""]
     if bl_extra:
         # A lighter bitline takes a negative capacitor here: the column's own
         # wire cannot be thinned from the bench.
@@ -141,8 +135,6 @@ def netlist_lines(header, netlist, vdd, bl_extra=0.0):
             q = data if row == 0 else row % 2
             lines.append(f".ic v(x{name}.xcell{row}.q)={q * vdd:g} v(x{name}.xcell{row}.qb)={(1 - q) * vdd:g}")
         lines.append(f".ic v(x{name}.xsense.ql)={(1 - data) * vdd:g} v(x{name}.xsense.qlb)={data * vdd:g}")
-    for column in range(WL_LOAD_CELLS):
-        lines.append(f".ic v(xload{column}.q)={vdd:g} v(xload{column}.qb)=0")
     lines += control_ic("xctl", TIMING_REGISTERS) + control_ic("", ["xrd_one", "xrd_zero"])
     lines.append("")
 
@@ -453,9 +445,13 @@ def main():
     extra = (arguments.bl_scale - 1) * cbl
     print(f"sa_skew: bitline capacitance {cbl * 1e15:.2f} fF, read at {arguments.bl_scale:g} times that", flush=True)
 
-    lines = netlist_lines(header, netlist, vdd, extra)
+    print("sa_skew: probing one extracted column's loads", flush=True)
+    probed = loads.probed([header, netlist], vdd, folder)
+    print(f"sa_skew: loads of one column, rising/falling, fF: {loads.describe(probed)}", flush=True)
+    column = {net: values["load"] for net, values in probed.items()}
+    lines = netlist_lines(header, netlist, vdd, column, extra)
     print("sa_skew: finding the starting state", flush=True)
-    guesses = start_guesses(lines, folder)
+    guesses = loads.start_guesses(lines, folder)
     path = folder / "sa_skew.sp"
     path.write_text(flat_names(deck(lines + guesses + [""], vdd), column_flat_here()))
     print("sa_skew: bisecting the read pulse for both skew sides", flush=True)

@@ -8,7 +8,6 @@ import os
 import re
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
 # an inner net of a column instance, e.g. xone.xsense.ql or xcol.xcell3.qb
 INNER_NET = re.compile(r"\b(x\w*)\.(xcell\d+|xsense|xpre|xwrite)\.(\w+)", re.IGNORECASE)
 
@@ -55,14 +54,6 @@ def column_flat_here():
 def flat_names(text, flat):
     """Text (a deck, a line or a net name) with the column's inner nets named as the extraction names them."""
     return INNER_NET.sub(r"\1.\2_\3", text) if flat else text
-
-
-def row_load_includes(flat):
-    """The bit cell's own file, for benches that load a row with loose cells.
-
-    The schematic column brings sram_cell with it; the extracted one does not.
-    """
-    return [f".include {ROOT / 'spice/sram_cell.sp'}"] if flat else []
 
 
 def column_is_flat(netlist=None):
