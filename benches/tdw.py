@@ -5,20 +5,30 @@ import sys
 
 import numpy
 
-from krecalram.deck import column_flat_here, flat_names, row_load_includes, stdcells_path
+from krecalram import loads
+from krecalram.deck import TIMING_REGISTERS, column_flat_here, control_ic, flat_names, stdcells_path
 from krecalram.measure import MeasureError, collapse_gain_pct, crossing, pulse_width
 from krecalram.spice import SpiceError, read_wrdata, run_ngspice, signoff_environment as environment
 
-PULSE_START = 0.4e-9
-COLLAPSE_LEAD = 0.3e-9
-WINDOW_START = 50e-12
-WINDOW_END = 0.1e-9
-SETTLE = 0.4e-9
+CLOCK_EDGE = 0.2e-9
+# START rises before this at every corner; a pulse at this time then gives the
+# PULSE source's own delay
+START_BY = 2.0e-9
+# In the macro the pulse generator raises PULSE well after START (about 0.4 ns
+# at tt, from its replica leg), and COLLAPSE leads the WL by that much more. A
+# run of the control and the pulse generator, whose bias settles over its first
+# cycle, gives that delay at the corner, and every trial's PULSE source is set
+# to rise that long after START.
+BIAS_CYCLE = 20e-9
+# each trial runs this long after the WL falls
+AFTER_WL = 0.53e-9
 EDGE = 30e-12
 LOW_PULSE = 40e-12
 HIGH_PULSE = 0.8e-9
 REL_TOL = 0.005
+# the macro has 16 columns, two of them here
 OTHER_COLUMNS = 14
+# each mode's name and whether its write collapses the cell supply (CAL low)
 MODES = (("collapse", 1), ("plain", 0))
 # The collapse floor is read on a collapsed write whose WL is held this long,
 # over the pulse generator's maximum width (2.7 ns at ss by its netlist's sizing note)
@@ -39,11 +49,66 @@ def wl_drive():
         "* PULSE fans out to 16 row gates",
         "xpulse pulse pulse_in vdd 0 sg13g2_buf_16",
         "",
-        "* row 0 selected",
-        f"xdec low low low low pulse {WL_PORTS} vdd 0 row_decoder",
+        "* row 0 selected by the registered address",
+        f"xdec ar0 ar1 ar2 ar3 pulse {WL_PORTS} vdd 0 row_decoder",
     ]
     control = ["  alter @vpulse[pwl] = [ 0 0 $&pstart 0 $&t_rise $&vdd $&t_fall $&vdd $&t_low 0 ]"]
     return netlist, control, "pulse"
+
+
+def pulse_start_deck(header, netlist, vdd, column):
+    """The control and the pulse generator in a collapsed write at code 0, the row and control lines loaded."""
+    ctl_ports = ("clk high high low low low low low low low low pend ar0 ar1 ar2 ar3 cr0 cr1 cr2 ck ckb "
+                 "act start pre_b we collapse sae skew vdd 0")
+    lines = [
+        "tdw: the pulse generator's delay from START to PULSE",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {stdcells_path()}",
+        ".option method=gear reltol=1e-4",
+        "",
+        f"vdd vdd 0 {vdd:g}",
+        "vzero zero 0 0",
+        "xlow low zero vdd 0 sg13g2_buf_1",
+        f"vone one 0 {vdd:g}",
+        "xhigh high one vdd 0 sg13g2_buf_1",
+        "* the access one cycle after the bias turns on",
+        f"vclk clk_in 0 pwl(0 0 {BIAS_CYCLE:g} 0 {BIAS_CYCLE + EDGE:g} {vdd:g})",
+        "xclk clk clk_in vdd 0 sg13g2_buf_8",
+        f"xctl {ctl_ports} control_timing",
+        "xpg start act high cr0 cr1 cr2 pulse pend vdd 0 pulse_gen",
+        f"xdec ar0 ar1 ar2 ar3 pulse {WL_PORTS} vdd 0 row_decoder",
+        "",
+        "* the 16 columns on the row and the control lines, as probed, and their data registers on the clock",
+    ]
+    lines += loads.load_lines(column, 16, {"wl": "wl0", "pre_b": "pre_b", "we_int": "we", "collapse": "collapse",
+                                           "sae": "sae", "skew": "skew"})
+    lines += [f"cload_{net} {net} 0 {16 * loads.CLOCK_LOAD_PER_REGISTER:.4g}" for net in ("ck", "ckb")]
+    lines += control_ic("xctl", TIMING_REGISTERS)
+    lines += [
+        "",
+        ".control",
+        "save v(start) v(pulse)",
+        f"tran 20p {BIAS_CYCLE + 3e-9:g} 0 0.5n",
+        f"meas tran start_up when v(start)={vdd / 2:g} rise=1 from={BIAS_CYCLE:g}",
+        f"meas tran pulse_up when v(pulse)={vdd / 2:g} rise=1 from={BIAS_CYCLE:g}",
+        "let delay = pulse_up - start_up",
+        "echo result pulse_start $&delay",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def pulse_start(header, netlist, vdd, column, folder):
+    """The pulse generator's delay from START's rise to PULSE's, each at half VDD."""
+    path = folder / "pulse_start.sp"
+    path.write_text(pulse_start_deck(header, netlist, vdd, column))
+    found = results(run_ngspice(path, folder))
+    if not 0 < found.get("pulse_start", -1) < 2e-9:
+        raise MeasureError(f"the pulse generator's start delay came out as {found.get('pulse_start')}")
+    return found["pulse_start"]
 
 
 def cell_states(column, selected_q, vdd):
@@ -55,33 +120,41 @@ def cell_states(column, selected_q, vdd):
     return lines
 
 
-def netlist_lines(header, netlist, vdd):
+def netlist_lines(header, netlist, vdd, column):
+    """Two columns written on one WL, timed by the control, with the other columns' probed loads."""
+    ctl_ports = ("clk high high cal low low low low low low low pend ar0 ar1 ar2 ar3 cr0 cr1 cr2 ck ckb "
+                 "act start pre_b we collapse sae skew vdd 0")
     lines = [
         "tdw: write time of one column",
         f".include {header}",
         f".include {netlist}",
         f".include {stdcells_path()}",
-    ] + row_load_includes(column_flat_here()) + [
         ".option method=gear reltol=1e-4",
         "",
         f"vdd vdd 0 {vdd:g}",
         "",
-        "* drive the inputs through kit buffers",
+        "* drive the inputs through kit buffers: EN and WE high, address and code low",
         "vzero zero 0 0",
         "xlow low zero vdd 0 sg13g2_buf_1",
         f"vone one 0 {vdd:g}",
         "xhigh high one vdd 0 sg13g2_buf_1",
-        "vpre pre_in 0 pwl(0 0 1n 0)",
-        "xpre pre_b pre_in vdd 0 sg13g2_buf_4",
-        "vwe we_in 0 pwl(0 0 1n 0)",
-        "xwe we we_in vdd 0 sg13g2_buf_4",
-        "vcol col_in 0 pwl(0 0 1n 0)",
-        "xcol collapse col_in vdd 0 sg13g2_buf_4",
+        f"vclk clk_in 0 pwl(0 0 {CLOCK_EDGE:g} 0 {CLOCK_EDGE + EDGE:g} {vdd:g})",
+        "xclk clk clk_in vdd 0 sg13g2_buf_8",
+        "* CAL low for a write with collapse, high for one without",
+        "vcal cal_in 0 pwl(0 0 1n 0)",
+        "xcal cal cal_in vdd 0 sg13g2_buf_2",
+        "",
+        "* the pulse end into the control, from a source edge at the end of the WL pulse's source",
+        "vpend pend_in 0 pwl(0 0 1n 0)",
+        "xpend pend pend_in vdd 0 sg13g2_buf_1",
+        "",
+        "* the control's timing",
+        f"xctl {ctl_ports} control_timing",
     ] + wl_drive()[0] + [
         "",
         "* write 1 over 0 and 0 over 1 on the same WL",
-        f"xone {WL_PORTS} pre_b we collapse low low high q_one vdd 0 sram_column",
-        f"xzero {WL_PORTS} pre_b we collapse low low low q_zero vdd 0 sram_column",
+        f"xone {WL_PORTS} pre_b we collapse sae skew high q_one vdd 0 sram_column",
+        f"xzero {WL_PORTS} pre_b we collapse sae skew low q_zero vdd 0 sram_column",
         "",
         "* load Q with a flop input and its wire",
         "xflop_one nc_one ncb_one low q_one high vdd 0 sg13g2_dfrbp_1",
@@ -89,63 +162,42 @@ def netlist_lines(header, netlist, vdd):
         "xflop_zero nc_zero ncb_zero low q_zero high vdd 0 sg13g2_dfrbp_1",
         "cq_zero q_zero 0 10f",
         "",
-        "* rest of the row on WL0, with its wire",
+        f"* the other {OTHER_COLUMNS} columns on the row and the control lines, as probed, and the",
+        "* 16 data registers on the clock",
     ]
-    for column in range(OTHER_COLUMNS):
-        lines.append(f"xload{column} vdd vdd wl0 vdd vdd 0 sram_cell")
-        lines.append(f"cwire{column} wl0 0 0.25f")
+    lines += loads.load_lines(column, OTHER_COLUMNS, {"wl": "wl0", "pre_b": "pre_b", "we_int": "we",
+                                                     "collapse": "collapse", "sae": "sae", "skew": "skew"})
+    lines += [f"cload_{net} {net} 0 {16 * loads.CLOCK_LOAD_PER_REGISTER:.4g}" for net in ("ck", "ckb")]
     lines.append("")
 
     # Start every latch from a known state
     lines += cell_states("xone", 0, vdd) + cell_states("xzero", 1, vdd)
-    for column in range(OTHER_COLUMNS):
-        lines.append(f".ic v(xload{column}.q)={vdd:g} v(xload{column}.qb)=0")
-    lines += [".ic v(xone.xsense.ql)=0 v(xone.xsense.qlb)={0} v(xzero.xsense.ql)=0 v(xzero.xsense.qlb)={0}".format(f"{vdd:g}"), ""]
+    lines += [".ic v(xone.xsense.ql)=0 v(xone.xsense.qlb)={0} v(xzero.xsense.ql)=0 v(xzero.xsense.qlb)={0}".format(f"{vdd:g}")]
+    lines += control_ic("xctl", TIMING_REGISTERS)
+    lines.append("")
 
-    saved = [wl_drive()[2], "wl0", "collapse", "xone.vddc", "xzero.vddc"]
-    for column in ("xone", "xzero"):
-        saved += [f"{column}.xcell{row}.q" for row in range(16)] + [f"{column}.xcell0.qb"]
+    saved = [wl_drive()[2], "wl0", "collapse", "start", "xone.vddc", "xzero.vddc"]
+    for column_name in ("xone", "xzero"):
+        saved += [f"{column_name}.xcell{row}.q" for row in range(16)] + [f"{column_name}.xcell0.qb"]
     lines += [".save " + " ".join(f"v({name})" for name in saved), ""]
     return [flat_names(line, column_flat_here()) for line in lines]
 
 
-def start_guesses(lines, folder):
-    """.nodeset lines for every circuit node, from the starting state of one short transient.
-
-    Every trial starts from the same state, and these guesses cut its operating point
-    from about 300 Newton iterations to about 100.
-    """
-    path = folder / "start.sp"
-    lines = [line for line in lines if not line.startswith(".save")]
-    lines += [".control", "tran 1p 1p", "set filetype=ascii", "write start.raw all", ".endc", ".end", ""]
-    path.write_text("\n".join(lines))
-    run_ngspice(path, folder)
-    raw = (folder / "start.raw").read_text()
-    head, _, values = raw.partition("Values:")
-    names = [line.split()[1] for line in head.splitlines() if line.startswith("\t")]
-    numbers = values.split()
-    if len(numbers) < len(names) + 1:
-        raise SpiceError("start.raw holds no complete point")
-    first = numbers[1:len(names) + 1]
-    return [f".nodeset {name}={float(value):.6g}" for name, value in zip(names, first)
-            if name.startswith("v(") and "#" not in name]
-
-
 def trial_lines(label):
-    """Control lines that set the sources for the PULSE width in `width` and run one write."""
+    """Control lines that set the sources for the PULSE width in `width`, CAL at `cal_level`, and run one write.
+
+    The control raises PRE_B, WE_INT and (with CAL low) COLLAPSE from the
+    clock, and ends the collapse from PEND, which rises where the PULSE
+    source falls.
+    """
     return [
         "  let t_rise = pstart + edge",
         "  let t_fall = pstart + width",
         "  let t_low = t_fall + edge",
-        "  let c_fall = t_fall + fall_delay",
-        "  let c_low = c_fall + edge",
-        f"  let w_fall = c_fall + {WINDOW_END}",
-        "  let w_low = w_fall + edge",
-        f"  let stop = w_low + {SETTLE}",
+        f"  let stop = t_fall + fall_delay + {AFTER_WL}",
     ] + wl_drive()[1] + [
-        "  alter @vcol[pwl] = [ 0 0 $&c_start 0 $&c_high $&c_level $&c_fall $&c_level $&c_low 0 ]",
-        f"  alter @vpre[pwl] = [ 0 0 {WINDOW_START} 0 {WINDOW_START + EDGE} $&vdd $&w_fall $&vdd $&w_low 0 ]",
-        f"  alter @vwe[pwl] = [ 0 0 {WINDOW_START} 0 {WINDOW_START + EDGE} $&vdd $&w_fall $&vdd $&w_low 0 ]",
+        "  alter @vpend[pwl] = [ 0 0 $&t_fall 0 $&t_low $&vdd ]",
+        "  alter @vcal[pwl] = [ 0 $&cal_level 1n $&cal_level ]",
         "  tran 20p $&stop",
         "  let last = length(time) - 1",
         "  let one_ok = v(xone.xcell0.q)[last] - v(xone.xcell0.qb)[last]",
@@ -160,9 +212,13 @@ def trial_lines(label):
     ]
 
 
-def deck(header, netlist, vdd, guesses):
-    """One session: a bisection of the PULSE width for each collapse setting."""
-    lines = netlist_lines(header, netlist, vdd) + guesses + [""]
+def deck(header, netlist, vdd, column, guesses, generator_delay):
+    """One session: a bisection of the PULSE width for each collapse setting.
+
+    Each trial's PULSE rises `generator_delay` after the control's START, as
+    the pulse generator raises it in the macro.
+    """
+    lines = netlist_lines(header, netlist, vdd, column) + guesses + [""]
     edge = wl_drive()[2]
     save = f"wrdata {{0}}.txt v({edge}) v(wl0) v(collapse) v(xone.vddc) v(xone.xcell0.q) v(xzero.xcell0.q)"
     lines += [
@@ -170,17 +226,30 @@ def deck(header, netlist, vdd, guesses):
         "set wr_singlescale",
         "set wr_vecnames",
         f"let vdd = {vdd:g}",
-        f"let pstart = {PULSE_START}",
         f"let edge = {EDGE}",
-        f"let c_start = {PULSE_START - COLLAPSE_LEAD}",
-        f"let c_high = {PULSE_START - COLLAPSE_LEAD + EDGE}",
         "let fall_delay = 100p",
+        "let pstart = 0",
+        "let cal_level = 0",
+        "",
+        "* START, and the PULSE source's delay from a pulse at START_BY, time every trial's pulse",
+        f"let pstart = {START_BY}",
+        f"let width = {HIGH_PULSE}",
+    ] + trial_lines("timing")[:4] + wl_drive()[1] + [
+        f"tran 20p {START_BY + 0.5e-9}",
+        f"meas tran start_up when v(start)={vdd / 2:g} rise=1",
+        f"meas tran pulse_up when v({wl_drive()[2]})={vdd / 2:g} rise=1",
+        "let source_delay = pulse_up - pstart",
+        "echo result start_up $&start_up",
+        "echo result source_delay $&source_delay",
+        f"let pstart = start_up + {generator_delay} - source_delay",
+        "echo result pstart $&pstart",
+        "destroy all",
         "",
     ]
     for label, collapse in MODES:
         lines += [
             f"* bisect with collapse={collapse}",
-            f"let c_level = {collapse} * vdd",
+            f"let cal_level = {1 - collapse} * vdd",
             f"let low = {LOW_PULSE}",
             f"let high = {HIGH_PULSE}",
             "let width = high",
@@ -231,7 +300,7 @@ def deck(header, netlist, vdd, guesses):
         ]
     lines += [
         f"* the collapse floor: a collapsed write with the WL held {FLOOR_PULSE * 1e9:g} ns",
-        "let c_level = vdd",
+        "let cal_level = 0",
         f"let width = {FLOOR_PULSE}",
     ]
     lines += trial_lines("floor")
@@ -283,14 +352,27 @@ def wl_width(path, vdd):
 def main():
     header, netlist, folder, vdd = environment()
     folder.mkdir(parents=True, exist_ok=True)
+    print("tdw: probing one extracted column's loads", flush=True)
+    probed = loads.probed([header, netlist], vdd, folder)
+    print(f"tdw: loads of one column, rising/falling, fF: {loads.describe(probed)}", flush=True)
+    column = {net: values["load"] for net, values in probed.items()}
+    print("tdw: the pulse generator's delay from START to PULSE", flush=True)
+    generator_delay = pulse_start(header, netlist, vdd, column, folder)
+    print(f"tdw: PULSE rises {generator_delay * 1e12:.0f} ps after START at code 0", flush=True)
     path = folder / "tdw.sp"
     print("tdw: finding the starting state", flush=True)
-    guesses = start_guesses(netlist_lines(header, netlist, vdd), folder)
-    path.write_text(flat_names(deck(header, netlist, vdd, guesses), column_flat_here()))
+    guesses = loads.start_guesses(netlist_lines(header, netlist, vdd, column), folder)
+    path.write_text(flat_names(deck(header, netlist, vdd, column, guesses, generator_delay), column_flat_here()))
     print("tdw: bisecting the PULSE width with and without collapse", flush=True)
     log = run_ngspice(path, folder)
     found = results(log)
 
+    if not 0 < found.get("start_up", START_BY) < START_BY:
+        raise MeasureError(f"the control's START did not rise before {START_BY * 1e9:g} ns")
+    if not 0 < found.get("pstart", -1) < START_BY:
+        raise MeasureError(f"the PULSE source's start came out as {found.get('pstart')}")
+    print(f"tdw: START rose {(found['start_up'] - CLOCK_EDGE) * 1e12:.0f} ps after the clock source's edge, "
+          f"the PULSE source {found['source_delay'] * 1e12:.0f} ps before PULSE", flush=True)
     for label in ("collapse", "plain"):
         if found.get(f"{label}_top_fails"):
             raise MeasureError(f"no write with {label} even at a {HIGH_PULSE * 1e12:.0f} ps PULSE")
