@@ -23,13 +23,13 @@ CAL_SAMPLE = PERIOD - 0.2e-9
 COLUMN = "xcol"
 TDW_ROWS = (0, 7, 15)
 
-# Loads of the 15 other columns, from their gate widths at about 2.3 fF/um plus
-# 1 fF of wire a column
-OTHER_COLUMNS = {"PRE_B": 70e-15, "SAE": 108e-15, "WE_INT": 70e-15,
-                 "COLLAPSE": 77e-15, "SKEW": 63e-15}
-WL_LOAD_PER_COLUMN = 1.25e-15
-DATA_LOAD = 6e-15
-CLOCK_LOAD_PER_REGISTER = 3e-15
+# Loads of the 15 other columns on the rows and the control lines, probed from
+# the extracted column at each phase's supply and temperature, and the clock
+# load of their data registers
+from krecalram import loads  # noqa: E402
+OTHER_COLUMNS = 15
+CONTROL_LOADS = {"pre_b": "PRE_B", "sae": "SAE", "we_int": "WE_INT", "collapse": "COLLAPSE", "skew": "SKEW"}
+CLOCK_LOAD_PER_REGISTER = loads.CLOCK_LOAD_PER_REGISTER
 UNUSED_PINS = [f"D{bit}" for bit in range(1, WORD_BITS)]
 SLICE_REGISTERS = [f"xctl.{name}" for name in TIMING_REGISTERS] + ["xrd0"]
 
@@ -88,19 +88,21 @@ def column_and_rows(selected=None):
                               {"pulse": "PULSE", "vdd": "VDD", "vss": "0"}, "STATIC0", "STATIC1")
         out += [f"Rhold_wl{r} WL{r} STATIC0 1" for r in range(ROWS) if r != selected]
     out += ["", "* WL wire and the gates of the other 15 columns"]
+    wl_load = loads.column_loads(includes(), phase_vdd())["wl"]
     for r in range(ROWS):
         out.append(f"Rwl{r} WL{r} WL{r}_FAR 6")
-        out.append(f"Cwl_near{r} WL{r} 0 {8 * WL_LOAD_PER_COLUMN:.4g}")
-        out.append(f"Cwl_far{r} WL{r}_FAR 0 {7 * WL_LOAD_PER_COLUMN:.4g}")
+        out.append(f"Cwl_near{r} WL{r} 0 {8 * wl_load:.4g}")
+        out.append(f"Cwl_far{r} WL{r}_FAR 0 {7 * wl_load:.4g}")
     return out
 
 
 def other_column_loads(data=True):
     """Loads of the other columns on the control lines, and on the control's data outputs where it is present."""
+    column = loads.column_loads(includes(), phase_vdd())
     out = ["", "* control lines to the other 15 columns"]
-    out += [f"Cload_{net} {net} 0 {value:.4g}" for net, value in OTHER_COLUMNS.items()]
+    out += loads.load_lines(column, OTHER_COLUMNS, CONTROL_LOADS, prefix="Cload")
     if data:
-        out += [f"Cload_DR{c} DR{c} 0 {DATA_LOAD:.4g}" for c in range(1, WORD_BITS)]
+        out += [f"Cload_DR{c} DR{c} 0 {column['dr']:.4g}" for c in range(1, WORD_BITS)]
     return out
 
 
