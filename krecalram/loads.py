@@ -69,9 +69,10 @@ def loads_from_waves(waves, vdd, schedule=None):
     """{net: {"rise": C, "fall": C, "load": C}} from the probe's waves.
 
     `waves` holds time, each net's voltage (v_NET) and the charge that its
-    source has delivered (q_NET). A net that did not swing within 2% of both rails in its window
-    voids the probe, as does a load outside SANE. The load that benches use is
-    the larger of the rising and the falling charge over swing.
+    source has delivered (q_NET). A net that did not swing within 2% of both
+    rails in its window voids the probe, as does a load outside SANE. The load
+    that benches use is the larger of the rising and the falling charge over
+    swing.
     """
     schedule = schedule or edges()
     time = waves.get("time")
@@ -105,10 +106,9 @@ def probe_deck(includes, vdd, flat, name="loads"):
     """One column, each of its nets driven by its own source in turn, the rest at rest."""
     schedule = edges()
     stop = FIRST_EDGE + len(schedule) * SLOT
-    ports = ["WL0"] + [f"WL{row}" for row in range(1, ROWS)] + ["PRE_B", "WE", "COLLAPSE", "SAE", "SKEW", "D", "Q",
-                                                                  "VDD", "VSS"]
+    inputs = [f"WL{row}" for row in range(ROWS)] + ["PRE_B", "WE", "COLLAPSE", "SAE", "SKEW", "D"]
     nets = {port: f"n_{net}" for net, port in PORTS.items()}
-    connected = [nets.get(port, "idle") for port in ports[:-3]] + ["q", "vdd", "0"]
+    connected = [nets.get(port, "idle") for port in inputs] + ["q", "vdd", "0"]
     lines = [
         "loads: one column's load on each row and control net",
     ] + [f".include {path}" for path in includes] + [
