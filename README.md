@@ -107,12 +107,12 @@ Each bench below runs at every corner that its rows name. Each ngspice run takes
 | `macro_cal` | command | the calibration search by pin, the checkerboard at the kept code, one write and one read for energy | 20.5 min | 28.7 min at ss | 30 min |
 | `column_margin` | command | one column of a die with mismatch: calibration on rows 0 and 15, rows 1 to 14 written with collapse and read with the skew off, TDR and TDW | 6.2 min a sample | 7.5 min a sample at ss | 90 s a sample |
 | `column_drift` | command | `column_margin` calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C, writes and reads only | none | 5.5 min a sample at sf | none |
-| `tdw` | command | TDW of the nominal column with and without collapse, and the collapse floor | 1.4 min | 1.4 min at tt | 60 s |
+| `tdw` | command | TDW of the nominal column with and without collapse, timed by the control, and the collapse floor | 1.4 min | 1.4 min at tt | 60 s |
 | `sa_skew` | command | split that flips the sense amplifier with each skew device on, on the slice timed by the control | 3.4 min | 3.7 min at ss | 60 s |
-| `pulse_steps` | deck | control, pulse_gen, row_decoder and one loaded row at all 8 codes | 1.8 min | 1.9 min at fs | 3 min |
+| `pulse_steps` | command | control, pulse_gen, row_decoder and one loaded row at all 8 codes | 1.8 min | 1.9 min at fs | 3 min |
 | `standby` | deck | two standby gaps of 3 us with BIAS_EN dropped 0.2 ns after the last access, the current averaged from 2.8 to 3.0 us after the access's edge, where it has settled, then every row read back | 9.5 min | 9.5 min at tt (9.0 min at ff) | 5 min |
 
-The whole run took about 894 CPU-minutes of run time on these terms, of which `column_margin` took 678 (100 samples), against the plan's 300; the note on the sign-off's CPU profile in doc/ shows why the plan's 2 CPU-minutes a `column_margin` sample is out of reach for this bench, and `run_cost` stays on `signoff/pending`. In the first `column_margin` sample at tt the search took 60 s, the 58 write and read cycles of the margins 238 s, the two TDR reads 37 s and the six TDW bisections 36 s (50, 266, 43 and 35 s at fs). The rows `drift_write_read`, `skew_lead`, `collapse_floor` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
+The slices load the row and the control lines with the other columns as a probe of the extracted column gives them at each corner (see the note on the slice loads in doc/); their CPU times above are from the run of 73049cf, before that change, which made `tdw` about 3.5 times slower (276 s of ngspice at tt). The whole run took about 894 CPU-minutes of run time on these terms, of which `column_margin` took 678 (100 samples), against the plan's 300; the note on the sign-off's CPU profile in doc/ shows why the plan's 2 CPU-minutes a `column_margin` sample is out of reach for this bench, and `run_cost` stays on `signoff/pending`. In the first `column_margin` sample at tt the search took 60 s, the 58 write and read cycles of the margins 238 s, the two TDR reads 37 s and the six TDW bisections 36 s (50, 266, 43 and 35 s at fs). The rows `drift_write_read`, `skew_lead`, `collapse_floor` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges and the plan review's runs away from the locked corners; its last record, of commit eed5df2, is the crossings record in `doc/`.
 
