@@ -18,13 +18,11 @@ profile in doc/.
 """
 
 from .deck import subckt_lines
+from .loads import CLOCK_LOAD_PER_REGISTER
 
 # Levels of a decoder row's inner nets while the row is not selected: the row's
 # NOR of its two predecode lines is low, its inverse high
 IDLE_ROW_LEVELS = {"sel": "vss", "selb": "vdd"}
-# The control's clock phases load each register with four transmission-gate
-# gates of 0.3u; the slices count 3 fF a phase for one register, gates and wire
-CLOCK_LOAD_PER_REGISTER = 3e-15
 
 
 def _instance(words):
