@@ -146,7 +146,7 @@ Held when the column had been drawn, extracted and returned to the macro (main a
      - The slices loaded the control nets and the WLs with constants that predate the present sizing: per column the extraction loads a WL with 1.66 fF (benches 1.25), COLLAPSE with 5.6 to 11.7 fF (5.1), SAE with 10.5 to 20 fF (7.2), and ``tdw`` drove COLLAPSE from a kit buffer with a fixed lead.
      - risks collapse_gain, mismatch_write_read and pulse_step
      - The other columns' loads from a probe of the extracted column at the run's corner; COLLAPSE in ``tdw`` from control_timing.
-     - SLICE_LOADS_RUN
+     - ``signoff sim`` of ``tdw``, ``sa_skew`` and ``pulse_steps`` at tt, ff and ss and ``column_margin`` at tt, before and after the probed loads, extracted column: every row met before is still met (collapse_gain 25.58% at ss, skew_offset 40.88 to 56.54 mV, skew_lead 167 to 256 ps, collapse floor 0.43 to 0.57 V); TDW without collapse rose 11 to 18% on the heavier row; pulse_step stays missed at ff (step 0 1.468) as on the pending list. The note on the slice loads in doc/ has the probed loads and the table. After the merge, ``tdw``, ``sa_skew`` and ``pulse_steps`` at sf and fs and ``column_margin`` at sf and fs (2 samples each) met every row but the pending pulse_ratio at fs (2.46 to 2.47). The clean-clone run named under finding 23 ran all of them at their corners.
    * - 22
      - Every pattern read is a checkerboard, under which neighbouring bitlines move together, and the single extraction placed 16 times has no coupling between columns (about 1 fF from BL of one column to BLB of the next on Metal2).
      - risks calibrated_bit_errors in use

@@ -33,6 +33,18 @@ CPU of the decks at tt, seconds, in the same runs (search and margins; the TDR a
 
 and at ss: search 78.8 and 74.2 against 63.8 and 66.9 s, margins 170.7 and 174.4 against 141.7 and 145.5 s. The sample of commit a9cb4ba, with the 58 margin cycles, took 53 s for the search, 255 s for the margins, 45 s for TDR and 42 s for TDW at tt by its run folder's file times (`signoff sim signoff/krecalram.toml column_margin --corner tt_1p20V_27C --samples 2` on a clean clone, beside the runs above).
 
+The Q load of the macro decks was checked the same way: `signoff sim signoff/krecalram.toml macro_cal macro_rw standby --corner tt_1p20V_27C` on commit 8628ac4 (flop's capacitance) and on a clean clone of a9cb4ba (the held flops), both beside other runs on the 8 cores:
+
+| Figure | Held flops | Capacitance | Change |
+|---|---|---|---|
+| macro_rw access time | 2.5513 ns | 2.5522 ns | +0.04% |
+| macro_cal access time | 2.1927 ns | 2.1932 ns | +0.02% |
+| macro_cal energy per access | 4.6499 pJ | 4.6479 pJ | -0.04% |
+| macro_cal kept pulse | 281.30 ps | 281.29 ps | 0.00% |
+| standby, macro at tt | 0.05385 uA | 0.05378 uA | -0.13% |
+
+Bit errors were 0 in every run, and both kept code 1 after passing at code 0. By the run folders' file times macro_cal took 24.7 against 28.1 minutes, macro_rw 19.1 against 20.9 and standby 12.2 against 13.8 (wall time with 8 to 11 runs on the 8 cores, so an estimate of the CPU saved).
+
 Tried and not taken: the TDR and TDW decks' control lines (PRE_B, WE_INT, the address and static levels) from sources through 300 ohm in place of kit buffers cut TDR from about 20 to 16 s a deck, but moved TDR by +0.6 and +1.1% and TDW by -0.5 to +2.5% on the same two dies at tt (run of the same bench with that change, against the runs above), so the buffers stay.
 
 ## One column_margin sample, before the margins were cut
