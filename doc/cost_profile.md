@@ -47,6 +47,31 @@ Bit errors were 0 in every run, and both kept code 1 after passing at code 0. By
 
 Tried and not taken: the TDR and TDW decks' control lines (PRE_B, WE_INT, the address and static levels) from sources through 300 ohm in place of kit buffers cut TDR from about 20 to 16 s a deck, but moved TDR by +0.6 and +1.1% and TDW by -0.5 to +2.5% on the same two dies at tt (run of the same bench with that change, against the runs above), so the buffers stay.
 
+## The clean-clone run of 5cc09c9, and what is still open
+
+`.ci/run` on a clean clone of 5cc09c9 (empty HOME, shared/ beside it, nothing else on the machine) exited 0 after 96.8 minutes on 8 cores: pytest 150 passed, the column's sign-off and the macro's both SIGNOFF OPEN with only pending rows failing. By the run folders' file times the benches took about 723 CPU-minutes and the planted fault 17 (sa_skew at five corners):
+
+| Bench | CPU-minutes | A run or sample at tt | Slowest |
+|---|---|---|---|
+| column_margin, 100 samples | 505 | 6.3 a sample | 6.3 a sample at ss (4.7 ff, 4.4 sf, 3.6 fs) |
+| macro_cal, 5 corners | 131 | 23.4 | 34.8 at ss |
+| macro_rw | 14.7 | 14.7 | |
+| standby, tt and ff | 16.0 | 8.3 | |
+| tdw, 5 corners | 16.1 | 3.2 | 3.4 at ss |
+| sa_skew, 5 corners | 16.0 | 4.0 | 4.0 at tt |
+| column_drift, 6 samples | 16.2 | | 2.7 a sample at ss |
+| pulse_steps, 5 corners | 7.8 | 1.6 | 1.6 at fs |
+
+A `column_margin` sample at tt averaged 83 s for the search, 171 s for the margins, 61 s for the two TDR decks and 59 s for the six TDW decks (the CPU time the bench logs for each deck; at ss 87, 179, 54 and 54 s). The machine ran slower in this run than in the checks above, and unevenly: the margins deck at tt took 113 to 205 s of ngspice analysis over the 20 dies for about the same work (24,600 to 25,800 Newton iterations, 6,200 to 6,400 time points), and the search deck 41 to 83 s for about 10,000 iterations. Three search decks at tt stopped on a too-small time step and ran again with reltol 1e-4, as `run_deck` does (about 21,000 iterations, 152 to 174 s); 13 of the 100 samples had one such rerun (3 at tt, 2 at ss, 2 at ff, 5 at sf, 1 at fs). The first sample at tt, started before the macro runs, took 114 s for its margins, where the checks above took 121 to 133 s with 8 to 11 runs on the machine.
+
+What this leaves open, against the architecture's room in CI:
+
+- the whole `.ci/run` took 96.8 minutes against 75, and `signoff run` of both configurations about 740 CPU-minutes against 550;
+- `column_margin` took 6.3 CPU-minutes a sample at tt and at ss against 3 and 3.5. On the machine of the checks above a sample at tt took 4.2 minutes (search about 52 s, margins about 122 s, TDR about 40 s, TDW about 40 s), so even there it is over 3: the margins deck still has 30 cycles of a slice of about 780 transistors at about 4 s a cycle, and TDR and TDW are about a third of the sample;
+- the probed loads made `tdw` run the control from its clock edge in every trial, 3.2 CPU-minutes a corner where it took 1.4.
+
+`run_cost` stays on the pending list with these figures. Means not yet tried: lighter forms of the pulse generator's code decoder and start-up kick where the code and the bias hold through a deck (about 70 of its 185 transistors), of the control's gates whose inputs all hold a level, one TDW deck for the three rows of each value with the row selected by an altered source, and `.nodeset`s from one operating point for every TDW trial (the operating point is about 40% of a TDW deck's ngspice time).
+
 ## One column_margin sample, before the margins were cut
 
 | Part | Decks | Before | After | What changed |
@@ -97,7 +122,7 @@ On the search deck (12 cycles) against its 58.1 s:
 
 A converged reference of the same deck (reltol 1e-4, trtol 2, step at most 0.1 ns; and reltol 1e-4, abstol 1e-12, vntol 1e-6, trtol 1, step at most 50 ps, which agrees with it within 2 ps) gives code 0's far-end WL widths of 212.6 to 212.9 ps in every access. The sign-off's settings give 209.9 to 215.4 ps for the same accesses, and access and SAE times about 40 to 50 ps (2%) later than the reference. The sign-off's time step therefore carries about 1.3% of scatter on a WL width and about 2% on access time; a looser setting adds to that, which is why none was taken.
 
-## Still open: the budget is out of reach for this bench
+## Before the margins were cut: the first budget out of reach
 
 With these changes a sample is about 5.9 CPU-minutes at tt, three times its budget, and the margin cycles are two thirds of it. A sample of the same commit's bench run again on 2026-12-25 (`signoff sim signoff/krecalram.toml column_margin --corner tt_1p20V_27C --samples 2`, run folders' file times, eight to ten simulations sharing the eight cores) took 45 s for the search, 218 s for the 58 margin cycles, 40 s for the two TDR reads and 37 s for the six TDW bisections: 5.7 minutes.
 

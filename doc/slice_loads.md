@@ -78,3 +78,5 @@ The loads moved no met row across its limit. `pulse_step` stays missed at ff_1p3
 ## Not run
 
 `column_margin` ran once, at tt with two samples, after the change, and not before it. `column_drift`, which shares the changed lines and probes once a phase, was not run. No bench was run at sf_1p08V_m40C or fs_1p32V_85C, and `sa_skew` with `--bl-scale` and the crossings were not rerun.
+
+The clean-clone run of 5cc09c9 (`.ci/run`, extracted column) then ran every slice at every corner its rows name, with these loads: collapse_gain 25.58% at ss, skew_offset 40.88 to 56.54 mV, skew_lead 166.52 to 255.54 ps, collapse floor 0.4316 to 0.5715 V, rw_fail 0 in all 100 `column_margin` dies and the six `column_drift` dies, and pulse_step missed only at ff (step 0 1.468, every other step 1.3008 to 1.3868), as on the pending list. The README's table has the run.
