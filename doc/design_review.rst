@@ -155,7 +155,7 @@ Held when the column had been drawn, extracted and returned to the macro (main a
    * - 23
      - The clean-clone run of 73049cf took 117 of CI's 120 minutes (about 894 CPU-minutes, ``column_margin`` 678 at 6.2 a sample) while the calibration still passed at code 0; a searching ladder and the controller, flow and model would not fit.
      - blocks every later landing
-     - Rows 1 to 14 started by ``.ic`` and written and read once a sample, targets alternating down the column and between seeds; rows that no access reaches, registers that hold a level and the held Q-load flops in lighter forms, each checked against the full slice within 1%.
+     - Rows 1 to 14 started by ``.ic`` at the inverse of their targets and written and read once a sample, targets alternating down the column and between seeds. A sample therefore writes each cell one way only, to halve the margin cycles (30 in place of 58); the seeds of other parity write every row the other way, so each row is written both ways ten times at every corner, while a single die no longer shows one cell taking both values; rows that no access reaches, registers that hold a level and the held Q-load flops in lighter forms, each checked against the full slice within 1%.
      - The clean-clone run of 5cc09c9 (``.ci/run``, extracted column): green, 96.8 minutes on 8 cores against the 75 aimed at, about 740 CPU-minutes against 550, ``column_margin`` 6.3 CPU-minutes a sample at tt against 3, on a machine that ran slower than in the same day's checks (the margins deck's ngspice time spread from 113 to 205 s for the same iterations). Every row met before stayed met; every die still passed at code 0. The lighter forms' checks against the full slice (within 1%) and the run's profile are in the note on the sign-off's CPU profile in doc/; ``run_cost`` stays on the pending list.
    * - 24
      - Four forms of the edge design with the code in the leg current failed step 0 in ``pulse_steps`` (1.367 to 1.519 at the best): legs on before the release sag the timing node by a code-dependent current, legs switched at the release lift it by a code-dependent channel charge.
