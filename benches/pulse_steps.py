@@ -193,7 +193,7 @@ def main():
     print("pulse_steps: probing one extracted column's loads", flush=True)
     probed = loads.probed([header, netlist], vdd, folder)
     print(f"pulse_steps: loads of one column, rising/falling, fF: {loads.describe(probed)}", flush=True)
-    column = {net: values["load"] for net, values in probed.items()}
+    column = loads.column_loads([header, netlist], vdd, folder)
     path = folder / "pulse_steps.sp"
     path.write_text(deck(header, netlist, column))
     print("pulse_steps: eight reads of row 0, codes 0 to 7, one every 20 ns", flush=True)

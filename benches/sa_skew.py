@@ -448,7 +448,7 @@ def main():
     print("sa_skew: probing one extracted column's loads", flush=True)
     probed = loads.probed([header, netlist], vdd, folder)
     print(f"sa_skew: loads of one column, rising/falling, fF: {loads.describe(probed)}", flush=True)
-    column = {net: values["load"] for net, values in probed.items()}
+    column = loads.column_loads([header, netlist], vdd, folder)
     lines = netlist_lines(header, netlist, vdd, column, extra)
     print("sa_skew: finding the starting state", flush=True)
     guesses = loads.start_guesses(lines, folder)

@@ -28,6 +28,8 @@ HIGH_PULSE = 0.8e-9
 REL_TOL = 0.005
 # the macro has 16 columns, two of them here
 OTHER_COLUMNS = 14
+# the row's and the control's nets that each column loads, by probed net
+LOADED = {"wl": "wl0", "pre_b": "pre_b", "we_int": "we", "collapse": "collapse", "sae": "sae", "skew": "skew"}
 # each mode's name and whether its write collapses the cell supply (CAL low)
 MODES = (("collapse", 1), ("plain", 0))
 # The collapse floor is read on a collapsed write whose WL is held this long,
@@ -84,8 +86,7 @@ def pulse_start_deck(header, netlist, vdd, column):
         "",
         "* the 16 columns on the row and the control lines, as probed, and their data registers on the clock",
     ]
-    lines += loads.load_lines(column, 16, {"wl": "wl0", "pre_b": "pre_b", "we_int": "we", "collapse": "collapse",
-                                           "sae": "sae", "skew": "skew"})
+    lines += loads.load_lines(column, 16, LOADED)
     lines += [f"cload_{net} {net} 0 {16 * loads.CLOCK_LOAD_PER_REGISTER:.4g}" for net in ("ck", "ckb")]
     lines += control_ic("xctl", TIMING_REGISTERS)
     lines += [
@@ -168,8 +169,7 @@ def netlist_lines(header, netlist, vdd, column):
         f"* the other {OTHER_COLUMNS} columns on the row and the control lines, as probed, and the",
         "* 16 data registers on the clock",
     ]
-    lines += loads.load_lines(column, OTHER_COLUMNS, {"wl": "wl0", "pre_b": "pre_b", "we_int": "we",
-                                                     "collapse": "collapse", "sae": "sae", "skew": "skew"})
+    lines += loads.load_lines(column, OTHER_COLUMNS, LOADED)
     lines += [f"cload_{net} {net} 0 {16 * loads.CLOCK_LOAD_PER_REGISTER:.4g}" for net in ("ck", "ckb")]
     lines.append("")
 
@@ -358,7 +358,7 @@ def main():
     print("tdw: probing one extracted column's loads", flush=True)
     probed = loads.probed([header, netlist], vdd, folder)
     print(f"tdw: loads of one column, rising/falling, fF: {loads.describe(probed)}", flush=True)
-    column = {net: values["load"] for net, values in probed.items()}
+    column = loads.column_loads([header, netlist], vdd, folder)
     print("tdw: the pulse generator's delay from START to PULSE", flush=True)
     generator_delay = pulse_start(header, netlist, vdd, column, folder)
     print(f"tdw: PULSE rises {generator_delay * 1e12:.0f} ps after START at code 0", flush=True)
