@@ -141,7 +141,7 @@ Held when the column had been drawn, extracted and returned to the macro (main a
      - The drawn sense amplifier has an offset of its own: the two skew sides differ by 4.5 mV at ss and 10.8 mV at ff on the extraction, against 0.2 to 0.7 mV on the schematic (DRAIN0 7.79 against DRAIN1 7.34 fF, their coupling to TAIL 1.905 and 1.626 fF, PRE_B into BL 0.084 and BLB 0.228 fF).
      - risks skew_offset and every die's offset in mismatch_write_read
      - Balance the drawn halves; ``sa_skew`` prints the amplifier's own offset, half the difference of the two sides, with a project row of at most 2 mV.
-     - Not yet run: the drawn halves are not rebalanced and the row is not built. The crossing miss of 38.45 mV (ss process, 1.08 V, 85 C) is still listed under ``skew_offset_range`` with the bitline spread as its reason.
+     - Not yet run: the drawn halves are not rebalanced and the row is not built. The crossing miss of 38.45 mV (ss process, 1.08 V, 85 C) stays under ``skew_offset_range`` on the pending list, whose reason now names this offset; the crossings' ``sa_skew`` is not rerun.
    * - 21
      - The slices loaded the control nets and the WLs with constants that predate the present sizing: per column the extraction loads a WL with 1.66 fF (benches 1.25), COLLAPSE with 5.6 to 11.7 fF (5.1), SAE with 10.5 to 20 fF (7.2), and ``tdw`` drove COLLAPSE from a kit buffer with a fixed lead.
      - risks collapse_gain, mismatch_write_read and pulse_step
