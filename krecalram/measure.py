@@ -214,6 +214,19 @@ def collapse_gain_pct(tdw_collapse, tdw_plain):
     return 100.0 * (1.0 - collapse / plain)
 
 
+def amplifier_offset(bl_side, blb_side):
+    """A sense amplifier's own input offset, referred to BL minus BLB, from its two skew sides.
+
+    The BL side's split beats the step plus the offset, the BLB side's the
+    step less it, so the offset is half their difference.
+    """
+    bl_side = _number(bl_side, "BL side's split")
+    blb_side = _number(blb_side, "BLB side's split")
+    if bl_side <= 0 or blb_side <= 0:
+        raise MeasureError("each side's split must be positive")
+    return 0.5 * (bl_side - blb_side)
+
+
 def step_ratios(widths):
     """Ratio of each pulse width to the one of the code below it."""
     widths = _values(widths, "widths")

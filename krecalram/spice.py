@@ -281,3 +281,33 @@ def parse_figures(text):
 def last_figures(text):
     """{name: last value} of parse_figures."""
     return {name: values[-1] for name, values in parse_figures(text).items()}
+
+
+def last_node_voltages(path):
+    """{node: voltage} at the last point of an ascii raw file, device-internal nodes (with '#') left out.
+
+    A bench writes such a file with `set filetype=ascii` and `write FILE all`
+    after a transient, to start later runs from the state it ended in.
+    """
+    text = Path(path).read_text()
+    head, found, values = text.partition("Values:")
+    if not found:
+        raise SpiceError(f"{path} holds no values")
+    names = [line.split()[1] for line in head.splitlines() if line.startswith("\t") and len(line.split()) > 2]
+    count = next((int(line.split(":")[1]) for line in head.splitlines() if line.startswith("No. Points:")), None)
+    if not names or names[0] != "time" or not count:
+        raise SpiceError(f"{path} is not a transient's ascii raw file")
+    numbers = values.split()
+    width = len(names) + 1
+    if len(numbers) != count * width:
+        raise SpiceError(f"{path} holds {len(numbers)} numbers, not {count} points of {len(names)} vectors")
+    last = numbers[(count - 1) * width:]
+    if int(last[0]) != count - 1:
+        raise SpiceError(f"{path}: the last point is numbered {last[0]}, not {count - 1}")
+    out = {}
+    for name, value in zip(names[1:], last[2:]):
+        if name.startswith("v(") and name.endswith(")") and "#" not in name:
+            out[name[2:-1]] = float(value)
+    if not out:
+        raise SpiceError(f"{path} holds no node voltages")
+    return out

@@ -288,6 +288,19 @@ def test_collapse_gain_rejects_zero():
         measure.collapse_gain_pct(0.0, 100 * PS)
 
 
+def test_amplifier_offset_is_half_the_sides_difference():
+    assert measure.amplifier_offset(0.0455, 0.0615) == pytest.approx(-0.008)
+    assert measure.amplifier_offset(0.0615, 0.0455) == pytest.approx(0.008)
+    assert measure.amplifier_offset(0.050, 0.050) == pytest.approx(0.0)
+
+
+def test_amplifier_offset_rejects_a_missing_or_negative_side():
+    with pytest.raises(MeasureError, match="positive"):
+        measure.amplifier_offset(-0.045, 0.050)
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.amplifier_offset(None, 0.050)
+
+
 def test_step_ratios():
     widths = [50 * PS * 1.33**code for code in range(8)]
     assert measure.step_ratios(widths) == pytest.approx([1.33] * 7)

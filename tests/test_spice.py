@@ -255,3 +255,20 @@ def test_run_folder_inside_signoff(tmp_path, monkeypatch):
     folder = spice.run_folder("ignored")
     assert folder == tmp_path / "run" and folder.is_dir()
     assert not (folder / ".spiceinit").exists()
+
+
+# the state a transient ended in
+
+def test_last_node_voltages_take_the_last_point_and_skip_device_nodes():
+    found = spice.last_node_voltages(CASES / "snapshot_raw.txt")
+    assert found == {"bl": pytest.approx(1.19), "xone.xcell15_q": pytest.approx(1.18)}
+
+
+def test_last_node_voltages_reject_a_cut_file():
+    with pytest.raises(SpiceError, match="not 2 points"):
+        spice.last_node_voltages(CASES / "snapshot_cut_raw.txt")
+
+
+def test_last_node_voltages_reject_a_file_without_values():
+    with pytest.raises(SpiceError, match="no values"):
+        spice.last_node_voltages(CASES / "light_forms.spice")
