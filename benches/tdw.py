@@ -1,4 +1,13 @@
-"""Write time of the column, with and without cell-supply collapse, and the collapse floor."""
+"""Write time of the column, with and without cell-supply collapse, and the collapse floor.
+
+Two columns at the far end of row 0's WL are written on one WL, one 1 over 0
+and one 0 over 1, so every trial writes both ways. The WL comes through the
+macro's own pulse generator, former and row decoder, with the end detector's
+timing node taken from a source edge (krecalram/timed_end.py), so that the
+pulse can be bisected; the control's own timing block raises PRE_B, WE_INT
+and COLLAPSE and ends the collapse from the generator's PEND. TDW is the
+far-end WL width, at half VDD, of the shortest pulse that flips both cells.
+"""
 
 import resource
 import sys
@@ -9,123 +18,45 @@ from krecalram import loads
 from krecalram.deck import TIMING_REGISTERS, column_flat_here, control_ic, flat_names, stdcells_path
 from krecalram.measure import MeasureError, collapse_gain_pct, crossing, pulse_width
 from krecalram.spice import SpiceError, read_wrdata, run_ngspice, signoff_environment as environment
+from krecalram.timed_end import pulse_gen_timed_end
 
 CLOCK_EDGE = 0.2e-9
-# START rises before this at every corner; a pulse at this time then gives the
-# PULSE source's own delay
-START_BY = 2.0e-9
-# In the macro the pulse generator raises PULSE well after START (about 0.4 ns
-# at tt, from its replica leg), and COLLAPSE leads the WL by that much more. A
-# run of the control and the pulse generator, whose bias settles over its first
-# cycle, gives that delay at the corner, and every trial's PULSE source is set
-# to rise that long after START.
-BIAS_CYCLE = 20e-9
-# each trial runs this long after the WL falls
-AFTER_WL = 0.53e-9
 EDGE = 30e-12
-LOW_PULSE = 40e-12
-HIGH_PULSE = 0.8e-9
-REL_TOL = 0.005
-# the macro has 16 columns, two of them here
-OTHER_COLUMNS = 14
-# the row's and the control's nets that each column loads, by probed net
-LOADED = {"wl": "wl0", "pre_b": "pre_b", "we_int": "we", "collapse": "collapse", "sae": "sae", "skew": "skew"}
+# START and PULSE rise before this after the clock edge at every corner
+LATE_END = 2.5e-9
+# the end edge's place after PULSE rises for the widest write, under the
+# maximum width and over the longest TDW at every corner
+HIGH_END = 0.6e-9
+# each trial runs this long after the end edge
+AFTER_END = 0.8e-9
+# An end edge this long before the end path's own delay ahead of PULSE's
+# rise leaves no WL pulse
+NO_PULSE_GUARD = 20e-12
+# The bisection stops when the passing and failing ends are this close, so
+# the shortening is known within about 0.15 points
+END_TOL = 0.2e-12
+# the WL is a short pulse through slow edges at ss, so the time step stays short
+MAX_STEP = 20e-12
+# the macro has 16 columns, two of them here at the far end of the WL, 8 at its near end
+OTHER_FAR = 6
+NEAR = 8
+# the WL wire, near half to far half, as in the macro
+WL_WIRE = 6
+# the control's nets that each other column loads, by probed net
+LOADED = {"pre_b": "pre_b", "we_int": "we", "collapse": "collapse", "sae": "sae", "skew": "skew"}
 # each mode's name and whether its write collapses the cell supply (CAL low)
 MODES = (("collapse", 1), ("plain", 0))
 # The collapse floor is read on a collapsed write whose WL is held this long,
-# over the pulse generator's maximum width (2.7 ns at ss by its netlist's sizing note)
+# over the pulse generator's maximum width (2.7 ns at ss by its netlist's
+# sizing note); that deck's generator has its maximum width held off
 FLOOR_PULSE = 3e-9
-WL_PORTS = " ".join(["wl0"] + [f"wlu{row}" for row in range(1, 16)])
+PULSE_GEN = "pulse_gen_timed_end"
+WL_PORTS = " ".join(["wl0_far"] + [f"wlu{row}" for row in range(1, 16)])
 
 
-def wl_drive():
-    """The row decoder on row 0 and the WL pulse source.
-
-    Returns the netlist lines, the control lines that set the pulse from
-    `pstart` for `width`, and the net whose fall ends the pulse at the decoder.
-    The pulse reaches the decoder through a kit buffer that drives the 16 row
-    gates.
-    """
-    netlist = [
-        "vpulse pulse_in 0 pwl(0 0 1n 0)",
-        "* PULSE fans out to 16 row gates",
-        "xpulse pulse pulse_in vdd 0 sg13g2_buf_16",
-        "",
-        "* row 0 selected by the registered address",
-        f"xdec ar0 ar1 ar2 ar3 pulse {WL_PORTS} vdd 0 row_decoder",
-    ]
-    control = ["  alter @vpulse[pwl] = [ 0 0 $&pstart 0 $&t_rise $&vdd $&t_fall $&vdd $&t_low 0 ]"]
-    return netlist, control, "pulse"
-
-
-def pulse_start_deck(header, netlist, vdd, column):
-    """The control and the pulse generator in a collapsed write at code 0, the row and control lines loaded."""
-    ctl_ports = ("clk high high low low low low low low low low pend ar0 ar1 ar2 ar3 cr0 cr1 cr2 ck ckb "
-                 "act start pre_b we collapse sae skew vdd 0")
-    lines = [
-        "tdw: the pulse generator's delay from START to PULSE",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {stdcells_path()}",
-        "* pulse_steps' settings: reltol 1e-4 without KLU loses the operating point at ss",
-        ".option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5 klu",
-        "",
-        f"vdd vdd 0 {vdd:g}",
-        "vzero zero 0 0",
-        "xlow low zero vdd 0 sg13g2_buf_1",
-        f"vone one 0 {vdd:g}",
-        "xhigh high one vdd 0 sg13g2_buf_1",
-        "* the access one cycle after BIAS_EN rises, which it does after the operating point",
-        f"vbias bias_in 0 pwl(0 0 {EDGE:g} 0 {2 * EDGE:g} {vdd:g})",
-        "xbias bias_en bias_in vdd 0 sg13g2_buf_2",
-        f"vclk clk_in 0 pwl(0 0 {BIAS_CYCLE:g} 0 {BIAS_CYCLE + EDGE:g} {vdd:g})",
-        "xclk clk clk_in vdd 0 sg13g2_buf_8",
-        f"xctl {ctl_ports} control_timing",
-        "xpg start act bias_en cr0 cr1 cr2 pulse pend vdd 0 pulse_gen",
-        f"xdec ar0 ar1 ar2 ar3 pulse {WL_PORTS} vdd 0 row_decoder",
-        "",
-        "* the 16 columns on the row and the control lines, as probed, and their data registers on the clock",
-    ]
-    lines += loads.load_lines(column, 16, LOADED)
-    lines += [f"cload_{net} {net} 0 {16 * loads.CLOCK_LOAD_PER_REGISTER:.4g}" for net in ("ck", "ckb")]
-    lines += control_ic("xctl", TIMING_REGISTERS)
-    lines += [
-        "",
-        ".control",
-        "save v(start) v(pulse)",
-        f"tran 20p {BIAS_CYCLE + 3e-9:g} 0 0.5n",
-        f"meas tran start_up when v(start)={vdd / 2:g} rise=1 from={BIAS_CYCLE:g}",
-        f"meas tran pulse_up when v(pulse)={vdd / 2:g} rise=1 from={BIAS_CYCLE:g}",
-        "let delay = pulse_up - start_up",
-        "echo result pulse_start $&delay",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def pulse_start(header, netlist, vdd, column, folder):
-    """The pulse generator's delay from START's rise to PULSE's, each at half VDD."""
-    path = folder / "pulse_start.sp"
-    path.write_text(pulse_start_deck(header, netlist, vdd, column))
-    found = results(run_ngspice(path, folder))
-    if not 0 < found.get("pulse_start", -1) < 2e-9:
-        raise MeasureError(f"the pulse generator's start delay came out as {found.get('pulse_start')}")
-    return found["pulse_start"]
-
-
-def cell_states(column, selected_q, vdd):
-    """.ic lines holding cell 0 at selected_q and the other rows in a checkerboard."""
-    lines = []
-    for row in range(16):
-        q = selected_q if row == 0 else row % 2
-        lines.append(f".ic v({column}.xcell{row}.q)={q * vdd:g} v({column}.xcell{row}.qb)={(1 - q) * vdd:g}")
-    return lines
-
-
-def netlist_lines(header, netlist, vdd, column):
+def netlist_lines(header, netlist, vdd, column, max_width=True):
     """Two columns written on one WL, timed by the control, with the other columns' probed loads."""
+    # EN and WE high, row 0, code 0 (the end is set at the detector); CAL from its source
     ctl_ports = ("clk high high cal low low low low low low low pend ar0 ar1 ar2 ar3 cr0 cr1 cr2 ck ckb "
                  "act start pre_b we collapse sae skew vdd 0")
     lines = [
@@ -133,11 +64,14 @@ def netlist_lines(header, netlist, vdd, column):
         f".include {header}",
         f".include {netlist}",
         f".include {stdcells_path()}",
-        ".option method=gear reltol=1e-4",
+        "* KLU: without it the operating point with the pulse generator fails at ss",
+        ".option method=gear reltol=1e-4 klu",
+        "",
+    ] + pulse_gen_timed_end(netlist, PULSE_GEN, max_width=max_width) + [
         "",
         f"vdd vdd 0 {vdd:g}",
         "",
-        "* drive the inputs through kit buffers: EN and WE high, address and code low",
+        "* drive the inputs through kit buffers: EN, WE and BIAS_EN high, address and code low",
         "vzero zero 0 0",
         "xlow low zero vdd 0 sg13g2_buf_1",
         f"vone one 0 {vdd:g}",
@@ -148,13 +82,19 @@ def netlist_lines(header, netlist, vdd, column):
         "vcal cal_in 0 pwl(0 0 1n 0)",
         "xcal cal cal_in vdd 0 sg13g2_buf_2",
         "",
-        "* the pulse end into the control, from a source edge at the end of the WL pulse's source",
-        "vpend pend_in 0 pwl(0 0 1n 0)",
-        "xpend pend pend_in vdd 0 sg13g2_buf_1",
+        "* the pulse generator, its end detector on a source edge",
+        f"vxend xend_in 0 pwl(0 {vdd:g} 1n {vdd:g})",
+        "xxend xend xend_in vdd 0 sg13g2_buf_1",
+        f"xpg start act high cr0 cr1 cr2 xend pulse pend vdd 0 {PULSE_GEN}",
         "",
         "* the control's timing",
         f"xctl {ctl_ports} control_timing",
-    ] + wl_drive()[0] + [
+        "",
+        "* row 0 selected by the registered address, its WL wire and the other columns' gates",
+        f"xdec ar0 ar1 ar2 ar3 pulse wl0 {WL_PORTS.split(' ', 1)[1]} vdd 0 row_decoder",
+        f"rwl0 wl0 wl0_far {WL_WIRE}",
+        f"cwl_near wl0 0 {NEAR * column['wl']:.4g}",
+        f"cwl_far wl0_far 0 {OTHER_FAR * column['wl']:.4g}",
         "",
         "* write 1 over 0 and 0 over 1 on the same WL",
         f"xone {WL_PORTS} pre_b we collapse sae skew high q_one vdd 0 sram_column",
@@ -166,10 +106,10 @@ def netlist_lines(header, netlist, vdd, column):
         "xflop_zero nc_zero ncb_zero low q_zero high vdd 0 sg13g2_dfrbp_1",
         "cq_zero q_zero 0 10f",
         "",
-        f"* the other {OTHER_COLUMNS} columns on the row and the control lines, as probed, and the",
-        "* 16 data registers on the clock",
+        f"* the other {OTHER_FAR + NEAR} columns on the control lines, as probed, and the 16 data",
+        "* registers on the clock",
     ]
-    lines += loads.load_lines(column, OTHER_COLUMNS, LOADED)
+    lines += loads.load_lines(column, OTHER_FAR + NEAR, LOADED)
     lines += [f"cload_{net} {net} 0 {16 * loads.CLOCK_LOAD_PER_REGISTER:.4g}" for net in ("ck", "ckb")]
     lines.append("")
 
@@ -179,29 +119,35 @@ def netlist_lines(header, netlist, vdd, column):
     lines += control_ic("xctl", TIMING_REGISTERS)
     lines.append("")
 
-    saved = [wl_drive()[2], "wl0", "collapse", "start", "xone.vddc", "xzero.vddc"]
+    saved = ["pulse", "wl0", "wl0_far", "collapse", "start", "xone.vddc", "xzero.vddc"]
     for column_name in ("xone", "xzero"):
         saved += [f"{column_name}.xcell{row}.q" for row in range(16)] + [f"{column_name}.xcell0.qb"]
     lines += [".save " + " ".join(f"v({name})" for name in saved), ""]
     return [flat_names(line, column_flat_here()) for line in lines]
 
 
+def cell_states(column, selected_q, vdd):
+    """.ic lines holding cell 0 at selected_q and the other rows in a checkerboard."""
+    lines = []
+    for row in range(16):
+        q = selected_q if row == 0 else row % 2
+        lines.append(f".ic v({column}.xcell{row}.q)={q * vdd:g} v({column}.xcell{row}.qb)={(1 - q) * vdd:g}")
+    return lines
+
+
 def trial_lines(label):
-    """Control lines that set the sources for the PULSE width in `width`, CAL at `cal_level`, and run one write.
+    """Control lines that end the pulse `width` after PULSE rises, CAL at `cal_level`, and run one write.
 
     The control raises PRE_B, WE_INT and (with CAL low) COLLAPSE from the
-    clock, and ends the collapse from PEND, which rises where the PULSE
-    source falls.
+    clock, and ends the collapse from the generator's PEND.
     """
     return [
-        "  let t_rise = pstart + edge",
-        "  let t_fall = pstart + width",
-        "  let t_low = t_fall + edge",
-        f"  let stop = t_fall + fall_delay + {AFTER_WL}",
-    ] + wl_drive()[1] + [
-        "  alter @vpend[pwl] = [ 0 0 $&t_fall 0 $&t_low $&vdd ]",
+        "  let t_end = t_pulse + width",
+        "  let t_low = t_end + edge",
+        f"  let stop = t_end + {AFTER_END}",
+        "  alter @vxend[pwl] = [ 0 $&vdd $&t_end $&vdd $&t_low 0 ]",
         "  alter @vcal[pwl] = [ 0 $&cal_level 1n $&cal_level ]",
-        "  tran 20p $&stop",
+        f"  tran 20p $&stop 0 {MAX_STEP:g}",
         "  let last = length(time) - 1",
         "  let one_ok = v(xone.xcell0.q)[last] - v(xone.xcell0.qb)[last]",
         "  let zero_ok = v(xzero.xcell0.qb)[last] - v(xzero.xcell0.q)[last]",
@@ -215,46 +161,38 @@ def trial_lines(label):
     ]
 
 
-def deck(header, netlist, vdd, column, guesses, generator_delay):
-    """One session: a bisection of the PULSE width for each collapse setting.
-
-    Each trial's PULSE rises `generator_delay` after the control's START, as
-    the pulse generator raises it in the macro.
-    """
-    lines = netlist_lines(header, netlist, vdd, column) + guesses + [""]
-    edge = wl_drive()[2]
-    save = f"wrdata {{0}}.txt v({edge}) v(wl0) v(collapse) v(xone.vddc) v(xone.xcell0.q) v(xzero.xcell0.q)"
-    lines += [
+def deck(lines, vdd):
+    """One session: the timing run, then a bisection of the pulse's end for each collapse setting."""
+    save = "wrdata {0}.txt v(pulse) v(wl0_far) v(collapse) v(xone.vddc) v(xone.xcell0.q) v(xzero.xcell0.q)"
+    lines = list(lines) + [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"let vdd = {vdd:g}",
         f"let edge = {EDGE}",
-        "let fall_delay = 100p",
-        "let pstart = 0",
-        "let cal_level = 0",
+        "let cal_level = vdd",
+        "let low = 0",
+        "let high = 0",
+        "let steps = 0",
         "",
-        "* START, and the PULSE source's delay from a pulse at START_BY, time every trial's pulse",
-        f"let pstart = {START_BY}",
-        f"let width = {HIGH_PULSE}",
-    ] + trial_lines("timing")[:4] + wl_drive()[1] + [
-        f"tran 20p {START_BY + 0.5e-9}",
+        "* the timing run: a late end, which times PULSE's rise",
+        "let t_pulse = 0",
+        f"let width = {CLOCK_EDGE + LATE_END:g}",
+    ] + trial_lines("timing") + [
         f"meas tran start_up when v(start)={vdd / 2:g} rise=1",
-        f"meas tran pulse_up when v({wl_drive()[2]})={vdd / 2:g} rise=1",
-        "let source_delay = pulse_up - pstart",
+        f"meas tran pulse_up when v(pulse)={vdd / 2:g} rise=1",
         "echo result start_up $&start_up",
-        "echo result source_delay $&source_delay",
-        f"let pstart = start_up + {generator_delay} - source_delay",
-        "echo result pstart $&pstart",
+        "echo result pulse_up $&pulse_up",
+        "let t_pulse = pulse_up",
         "destroy all",
         "",
     ]
     for label, collapse in MODES:
         lines += [
-            f"* bisect with collapse={collapse}",
+            f"* bisect with collapse={collapse}: the widest write must flip both cells, and times the",
+            "* end path, so that an end which leaves no pulse bounds the bisection from below",
             f"let cal_level = {1 - collapse} * vdd",
-            f"let low = {LOW_PULSE}",
-            f"let high = {HIGH_PULSE}",
+            f"let high = {HIGH_END:g}",
             "let width = high",
             "let steps = 0",
             "while steps < 40",
@@ -266,53 +204,57 @@ def deck(header, netlist, vdd, column, guesses, generator_delay):
             f"      echo result {label}_top_fails 1",
             "      break",
             "    end",
-            f"    meas tran pulse_fall when v({edge})={vdd / 2:g} fall=1",
-            f"    meas tran wl_fall when v(wl0)={vdd / 2:g} fall=1",
-            "    let fall_delay = wl_fall - pulse_fall",
-            "    echo result fall_delay $&fall_delay",
-            "    " + save.format(label),
-            "    let width = low",
+            f"    meas tran pulse_down when v(pulse)={vdd / 2:g} fall=1",
+            f"    let low = t_end - pulse_down - {NO_PULSE_GUARD}",
+            f"    echo result {label}_no_pulse $&low",
+            "    let width = (low + high) / 2",
             "  else",
-            "    if steps = 1",
-            "      if flipped = 1",
-            f"        echo result {label}_bottom_passes 1",
-            "        break",
-            "      end",
-            "    else",
-            "      if flipped = 1",
-            "        let high = width",
-            "        " + save.format(label),
+            "    if flipped = 1",
+            "      let high = width",
+            "      " + save.format(label),
         ]
-        lines += disturbed_lines(vdd, "        ")
+        lines += disturbed_lines(vdd, "      ")
         lines += [
-            f"        echo result {label}_disturbed $&disturbed",
-            "      else",
-            "        let low = width",
-            "      end",
+            f"      echo result {label}_disturbed $&disturbed",
+            "    else",
+            "      let low = width",
             "    end",
-            f"    if high - low < {REL_TOL} * high",
-            f"      echo result {label}_pulse $&high",
+            f"    if high - low < {END_TOL}",
+            f"      echo result {label}_end $&high",
+            f"      echo result {label}_low $&low",
             "      break",
             "    end",
-            "    let width = sqrt(low * high)",
+            "    let width = (low + high) / 2",
             "  end",
             "  let steps = steps + 1",
             "  destroy all",
             "end",
+            f"echo result {label}_steps $&steps",
             "",
         ]
-    lines += [
-        f"* the collapse floor: a collapsed write with the WL held {FLOOR_PULSE * 1e9:g} ns",
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def floor_deck(lines, vdd, pulse_up):
+    """A collapsed write whose pulse ends FLOOR_PULSE after PULSE rises, the generator's maximum width held off."""
+    lines = list(lines) + [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"let vdd = {vdd:g}",
+        f"let edge = {EDGE}",
         "let cal_level = 0",
-        f"let width = {FLOOR_PULSE}",
-    ]
-    lines += trial_lines("floor")
-    lines += [
+        f"let t_pulse = {pulse_up:g}",
+        f"let width = {FLOOR_PULSE:g}",
+    ] + trial_lines("floor") + [
         "echo result floor_flipped $&flipped",
     ]
     lines += disturbed_lines(vdd, "")
-    lines += ["echo result floor_disturbed $&disturbed",
-              "wrdata floor.txt v(wl0) v(collapse) v(xone.vddc) v(xzero.vddc)",
+    lines += [f"meas tran floor_wl trig v(wl0_far) val={vdd / 2:g} rise=1 targ v(wl0_far) val={vdd / 2:g} fall=1",
+              "echo result floor_wl $&floor_wl",
+              "echo result floor_disturbed $&disturbed",
+              "wrdata floor.txt v(wl0_far) v(collapse) v(xone.vddc) v(xzero.vddc)",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -339,17 +281,22 @@ def results(log):
 
 
 def wl_width(path, vdd):
-    """WL width at the far end of the last passing trial, and how long COLLAPSE led the WL."""
-    waves = read_wrdata(path, ["wl0", "collapse", "xone.vddc"])
+    """Far-end WL width of the last passing trial, its peak, and how long COLLAPSE led the WL."""
+    waves = read_wrdata(path, ["wl0_far", "collapse", "xone.vddc"])
     half = 0.5 * vdd
-    width = pulse_width(waves["time"], waves["wl0"], half)
-    rise = crossing(waves["time"], waves["wl0"], half, "rise")
+    width = pulse_width(waves["time"], waves["wl0_far"], half)
+    rise = crossing(waves["time"], waves["wl0_far"], half, "rise")
     try:
         lead = rise - crossing(waves["time"], waves["collapse"], half, "rise")
         level = float(numpy.interp(rise, waves["time"], waves["xone.vddc"]))
     except MeasureError:
         lead, level = None, None
-    return width, lead, level
+    return width, float(waves["wl0_far"].max()), lead, level
+
+
+def run(path, text, folder):
+    path.write_text(flat_names(text, column_flat_here()))
+    return results(run_ngspice(path, folder))
 
 
 def main():
@@ -359,37 +306,32 @@ def main():
     probed = loads.probed([header, netlist], vdd, folder)
     print(f"tdw: loads of one column, rising/falling, fF: {loads.describe(probed)}", flush=True)
     column = loads.column_loads([header, netlist], vdd, folder)
-    print("tdw: the pulse generator's delay from START to PULSE", flush=True)
-    generator_delay = pulse_start(header, netlist, vdd, column, folder)
-    print(f"tdw: PULSE rises {generator_delay * 1e12:.0f} ps after START at code 0", flush=True)
-    path = folder / "tdw.sp"
+    lines = netlist_lines(header, netlist, vdd, column)
     print("tdw: finding the starting state", flush=True)
-    guesses = loads.start_guesses(netlist_lines(header, netlist, vdd, column), folder)
-    path.write_text(flat_names(deck(header, netlist, vdd, column, guesses, generator_delay), column_flat_here()))
-    print("tdw: bisecting the PULSE width with and without collapse", flush=True)
-    log = run_ngspice(path, folder)
-    found = results(log)
+    guesses = loads.start_guesses(lines, folder)
+    print("tdw: bisecting the pulse's end with and without collapse", flush=True)
+    found = run(folder / "tdw.sp", deck(lines + guesses + [""], vdd), folder)
 
-    if not 0 < found.get("start_up", START_BY) < START_BY:
-        raise MeasureError(f"the control's START did not rise before {START_BY * 1e9:g} ns")
-    if not 0 < found.get("pstart", -1) < START_BY:
-        raise MeasureError(f"the PULSE source's start came out as {found.get('pstart')}")
+    if not 0 < found.get("start_up", 0) < found.get("pulse_up", 0) < CLOCK_EDGE + LATE_END:
+        raise MeasureError(f"PULSE did not rise after START within {LATE_END * 1e9:g} ns of the clock")
     print(f"tdw: START rose {(found['start_up'] - CLOCK_EDGE) * 1e12:.0f} ps after the clock source's edge, "
-          f"the PULSE source {found['source_delay'] * 1e12:.0f} ps before PULSE", flush=True)
+          f"PULSE {(found['pulse_up'] - found['start_up']) * 1e12:.0f} ps after START", flush=True)
     for label in ("collapse", "plain"):
         if found.get(f"{label}_top_fails"):
-            raise MeasureError(f"no write with {label} even at a {HIGH_PULSE * 1e12:.0f} ps PULSE")
-        if found.get(f"{label}_bottom_passes"):
-            raise MeasureError(f"the write with {label} already passes at a {LOW_PULSE * 1e12:.0f} ps PULSE")
-        if f"{label}_pulse" not in found:
+            raise MeasureError(f"no write with {label} even with the end {HIGH_END * 1e9:g} ns after PULSE rose")
+        if f"{label}_end" not in found:
             raise MeasureError(f"the bisection with {label} did not converge")
+        if found[f"{label}_low"] <= found[f"{label}_no_pulse"]:
+            raise MeasureError(f"the write with {label} passed down to a pulse that the end edge left out")
         if found.get(f"{label}_disturbed", 0) > 0:
             raise MeasureError(f"{found[f'{label}_disturbed']:.0f} unselected cells lost their data with {label}")
 
     tdw = {}
     for label, collapse in MODES:
-        tdw[label], lead, level = wl_width(folder / f"{label}.txt", vdd)
-        print(f"tdw: {label}: PULSE {found[f'{label}_pulse'] * 1e12:.1f} ps, far WL {tdw[label] * 1e12:.1f} ps", flush=True)
+        tdw[label], peak, lead, level = wl_width(folder / f"{label}.txt", vdd)
+        print(f"tdw: {label}: end edge {found[f'{label}_end'] * 1e12:.2f} ps after PULSE rose "
+              f"(fails {found[f'{label}_low'] * 1e12:.2f} ps, {found[f'{label}_steps']:.0f} trials), "
+              f"far WL {tdw[label] * 1e12:.2f} ps at half VDD, peak {peak:.3f} V", flush=True)
         if collapse:
             if lead is None or lead < 150e-12:
                 raise MeasureError("COLLAPSE did not rise at least 150 ps before the WL")
@@ -399,18 +341,31 @@ def main():
     # 90% of VDD, in a collapsed write whose WL is held FLOOR_PULSE. The falling
     # edge of COLLAPSE couples VDDC lower for a moment before the header turns
     # on; that dip is printed apart.
-    if found.get("floor_flipped") != 1:
+    print(f"tdw: a collapsed write with the WL held {FLOOR_PULSE * 1e9:g} ns", flush=True)
+    lines = netlist_lines(header, netlist, vdd, column, max_width=False)
+    floor_found = run(folder / "floor.sp", floor_deck(lines + guesses + [""], vdd, found["pulse_up"]), folder)
+    if floor_found.get("floor_flipped") != 1:
         raise MeasureError(f"the collapsed write with a {FLOOR_PULSE * 1e9:g} ns WL did not flip the cells")
-    if found.get("floor_disturbed", 1) > 0:
-        raise MeasureError(f"{found.get('floor_disturbed')} unselected cells lost their data in the "
+    if floor_found.get("floor_disturbed", 1) > 0:
+        raise MeasureError(f"{floor_found.get('floor_disturbed')} unselected cells lost their data in the "
                            f"{FLOOR_PULSE * 1e9:g} ns collapsed write")
+    if not floor_found.get("floor_wl", 0) > 0.9 * FLOOR_PULSE:
+        raise MeasureError(f"the held WL was {floor_found.get('floor_wl', 0) * 1e9:.2f} ns wide, not "
+                           f"{FLOOR_PULSE * 1e9:g} ns")
     waves = read_wrdata(folder / "floor.txt", ["collapse", "xone.vddc", "xzero.vddc"])
     vddc = numpy.minimum(waves["xone.vddc"], waves["xzero.vddc"])
     high = ((waves["time"] >= crossing(waves["time"], waves["collapse"], 0.9 * vdd, "rise"))
             & (waves["time"] <= crossing(waves["time"], waves["collapse"], 0.9 * vdd, "fall")))
     floor = float(vddc[high].min())
-    print(f"tdw: VDDC lowest {floor:.3f} V while COLLAPSE is high in the {FLOOR_PULSE * 1e9:g} ns "
+    print(f"tdw: VDDC lowest {floor:.3f} V while COLLAPSE is high in the {floor_found['floor_wl'] * 1e9:.2f} ns "
           f"collapsed write, {float(vddc.min()):.3f} V as COLLAPSE falls", flush=True)
+
+    # the shortening's bracket: each TDW lies within its bisection's last step
+    # (the end edge and the far-end width move together)
+    step = {label: found[f"{label}_end"] - found[f"{label}_low"] for label, _ in MODES}
+    least = collapse_gain_pct(tdw["collapse"], tdw["plain"] - step["plain"])
+    most = collapse_gain_pct(tdw["collapse"] - step["collapse"], tdw["plain"])
+    print(f"tdw: shortening by collapse between {least:.2f} and {most:.2f}%", flush=True)
 
     print(f"tdw_collapse_ps = {tdw['collapse'] * 1e12:.2f}")
     print(f"tdw_plain_ps = {tdw['plain'] * 1e12:.2f}")

@@ -33,3 +33,9 @@ def test_two_detectors_on_the_node_are_an_error():
 def test_a_missing_generator_is_an_error():
     with pytest.raises(ValueError, match="no subcircuit"):
         pulse_gen_timed_end(NETLIST, "pg_timed", cell="absent")
+
+
+def test_without_the_maximum_width_the_detector_other_input_is_held_high():
+    lines = pulse_gen_timed_end(NETLIST, "pg_held", max_width=False)
+    assert "Xdet vdd xend XB VDD VSS pulse_nand2 wn=0.5u wp=3u" in lines
+    assert "Xrdet VDD XR XRB VDD VSS pulse_nand2 wn=0.5u wp=3u" in lines
