@@ -4,7 +4,7 @@ krecalram standby current and retention
 
 .include krecalram_supplies.sp
 .include sg13g2_stdcell.spice
-.option method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-4 klu
+.option method=gear maxord=2 reltol=1e-3 abstol=1e-10 vntol=1e-6 klu
 
 * supplies, the input buffers on their own
 VVDD_CONTROL VDD_CONTROL 0 {vdd}

@@ -56,7 +56,7 @@ The plan of krecalram was reviewed once before any design work, by working concr
      - Steps of 1.4 and 5.5% leg mismatch put the kept pulse at 2.11 times the need at 2 sigma, and seven bisection steps resolve only 2%.
      - risks pulse_ratio
      - Steps centred on 1.33, leg-ratio sigma at most 1.5%, bisection to 0.5%, pulse_gen mismatch inside ``column_margin``.
-     - ``pulse_steps`` at all five corners and ``column_margin`` with 20 seeds. The first cut misses both rows (the first step at ff, and pulse_ratio because code 0 lies above the cell's need), and both are on the pending list. ``pulse_steps`` under 20 seeds is not run yet (corner work).
+     - ``pulse_steps`` at all five corners and ``column_margin`` with 20 seeds. The first cut missed both rows (the first step at ff, and pulse_ratio because code 0 lies above the cell's need). Since the pulse former was tapered and the legs fitted again (the note on the collapse gain's wordline path in doc/), every step lies within 1.309 to 1.387 at the five corners; pulse_ratio stays on the pending list. ``pulse_steps`` under 20 seeds is not run yet (corner work).
    * - 10
      - Input registers need 0.5 to 1.4 uA at ff, 85 C against 0.4 uA given to control.
      - cost
@@ -91,7 +91,7 @@ The first cut was reviewed once it had landed, against its netlists, benches, no
      - Code 0 passes on every die at every corner, so every die keeps code 1 and pulse_ratio reaches 2.06 to 2.83, and the first step reaches 1.457 at ff.
      - blocks pulse_ratio and pulse_step
      - Start and end edges to a WL driver per row, and the ladder moved down.
-     - Not on main. Tried on a branch (see the note on the pulse path as edges in doc/): a start node pulled down by a fixed device met the steps on a block testbench (1.306 to 1.383) but in ``pulse_steps`` with the control its code 0 formed no WL at the cold corners; both edges from one node at two thresholds (``pulse_steps`` at the five corners) compressed the ladder to 2.3 from code 0 to code 7, because a CMOS detector's threshold on a falling node cannot be placed far enough up the rail; a replica start node pulled by leg units held steps 1 to 6 within 1.293 to 1.386 at the five corners but step 0 at 1.367 to 1.519, because the legs sag the timing node by a code-dependent amount before its release. Both rows stay on the pending list with the first cut's figures; the note names the next design.
+     - Not on main. Tried on a branch (see the note on the pulse path as edges in doc/): a start node pulled down by a fixed device met the steps on a block testbench (1.306 to 1.383) but in ``pulse_steps`` with the control its code 0 formed no WL at the cold corners; both edges from one node at two thresholds (``pulse_steps`` at the five corners) compressed the ladder to 2.3 from code 0 to code 7, because a CMOS detector's threshold on a falling node cannot be placed far enough up the rail; a replica start node pulled by leg units held steps 1 to 6 within 1.293 to 1.386 at the five corners but step 0 at 1.367 to 1.519, because the legs sag the timing node by a code-dependent amount before its release. pulse_ratio stays on the pending list; the note names the next design. pulse_step was later met by the tapered former and the legs fitted to it, not by this design.
    * - 14
      - Legs of 0.59 to 3.28 um at 2 um give a step sigma of 1.2 to 2.7%.
      - risks pulse_ratio
@@ -198,3 +198,21 @@ A second reading of the plan found one more case. The code is kept after start-u
      - risks mismatch_write_read in use
      - A project row, drift_write_read, runs the one-column bench with mismatch that calibrates at 1.32 V and 85 C, keeps the code, then writes and reads rows 1 to 14 at 1.08 V and -40 C with the same process and seed. Where it fails, pulse_gen must be sized to track the cell.
      - ``column_drift`` (``benches/column_margin.py --calibrate-at 1.32,85 --operate-at 1.08,-40``), 3 samples each at the ss and sf processes.
+
+Found on the macro's own wordline path
+--------------------------------------
+
+Two benches drove the decoder from a kit buffer instead of the macro's own pulse former, and read better than the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 28 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Through the macro's own former the ss WL is a runt (0.80 V); collapse shortens TDW 19.17%.
+     - breaks collapse_gain
+     - Former tapered (2u/4u, 4u/8u before the driver); legs fitted again.
+     - ``tdw`` through pulse_gen and decoder: 22.47% at ss.

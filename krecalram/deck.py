@@ -138,10 +138,12 @@ def stdcells_path():
 
 def bench_deck(title, includes, body, accesses, start_state, saves, period=PERIOD,
                supplies=("VDD",), q_columns=range(WORD_BITS), header_comment=None,
-               stdcells=STDCELLS, unused_pins=(), max_step=MAX_STEP, profile=False, light_q_load=False):
+               stdcells=STDCELLS, unused_pins=(), max_step=MAX_STEP, profile=False, light_q_load=False,
+               options=OPTIONS):
     """A testbench around `body`: supplies, pin sources, Q loads, start state and a transient.
 
-    `max_step` limits the transient's time step; `profile` has ngspice print
+    `max_step` limits the transient's time step; `options` are the solver's;
+    `profile` has ngspice print
     its time and step counts (rusage) into the log; `light_q_load` loads each
     Q with its flop's D capacitance in place of the held flop.
     """
@@ -149,7 +151,7 @@ def bench_deck(title, includes, body, accesses, start_state, saves, period=PERIO
     out = [title]
     if header_comment:
         out.append(header_comment)
-    out += [""] + [f".include {path}" for path in includes] + [f".include {stdcells}", OPTIONS, ""]
+    out += [""] + [f".include {path}" for path in includes] + [f".include {stdcells}", options, ""]
 
     out.append("* supplies, the input buffers on their own")
     out += [f"V{net} {net} 0 {{vdd}}" for net in supplies]
@@ -171,7 +173,7 @@ def bench_deck(title, includes, body, accesses, start_state, saves, period=PERIO
 
 def macro_deck(title, includes, accesses, contents, latch_word, saves,
                top="krecalram", supplies=("VDD",), header_comment=None, stdcells=STDCELLS, flat=None,
-               max_step=MAX_STEP, profile=False, light_q_load=True):
+               max_step=MAX_STEP, profile=False, light_q_load=True, options=OPTIONS):
     """A whole-macro testbench.
 
     Each Q is loaded with its flop's D capacitance and 10 fF of wire: the load
@@ -182,7 +184,7 @@ def macro_deck(title, includes, accesses, contents, latch_word, saves,
     start_state = cell_ic(contents, flat=flat) + latch_ic(latch_word, flat=flat) + control_ic()
     return bench_deck(title, includes, body, accesses, start_state, saves,
                       supplies=supplies, header_comment=header_comment, stdcells=stdcells,
-                      max_step=max_step, profile=profile, light_q_load=light_q_load)
+                      max_step=max_step, profile=profile, light_q_load=light_q_load, options=options)
 
 
 

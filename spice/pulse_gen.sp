@@ -54,8 +54,12 @@ Xb d nbias vss pulse_mirror w={wl/2} l={ll}
 * bisection of the margin testbench drives these same stages.
 .subckt pulse_former xd xrb pulse vdd vss
 Xform xd xrb pb vdd vss pulse_nand2 wn=3u wp=3u
+* taper, about three a stage: the NAND alone into the 8u/24u driver gave the
+* far-end WL runt pulses at ss (0.8 V peak at a 190 ps write)
+Xtap1 pb p1 vdd vss pulse_inv wn=2u wp=4u
+Xtap2 p1 p2 vdd vss pulse_inv wn=4u wp=8u
 * 8u/24u: PULSE carries 16 pass gates and the selected row's 16 cells
-Xdrv pb pulse vdd vss pulse_inv wn=8u wp=24u
+Xdrv p2 pulse vdd vss pulse_inv wn=8u wp=24u
 .ends pulse_former
 
 .subckt pulse_gen START ACT BIAS_EN C0 C1 C2 PULSE PEND VDD VSS
@@ -132,22 +136,22 @@ Xg7 SELB7 STB G7 VDD VSS pulse_nor2 wn=0.5u wp=2u
 Xgr VSS STB GR VDD VSS pulse_nor2 wn=0.5u wp=2u
 
 * code legs
-* Widths were fitted against the far-end WL width (50% points) at tt, then
-* nudged so that the steps stay inside 1.3 to 1.4 at ss and sf. Code 0 sits near
-* 210 ps at tt, not the plan's 50 ps, because the detectors, former, PULSE
-* driver and pass gate add a fixed delay that does not scale with the leg
-* current, and below about 200 ps it bent the short steps apart over corners.
-Xleg0 X G0 NBIAS VSS pulse_leg wl=3.28u
-Xleg1 X G1 NBIAS VSS pulse_leg wl=2.726u
-Xleg2 X G2 NBIAS VSS pulse_leg wl=2.202u
-Xleg3 X G3 NBIAS VSS pulse_leg wl=1.735u
-Xleg4 X G4 NBIAS VSS pulse_leg wl=1.348u
-Xleg5 X G5 NBIAS VSS pulse_leg wl=1.034u
-Xleg6 X G6 NBIAS VSS pulse_leg wl=0.783u
-Xleg7 X G7 NBIAS VSS pulse_leg wl=0.589u
+* Widths fitted against the far-end WL width (50% points) at the five corners
+* from two runs of pulse_steps, each step centred in 1.3 to 1.4 over the
+* corners. Code 0 sits near 170 ps at tt, not the plan's 50 ps: the detectors,
+* former, PULSE driver and pass gate add a delay that does not scale with the
+* leg current, and the short steps spread apart over the corners below it.
+Xleg0 X G0 NBIAS VSS pulse_leg wl=4.024u
+Xleg1 X G1 NBIAS VSS pulse_leg wl=3.186u
+Xleg2 X G2 NBIAS VSS pulse_leg wl=2.524u
+Xleg3 X G3 NBIAS VSS pulse_leg wl=1.994u
+Xleg4 X G4 NBIAS VSS pulse_leg wl=1.558u
+Xleg5 X G5 NBIAS VSS pulse_leg wl=1.206u
+Xleg6 X G6 NBIAS VSS pulse_leg wl=0.922u
+Xleg7 X G7 NBIAS VSS pulse_leg wl=0.693u
 
 * replica leg starts the pulse, so the gate delays before the timing node cancel
-* 12u/2u: replica ramp about 3.5 times faster than code 0, at the legs' length
+* 12u/2u: replica ramp about 3 times faster than code 0, at the legs' length
 * so that it tracks them over the corners (a 1u length bent the ff steps)
 Xrleg XR GR NBIAS VSS pulse_leg wl=12u
 * idle switch drains on XR
@@ -163,7 +167,7 @@ XMrcap VSS XR VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * maximum width, no bias needed
 XMmpre M STD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* 0.3u/6u: M ends the WL pulse 2.7 ns after it starts at ss, 0.27 ns past code 7
+* 0.3u/6u: M ends the WL pulse about 2.7 ns after it starts at ss, past code 7 (2.1 ns)
 XMmdis M STD VSS VSS sg13_lv_nmos w=0.3u l=6u ad=0.087p as=0.087p pd=1.16u ps=1.16u
 XMmcap VSS M VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 

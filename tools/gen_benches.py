@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from krecalram import sequences
-from krecalram.deck import macro_deck, pin_waves
+from krecalram.deck import OPTIONS, macro_deck, pin_waves
 from tools.gen_krecalram import SPLIT
 
 HEADER = "* Written by tools/gen_benches.py; edit the script, not this file."
@@ -18,6 +18,12 @@ CONFIG = Path(__file__).resolve().parent.parent / "signoff/krecalram.toml"
 # the whole deck's: the idle gaps are crossed in 10 ns steps, and in the accesses
 # the steps stay set by the pin edges' breakpoints and the truncation error.
 IDLE_STEP = 10e-9
+# Solver settings of the standby deck: OPTIONS with vntol 1e-6. With vntol 1e-4
+# one 0.57 ns step at the end of the pulse generator's start-up kick, about
+# 10 ns after BIAS_EN returns, took every cell of the array to its other
+# state at ff_1p32V_85C while no WL, bitline or supply moved; a 2 ns step
+# limit also kept the cells, at 40% more CPU where this costs 18%.
+STANDBY_OPTIONS = OPTIONS.replace("vntol=1e-4", "vntol=1e-6")
 
 
 def column_drawn(config=CONFIG):
@@ -46,7 +52,7 @@ def standby():
         accesses, sequences.initial_contents("checkerboard"), 0xAAAA, saves,
         top="krecalram_supplies", supplies=supplies,
         header_comment=HEADER + "\n* The macro's connections with one supply pin a block split the current.",
-        flat=column_drawn(), max_step=IDLE_STEP, profile=True)
+        flat=column_drawn(), max_step=IDLE_STEP, profile=True, options=STANDBY_OPTIONS)
 
 
 def main():

@@ -107,8 +107,8 @@ Each bench below runs at every corner that its rows name. Each ngspice run takes
 | `macro_cal` | command | the calibration search by pin, the checkerboard at the kept code, one write and one read for energy | 23.4 min | 34.8 min at ss | 30 min |
 | `column_margin` | command | one column of a die with mismatch: calibration on rows 0 and 15; rows 1 to 14 each started from the inverse of its target and written once with collapse and read once with the skew off, the targets alternating down the column and between seeds; TDR and TDW | 6.3 min a sample | 6.3 min a sample at ss | 3 min a sample |
 | `column_drift` | command | `column_margin` calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C, writes and reads only | none | 2.7 min a sample at ss | none |
-| `tdw` | command | TDW of the nominal column with and without collapse, COLLAPSE, PRE_B and WE_INT from control_timing, and the collapse floor | 3.2 min | 3.4 min at ss | 90 s |
-| `sa_skew` | command | split that flips the sense amplifier with each skew device on, on the slice timed by the control | 4.0 min | 4.0 min at tt | 3 min |
+| `tdw` | command | TDW of the nominal column with and without collapse, the WL through the macro's own pulse generator (its end detector on a timed edge), former and decoder, read at the far end; COLLAPSE, PRE_B and WE_INT from control_timing; the collapse floor | 3.2 min | 3.4 min at ss | 90 s |
+| `sa_skew` | command | split that flips the sense amplifier with each skew device on, read after a write cycle of the same row, the WL through the macro's own pulse generator, former and decoder, on the slice timed by the control; the amplifier's own offset | 4.0 min | 4.0 min at tt | 3 min |
 | `pulse_steps` | command | control, pulse_gen, row_decoder and one row loaded as the probe of the extracted column gives it, all 8 codes | 1.6 min | 1.6 min at fs | 2 min |
 | `standby` | deck | two standby gaps of 3 us with BIAS_EN dropped 0.2 ns after the last access, the current averaged from 2.8 to 3.0 us after the access's edge, where it has settled, then every row read back | 8.3 min | 8.3 min at tt (7.7 min at ff) | 10 min |
 
