@@ -161,16 +161,16 @@ def trial_lines(label):
     ]
 
 
+def control_start(vdd, cal_level):
+    """The control section's opening: wrdata's format, the supply, the edge and CAL's level."""
+    return [".control", "set wr_singlescale", "set wr_vecnames", f"let vdd = {vdd:g}", f"let edge = {EDGE}",
+            f"let cal_level = {cal_level}"]
+
+
 def deck(lines, vdd):
     """One session: the timing run, then a bisection of the pulse's end for each collapse setting."""
     save = "wrdata {0}.txt v(pulse) v(wl0_far) v(collapse) v(xone.vddc) v(xone.xcell0.q) v(xzero.xcell0.q)"
-    lines = list(lines) + [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"let vdd = {vdd:g}",
-        f"let edge = {EDGE}",
-        "let cal_level = vdd",
+    lines = list(lines) + control_start(vdd, "vdd") + [
         "let low = 0",
         "let high = 0",
         "let steps = 0",
@@ -238,13 +238,7 @@ def deck(lines, vdd):
 
 def floor_deck(lines, vdd, pulse_up):
     """A collapsed write whose pulse ends FLOOR_PULSE after PULSE rises, the generator's maximum width held off."""
-    lines = list(lines) + [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"let vdd = {vdd:g}",
-        f"let edge = {EDGE}",
-        "let cal_level = 0",
+    lines = list(lines) + control_start(vdd, 0) + [
         f"let t_pulse = {pulse_up:g}",
         f"let width = {FLOOR_PULSE:g}",
     ] + trial_lines("floor") + [
