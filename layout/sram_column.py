@@ -318,7 +318,8 @@ def tap_row(s, ytop):
     s.rect(PSD, 870, y - 330, W - 870, y)
 
 
-X_PRE_VDD, X_PRE_B = 1085, 2100     # precharge: VDD stacks and the PRE_B via, off BL, BLB and VDDC
+# precharge: VDD stacks and the PRE_B via, off BL, BLB and VDDC; the PRE_B via 335 from BLB
+X_PRE_VDD, X_PRE_B = 1085, 2055
 
 
 def precharge(s, y0, y_tie):
@@ -345,8 +346,9 @@ def precharge(s, y0, y_tie):
         s.rect(GATPOLY, g["x1"], g["y0"], 2195, g["y1"])
     s.rect(GATPOLY, 2065, st.gate(0)["y0"], 2195, st.gate(2)["y1"])
     yp = st.row(1)["y"]
-    poly_pad(s, 2345, yp)
-    s.rect(METAL[1], X_PRE_B - 145, yp - 105, 2345, yp + 105)      # to a via clear of BLB
+    x_pad = 2065 + 150                                              # on the gates' joint, 125 clear of BLB
+    poly_pad(s, x_pad, yp)
+    s.rect(METAL[1], X_PRE_B - 145, yp - 105, x_pad, yp + 105)
     s.via(1, X_PRE_B, yp)
     s.rect(METAL[2], X_PRE_B - 100, yp - 360, X_PRE_B + 100, yp + 360)
     s.via(2, X_PRE_B, yp)
@@ -644,8 +646,8 @@ def input_pair(s, ytop):
         if x is not None:
             s.via(1, x, r["y"])
     # Input gates: the two fingers round a drain row share one pad, poly joining them beside the strip.
-    # Only the top pair of each side is contacted to its bitline; the pairs below it reach that pad by a
-    # poly runner beside the strip, so the bitline's Metal2 ends at the top pair and does not run on past
+    # Each side is contacted to its bitline once, at the level of the top pair (BL's); its pairs reach that
+    # contact by a poly runner beside the strip, so both bitlines' Metal2 ends there and does not run on past
     # the DRAIN and TAIL tracks.
     pads = {"BL": [], "BLB": []}
     for i, g in enumerate(st.gates):
@@ -662,24 +664,41 @@ def input_pair(s, ytop):
             s.rect(GATPOLY, x - 150, g["y1"], x + 150, g2["y0"])       # the pad fills the gap: no notch
         top = max(pairs, key=lambda p: p[2]["y"])[2]["y"]
         low = min(pairs, key=lambda p: p[2]["y"])[2]["y"]
-        s.contact(x, top)
-        s.box(METAL[1], x, top, 300, 300)
-        s.via(1, x, top)
+        # Each bitline's contact sits beyond its runner on a pad 180 clear of the other side's gate ends, at the
+        # level of BL's top pair (BLB's pairs lie inside BL's, so its runner goes on up to that level), and
+        # reaches its track by a short Metal2 jog: both bitlines end at one depth, pass the same rows and have
+        # their contacts alike. The jogs are on Metal2, not Metal1, since Magic gives each skew device its
+        # bitline's Metal1 as a junction.
+        y_pad = max(r["y"] for _, _, r in pads["BL"])
+        xp = x + sign * 255
+        poly_pad(s, xp, y_pad)
+        s.via(1, xp, y_pad)
+        s.rect(METAL[2], min(x - 100, xp - 145), y_pad - 100, max(x + 100, xp + 145), y_pad + 100)
+        if net == "BL":
+            # The array's two edge boundaries hold BLB contacts, so BLB has one cell bitline pad of Metal1 more
+            # than BL (nine against eight). Magic gives each skew device its bitline's Metal1 area and perimeter
+            # as a junction, so BL's pad carries a Metal1 tail down beside its runner with the area and the
+            # added perimeter of one cell pad (0.109 um2, 1.36 um)
+            s.rect(METAL[1], xp - 150, y_pad - 150 - 540, xp + 10, y_pad - 150)
+        top = y_pad
+        st.pad_y = top
         if low < top:                                 # the runner, 180 from the other side's gate ends
             s.rect(GATPOLY, x + sign * 105, low, x + sign * 305, top)
     for i, g in enumerate(st.gates):
         if g["net"] in pads:
             continue
-        elif g["net"] == "VSS":                       # dummy: gate to its outer VSS row
-            st.pad(i, 410)
+        elif g["net"] == "VSS":                       # dummy: gate to its outer VSS row, at both sides alike
             outer = i + 1 if i == len(st.gates) - 1 else i
             ro = st.row(outer)["y"]
-            st.bar_to(outer, 410)
-            s.rect(METAL[1], 260, min(ro, g["y"]), 560, max(ro, g["y"]))
+            for x in (410, W - 410):
+                st.pad(i, x)
+                st.bar_to(outer, x)
+                s.rect(METAL[1], x - 150, min(ro, g["y"]), x + 150, max(ro, g["y"]))
     # tail switch XMT: SAE from the left edge, VSS (its source, the bottom dummy's outer row) to the right edge
     g = st.gate(0)
     st.pad(0, 0)
     s.via(1, 0, g["y"])
+    s.rect(METAL[2], -260, g["y"] - 205, 100, g["y"] + 205)      # its pad mirrors the VSS pads at the right edge
     s.via(2, 0, g["y"])
     s.rect(METAL[3], -145, g["y"] - 100, W + 145, g["y"] + 100)
     label(s, 3, "SAE", W // 2, g["y"])
@@ -691,16 +710,20 @@ def input_pair(s, ytop):
     # the top dummy's VSS row: a stack at the centre (its Metal2 pad 245 above the TAIL track) onto a Metal3
     # rail to both VSS straps
     center_stack(s, st.row(len(st.rows) - 1)["y"], False, m2=(380, 380))
-    tracks = [(x, min(r["y"] for r in st.rows if r["net"] == net), max(r["y"] for r in st.rows if r["net"] == net))
-              for x, net in ((W // 2, "TAIL"), (1175, "DRAIN0"), (W - 1175, "DRAIN1"))]
-    for x, y0, y1 in tracks:
-        s.rect(METAL[2], x - 100, y0 - 145, x + 100, y1 + 145)
+    # the DRAIN0 and DRAIN1 tracks both span every drain row of the pair (DRAIN0's rows are the outer ones), so
+    # that each passes the same rows and runs as far beside the TAIL track
+    span = {net: [r["y"] for r in st.rows if r["net"] in nets] for net, nets in
+            (("TAIL", ("TAIL",)), ("DRAIN", ("DRAIN0", "DRAIN1")))}
+    for x, net in ((W // 2, "TAIL"), (1175, "DRAIN"), (W - 1175, "DRAIN")):
+        s.rect(METAL[2], x - 100, min(span[net]) - 145, x + 100, max(span[net]) + 145)
     return st
 
 
 X_OUT1, X_OUT0 = 700, W - 700         # Metal2 tracks of OUT1 and OUT0 through MN, MP and the latch
 X_QL, X_QLB = 285, W - 285            # Metal2 tracks of ql and qlb in the latch
-X_Q = 2030                            # Metal2 track of Q in the latch
+# Metal2 tracks of Q in the latch, one each side of the centre stacks, 275 from OUT0's and OUT1's: Q moves while
+# the latch settles, so it sits alike beside both outputs
+X_Q, X_Q2 = W - 1175, 1175
 
 
 def strip_at_top(s, xc, ytop, items, align="c"):
@@ -809,6 +832,7 @@ def cross_pair(s, ytop):
     for i, r in enumerate(st.rows):
         if r["net"] == "VSS":
             st.bar_to(i, 400)
+            st.bar_to(i, W - 400)
             center_stack(s, r["y"], False)
         else:
             via_bar(s, st, i, {"DRAIN0": 1175, "DRAIN1": W - 1175, "OUT0": X_OUT0, "OUT1": X_OUT1}[r["net"]])
@@ -817,10 +841,11 @@ def cross_pair(s, ytop):
             pad_via(s, st, i, X_OUT1)
         elif g["net"] == "OUT0":
             pad_via(s, st, i, X_OUT0)
-        else:                                       # dummy: gate to its VSS row
-            st.pad(i, 400)
+        else:                                       # dummy: gate to its VSS row, at both sides alike
             ro = st.row(i if st.row(i)["net"] == "VSS" else i + 1)["y"]
-            s.rect(METAL[1], 250, min(ro, g["y"]), 550, max(ro, g["y"]))
+            for x in (400, W - 400):
+                st.pad(i, x)
+                s.rect(METAL[1], x - 150, min(ro, g["y"]), x + 150, max(ro, g["y"]))
     return [st]
 
 
@@ -845,14 +870,20 @@ def pmos_band(s, ytop):
     s.via(1, W // 2, g["y"])
     s.rect(METAL[2], W // 2 - 100, g["y"] - 145, W // 2 + 100, g["y"] + 575)
     s.via(2, W // 2, g["y"])
-    s.rect(METAL[3], -145, g["y"] - 100, W // 2 + 145, g["y"] + 100)     # SAE to the edge track
-    s.via(2, 0, g["y"])
-    yv = mr[0].row(1)["y"]                                               # VDD, out at the right
-    s.rect(METAL[1], mr[0].row(1)["xs"][0] - BAR_END, yv - BAR_HALF, 2880 + 145, yv + BAR_HALF)
-    s.via(1, 2880, yv)
-    s.rect(METAL[2], 2780, yv - 360, 2980, yv + 360)
-    s.via(2, 2880, yv)
-    s.rect(METAL[3], W // 2 - 190, yv - 100, 2880 + 145, yv + 100)
+    # SAE's stub on Metal3 across the whole column, so that it crosses OUT1 and DRAIN0 as it crosses DRAIN1 and
+    # OUT0. The edge tracks both start above the reset devices' VDD stack, so the stub climbs the left edge on
+    # Metal3 to the left track's foot, 210 short of the cross-coupled NMOS's lowest VSS rail, and joins it there.
+    s.rect(METAL[3], -145, g["y"] - 100, W + 145, g["y"] + 100)
+    yj = ytop + 150 + 620 - 100 - 210 - 145
+    s.rect(METAL[3], -145, g["y"] - 100, 145, yj + 145)
+    s.via(2, 0, yj)
+    # VDD: out to a stack at the right edge, 410 from OUT0's track (a neighbour's mirror image meets it there)
+    yv = mr[0].row(1)["y"]
+    s.rect(METAL[1], mr[0].row(1)["xs"][0] - BAR_END, yv - BAR_HALF, W + 145, yv + BAR_HALF)
+    s.via(1, W, yv)
+    s.box(METAL[2], W, yv, 380, 380)
+    s.via(2, W, yv)
+    s.rect(METAL[3], W // 2 - 190, yv - 100, W + 145, yv + 100)
     s.via(3, W // 2, yv)
     # XMP0 / XMP1
     A, B = ("g", "OUT1", 130, 375), ("g", "OUT0", 130, 375)
@@ -860,16 +891,18 @@ def pmos_band(s, ytop):
     items = [v, dummy, v, A, o0, A, v, B, o1, B, v, B, o1, B, v, A, o0, A, v, dummy, v]
     mp = strip_at_top(s, 1400, min(st.bottom for st in mr) - 210, items, "l")
     mp.spine = vdd_spine(s, mp)
+    mp.sae_via = yj
     for i, r in enumerate(mp.rows):
         if r["net"] != "VDD":
             via_bar(s, mp, i, X_OUT0 if r["net"] == "OUT0" else X_OUT1)
     for i, g in enumerate(mp.gates):
-        if g["net"] == "VDD":
-            mp.pad(i, 400)
+        if g["net"] == "VDD":                      # dummy: gate to its outer VDD row, at both sides alike
             outer = i + 1 if i == len(mp.gates) - 1 else i
             ro = mp.row(outer)["y"]
-            mp.bar_to(outer, 400)
-            s.rect(METAL[1], 250, min(ro, g["y"]), 550, max(ro, g["y"]))
+            for x in (400, W - 400):
+                mp.pad(i, x)
+                mp.bar_to(outer, x)
+                s.rect(METAL[1], x - 150, min(ro, g["y"]), x + 150, max(ro, g["y"]))
         else:
             pad_via(s, mp, i, X_OUT1 if g["net"] == "OUT1" else X_OUT0)
     return mr, mp
@@ -890,6 +923,8 @@ def latch(s, ytop):
     q = strip_at_top(s, W // 2, n.bottom - 210, [("c", "Q", 600), ("g", "qlb", 130, 600, 180), ("c", "VSS", 600)])
     p.spine = vdd_spine(s, p)
     wire_strips(s, (p, n, q), {"ql": X_QL, "qlb": X_QLB, "OUT0": X_OUT0, "OUT1": X_OUT1, "Q": X_Q})
+    for st in (p, q):                                 # and Q's rows onto its second track
+        via_bar(s, st, 0, X_Q2)
     return p, n, q, yt
 
 
@@ -989,28 +1024,31 @@ def main():
     yp3 = ptap_row(s, inn.bottom - 210)
     # Metal2 tracks of the sense amplifier
     y_top, y_bot = mn[0].top, lq.bottom
-    m2_track(s, X_OUT1, y_bot, y_top)
-    m2_track(s, X_OUT0, y_bot, y_top)
+    spans = [m2_track(s, x, y_bot, y_top) for x in (X_OUT1, X_OUT0)]
+    for x in (X_OUT1, X_OUT0):                   # both tracks as long, over the same rows
+        s.rect(METAL[2], x - 100, min(a for a, b in spans) - 145, x + 100, max(b for a, b in spans) + 145)
     m2_track(s, 1175, mr[1].bottom, mi.top)
     m2_track(s, W - 1175, mr[2].bottom, mi.top)
-    m2_track(s, X_QL, lq.bottom, lp.top)
-    m2_track(s, X_QLB, lq.bottom, lp.top)
+    spans = [m2_track(s, x, lq.bottom, lp.top) for x in (X_QL, X_QLB)]
+    for x in (X_QL, X_QLB):                      # both as long: beside OUT1's and OUT0's tracks alike
+        s.rect(METAL[2], x - 100, min(a for a, b in spans) - 145, x + 100, max(b for a, b in spans) + 145)
     yq = m2_track(s, X_Q, lq.bottom, lp.top)
+    m2_track(s, X_Q2, lq.bottom, lp.top)
     for x in (235, W - 650):
         m2_track(s, x, inn.bottom, ip.top)
-    # SAE along the left edge, from the tail switch down to the reset gates
-    s.rect(METAL[2], -100, mr[0].gate(0)["y"] - 145, 100, mi.gate(0)["y"] + 145)
-    # and its mirror run along the right edge, beside OUT0's track as the left one is beside OUT1's, between the
-    # reset devices' VDD stack and the substrate tie's VSS stack; it hangs from SAE's port line by Metal3 across a
-    # gap between the cross-coupled NMOS's VSS rails and a short Metal4 stub clear of DB
-    y0, y1 = mr[0].row(1)["y"] + 360 + 210, yp - 205 - 210
-    y_c, x4 = yp - 1915, W - 570
-    s.rect(METAL[2], W - 100, y0, W + 100, y1)
-    s.via(2, W, y_c)
-    s.rect(METAL[3], x4 - 145, y_c - 100, W + 145, y_c + 100)
-    s.via(3, x4, y_c)
-    s.rect(METAL[4], x4 - 100, y_c - 145, x4 + 100, mi.gate(0)["y"] + 145)
-    s.via(3, x4, mi.gate(0)["y"])
+    # SAE along both edges, beside OUT1's track at the left and OUT0's at the right, each 500 away, both from
+    # above the reset devices' VDD stack to below the substrate tie's VSS stack at the right edge. Each hangs from
+    # SAE's port line by Metal3 across a gap between the cross-coupled NMOS's VSS rails and a short Metal4 stub
+    # (clear of D at the left and DB at the right); the left one also joins the reset gates' stub at its foot.
+    y0, y1 = mr[0].row(1)["y"] + 190 + 210, yp - 205 - 210
+    y_c = yp - 1915
+    for xe, x4, ylow in ((0, 570, mp.sae_via - 145), (W, W - 570, y0)):
+        s.rect(METAL[2], xe - 100, ylow, xe + 100, y1)
+        s.via(2, xe, y_c)
+        s.rect(METAL[3], min(xe, x4) - 145, y_c - 100, max(xe, x4) + 145, y_c + 100)
+        s.via(3, x4, y_c)
+        s.rect(METAL[4], x4 - 100, y_c - 145, x4 + 100, mi.gate(0)["y"] + 145)
+        s.via(3, x4, mi.gate(0)["y"])
     y_hi, y_lo = wa.top + 400, yp3 - 400
     # D: from its pin at the bottom straight up on Metal4, past the D inverter, the step band and the array,
     # to the write driver
@@ -1044,9 +1082,7 @@ def main():
     # BL and BLB: up from the array past the precharge to the pull-downs, down to the input pair's top pairs
     s.rect(METAL[2], X_BL - 100, ytop, X_BL + 100, wb.row(0)["y"] + 145)
     s.rect(METAL[2], W - X_BL - 100, ytop, W - X_BL + 100, wb.row(2)["y"] + 145)
-    pad_y = {net: max(mi.row(i + 1)["y"] for i, g in enumerate(mi.gates)          # the top pair's pad
-                      if g["net"] == net and mi.row(i + 1)["net"].startswith("DRAIN")) for net in ("BL", "BLB")}
-    y_bl, y_blb = pad_y["BL"] - 145, pad_y["BLB"] - 145
+    y_bl = y_blb = mi.pad_y - 145                 # both bitlines' pads at the top pair's level
     s.rect(METAL[2], X_BL - 100, y_bl, X_BL + 100, 0)
     s.rect(METAL[2], W - X_BL - 100, y_blb, W - X_BL + 100, 0)
     s.into(top)
