@@ -57,6 +57,13 @@ W, H = 3170, 1450
 # the pads; it also clears a neighbour column's pads (out to 260) by 220.
 X_BL = 580
 
+# Length of the Metal1 tail on BL's contact pad in the input pair (input_pair), nm
+BL_TAIL = 270
+
+# The right SAE edge track's offset inwards from the column's edge, nm (main): it makes up for the left one's
+# Metal3 foot beside OUT1, which has no mirror image at the right, where the reset devices' VDD stack is
+SAE_TRIM = 10
+
 # Width of the skew devices XMSK0 and XMSK1 (the sense amplifier's schematic)
 SKEW_W = 780
 
@@ -323,7 +330,7 @@ X_PRE_VDD, X_PRE_B = 1085, 2055
 
 
 def precharge(s, y0, y_tie):
-    """XMP0 (BL), XMEQ and XMP1 (BLB) in one strip, gates joined at the right. Returns the strip.
+    """XMP0 (BL), XMEQ and XMP1 (BLB) in one strip, gates joined at both sides. Returns the strip.
 
     y_tie: the centre of the VDD bar of the NWell tie under it (the upper tap row)."""
     st = Strip(s, W // 2, y0, [("c", "VDD", 600), ("g", "PRE_B", 130, 600), ("c", "BL", 600),
@@ -342,16 +349,23 @@ def precharge(s, y0, y_tie):
     s.via(1, X_BL, st.row(1)["y"])
     st.bar_to(2, W - X_BL)
     s.via(1, W - X_BL, st.row(2)["y"])
+    # PRE_B reaches BL and BLB alike, as PRE_B's edge must not split them: the gates are joined at both sides,
+    # each joint with a pad beside the row of the far bitline (the one at the right contacted, 125 clear of
+    # BLB), and the port line carries a Metal2 stub at each side 335 from the bitline's track (the one at the
+    # right down to the contact)
     for g in st.gates:
-        s.rect(GATPOLY, g["x1"], g["y0"], 2195, g["y1"])
-    s.rect(GATPOLY, 2065, st.gate(0)["y0"], 2195, st.gate(2)["y1"])
+        s.rect(GATPOLY, W - 2195, g["y0"], 2195, g["y1"])
+    for x in (2065, W - 2195):
+        s.rect(GATPOLY, x, st.gate(0)["y0"], x + 130, st.gate(2)["y1"])
     yp = st.row(1)["y"]
-    x_pad = 2065 + 150                                              # on the gates' joint, 125 clear of BLB
+    x_pad = 2065 + 150
     poly_pad(s, x_pad, yp)
+    s.box(GATPOLY, W - x_pad, st.row(2)["y"], 300, 300)
     s.rect(METAL[1], X_PRE_B - 145, yp - 105, x_pad, yp + 105)
     s.via(1, X_PRE_B, yp)
-    s.rect(METAL[2], X_PRE_B - 100, yp - 360, X_PRE_B + 100, yp + 360)
-    s.via(2, X_PRE_B, yp)
+    for x in (X_PRE_B, W - X_PRE_B):
+        s.rect(METAL[2], x - 100, yp - 360, x + 100, yp + 360)
+        s.via(2, x, yp)
     s.rect(METAL[3], 0, yp - 100, W, yp + 100)
     label(s, 3, "PRE_B", W // 2 + 600, yp)
     s.rect(NWELL, 870, y0 - 500, W - 870, st.top + 310)
@@ -679,7 +693,7 @@ def input_pair(s, ytop):
             # than BL (nine against eight). Magic gives each skew device its bitline's Metal1 area and perimeter
             # as a junction, so BL's pad carries a Metal1 tail down beside its runner with the area and the
             # added perimeter of one cell pad (0.109 um2, 1.36 um)
-            s.rect(METAL[1], xp - 150, y_pad - 150 - 540, xp + 10, y_pad - 150)
+            s.rect(METAL[1], xp - 150, y_pad - 150 - BL_TAIL, xp + 10, y_pad - 150)
         top = y_pad
         st.pad_y = top
         if low < top:                                 # the runner, 180 from the other side's gate ends
@@ -875,13 +889,13 @@ def pmos_band(s, ytop):
     # Metal3 to the left track's foot, 210 short of the cross-coupled NMOS's lowest VSS rail, and joins it there.
     s.rect(METAL[3], -145, g["y"] - 100, W + 145, g["y"] + 100)
     yj = ytop + 150 + 620 - 100 - 210 - 145
-    s.rect(METAL[3], -145, g["y"] - 100, 145, yj + 145)
+    s.rect(METAL[3], -100, g["y"] - 100, 100, yj + 145)
     s.via(2, 0, yj)
     # VDD: out to a stack at the right edge, 410 from OUT0's track (a neighbour's mirror image meets it there)
     yv = mr[0].row(1)["y"]
     s.rect(METAL[1], mr[0].row(1)["xs"][0] - BAR_END, yv - BAR_HALF, W + 145, yv + BAR_HALF)
     s.via(1, W, yv)
-    s.box(METAL[2], W, yv, 380, 380)
+    s.rect(METAL[2], W - 190, yv - 280, W + 190, yv + 100)
     s.via(2, W, yv)
     s.rect(METAL[3], W // 2 - 190, yv - 100, W + 145, yv + 100)
     s.via(3, W // 2, yv)
@@ -1040,9 +1054,9 @@ def main():
     # above the reset devices' VDD stack to below the substrate tie's VSS stack at the right edge. Each hangs from
     # SAE's port line by Metal3 across a gap between the cross-coupled NMOS's VSS rails and a short Metal4 stub
     # (clear of D at the left and DB at the right); the left one also joins the reset gates' stub at its foot.
-    y0, y1 = mr[0].row(1)["y"] + 190 + 210, yp - 205 - 210
+    y0, y1 = mr[0].row(1)["y"] + 100 + 210, yp - 205 - 210
     y_c = yp - 1915
-    for xe, x4, ylow in ((0, 570, mp.sae_via - 145), (W, W - 570, y0)):
+    for xe, x4, ylow in ((0, 570, mp.sae_via - 145), (W - SAE_TRIM, W - 570, y0)):
         s.rect(METAL[2], xe - 100, ylow, xe + 100, y1)
         s.via(2, xe, y_c)
         s.rect(METAL[3], min(xe, x4) - 145, y_c - 100, max(xe, x4) + 145, y_c + 100)
