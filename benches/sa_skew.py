@@ -52,6 +52,10 @@ NO_PULSE_GUARD = 20e-12
 # the reads without the step stop this long after SAE rises
 AFTER_SAE = 50e-12
 SPLIT_TOL = 0.5e-3
+# A side is also done when its end's interval is this narrow: there the split
+# can step by up to about 1 mV between ends a few fs apart (the solver's time
+# steps), and halving the interval further does not narrow it
+END_TOL = 0.01e-12
 # The designed offset, 50 mV at 1.2 V, and how many reads may aim at it. A
 # side aims only once its failing end has a split above AIM_FLOOR: below
 # that the WL pulse is too short to move the bitlines, whose split is then
@@ -264,7 +268,7 @@ def update_lines(name, on_pass=None):
 
 
 def choose_lines(vdd):
-    """Pick the next end for the side whose split interval is wider.
+    """Pick the next end for the side whose split interval is wider, `open_one` or `open_zero`.
 
     While the side's failing end has a split above AIM_FLOOR, the first AIMED
     reads aim at a split: the designed offset while it lies inside the
@@ -280,7 +284,7 @@ def choose_lines(vdd):
     for name in ("one", "zero"):
         compare = ">" if name == "one" else "<="
         lines += [
-            f"  if shigh_one - slow_one {compare} shigh_zero - slow_zero",
+            f"  if open_one {compare} open_zero",
             f"    let width = (low_{name} + high_{name}) / 2",
             "    let target = -1",
             f"    if aims < {AIMED}",
@@ -360,6 +364,8 @@ def read_deck(lines, vdd):
         "let target = 0",
         "let margin = 0",
         "let no_pulse = 0",
+        "let open_one = 0",
+        "let open_zero = 0",
     ] + [f"let {vector}_{name} = 0" for name, _, _ in SIDES for vector in ("w_a", "s_a", "w_b", "s_b")] + [
         "",
         "* the timing run: the pulse ends late, which times START and PULSE",
@@ -414,8 +420,13 @@ def read_deck(lines, vdd):
         "* whose split interval is wider; every read narrows both sides",
         "let steps = 0",
         "while steps < 40",
-        f"  if shigh_one - slow_one < {SPLIT_TOL}",
-        f"    if shigh_zero - slow_zero < {SPLIT_TOL}",
+    ] + [line for name, _, _ in SIDES for line in (
+        f"  let open_{name} = shigh_{name} - slow_{name}",
+        f"  if high_{name} - low_{name} < {END_TOL}",
+        f"    let open_{name} = 0",
+        "  end")] + [
+        f"  if open_one < {SPLIT_TOL}",
+        f"    if open_zero < {SPLIT_TOL}",
         "      break",
         "    end",
         "  end",
@@ -576,6 +587,9 @@ def main():
                   f"{SPLIT_TOL * 1e3:g} mV", flush=True)
         if found[f"{name}_spread"] > 4 * SPLIT_TOL:
             raise MeasureError(f"side {name} ended {found[f'{name}_spread'] * 1e3:.2f} mV wide, the latch decides erratically")
+        if found[f"{name}_spread"] > SPLIT_TOL:
+            print(f"sa_skew: side {name}: the split steps by {found[f'{name}_spread'] * 1e3:.2f} mV between ends "
+                  f"under {END_TOL * 1e15:g} fs apart; the offset is the passing end's", flush=True)
     print(f"sa_skew: {found['steps']:.0f} bisection reads", flush=True)
 
     # skew_lead_ps, the lead of the step over the sense enable: from the

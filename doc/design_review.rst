@@ -141,7 +141,7 @@ Held when the column had been drawn, extracted and returned to the macro (main a
      - The drawn sense amplifier has an offset of its own: the two skew sides differ by 4.5 mV at ss and 10.8 mV at ff on the extraction, against 0.2 to 0.7 mV on the schematic (DRAIN0 7.79 against DRAIN1 7.34 fF, their coupling to TAIL 1.905 and 1.626 fF, PRE_B into BL 0.084 and BLB 0.228 fF).
      - risks skew_offset and every die's offset in mismatch_write_read
      - Balance the drawn halves; ``sa_skew`` prints the amplifier's own offset, half the difference of the two sides, with a project row of at most 2 mV.
-     - Not yet run: the drawn halves are not rebalanced and the row is not built. The crossing miss of 38.45 mV (ss process, 1.08 V, 85 C) stays under ``skew_offset_range`` on the pending list, whose reason now names this offset; the crossings' ``sa_skew`` is not rerun.
+     - ``sa_skew``, reading after a write cycle with the WL through the macro's own pulse path, prints ``own_offset_mv`` against the project row skew_own_offset (at most 2 mV either way): 0.30 to 0.49 mV at the five corners on the balanced drawing, where it was -1.32 to -5.91 mV (the note on the amplifier's own offset in doc/). At the crossing of the ss process, 1.08 V and 85 C it reads 0.47 mV, and the BLB side 39.70 mV stays under ``skew_offset_range`` on the pending list; the other crossings were not run again.
    * - 21
      - The slices loaded the control nets and the WLs with constants that predate the present sizing: per column the extraction loads a WL with 1.66 fF (benches 1.25), COLLAPSE with 5.6 to 11.7 fF (5.1), SAE with 10.5 to 20 fF (7.2), and ``tdw`` drove COLLAPSE from a kit buffer with a fixed lead.
      - risks collapse_gain, mismatch_write_read and pulse_step
@@ -202,7 +202,7 @@ A second reading of the plan found one more case. The code is kept after start-u
 Found on the macro's own wordline path
 --------------------------------------
 
-Two benches drove the decoder from a kit buffer instead of the macro's own pulse former, and read better than the macro.
+Two benches drove the decoder from a kit buffer instead of the macro's own pulse former, and read better than the macro. Both now drive the WL through the pulse generator, its former and the decoder.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +216,7 @@ Two benches drove the decoder from a kit buffer instead of the macro's own pulse
      - breaks collapse_gain
      - Former tapered (2u/4u, 4u/8u before the driver); legs fitted again.
      - ``tdw`` through pulse_gen and decoder: 22.47% at ss.
+   * - ``sa_skew`` read once from power-up, WL from a kit buffer; steady reads show the drawn amplifier's own offset, -1.32 to -5.91 mV.
+     - risks skew_offset
+     - Halves balanced; reads follow a write cycle.
+     - skew_own_offset: 0.30 to 0.49 mV.

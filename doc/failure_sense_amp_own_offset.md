@@ -1,6 +1,6 @@
 # Sense amplifier: an offset of its own from the drawing (fixed)
 
-`sa_skew` reads a calibration read after a write cycle on the extracted column and bisects the split that beats each skew step; half the BL side less the BLB side is the amplifier's own offset. On the drawn column before this fix (`signoff sim signoff/krecalram.toml sa_skew --corner ...`, extracted column, row decoder and control on their schematics):
+`sa_skew` reads a calibration read after a write cycle on the extracted column and bisects the split that beats each skew step; half the BL side less the BLB side is the amplifier's own offset. On the drawn column before this fix (`sa_skew` run with the header and cells that `signoff sim signoff/krecalram.toml sa_skew` gives it, extracted column, row decoder, pulse generator and control on their schematics):
 
 | corner | BL side (mV) | BLB side (mV) | own offset (mV) |
 |---|---|---|---|
@@ -80,7 +80,7 @@ The bitlines' totals by the column_bitline probe at fs, BL and BLB with D high: 
 
 `signoff run signoff/sram_column.toml`: DRC and LVS pass, the planted SAE via fault fails LVS, `column_rules` gives no latch-up or wide-metal violations (worst LU.b 13.37 um, LU.a 12.04 um), and only the bitline row stays open. `bl_ff` rose by 0.165 to 0.172 fF: 20.183 fF at ff to 20.486 fF at sf, against 20.018 to 20.317 fF before (`blb_ff` 20.236 to 20.552 fF, against 20.151 to 20.470 fF).
 
-`signoff sim signoff/krecalram.toml sa_skew --corner ...` on the fixed extracted column:
+`signoff sim signoff/krecalram.toml sa_skew --corner ...` on the fixed extracted column, with the pulse former of that time (its NAND straight into the PULSE driver):
 
 | corner | BL side (mV) | BLB side (mV) | own offset (mV) | step lead over SAE, STEP0 / STEP1 (ps) |
 |---|---|---|---|---|
@@ -89,6 +89,18 @@ The bitlines' totals by the column_bitline probe at fs, BL and BLB with D high: 
 | ff_1p32V_85C | 51.18 | 51.00 | +0.09 | 169.0 / 168.8 |
 | sf_1p08V_m40C | 46.22 | 45.36 | +0.43 | 207.0 / 204.5 |
 | fs_1p32V_85C | 50.39 | 49.92 | +0.24 | 201.7 / 201.5 |
+
+With the tapered pulse former and the legs fitted to it (the note on the collapse gain's wordline path), the same bench at the five corners (`signoff sim signoff/krecalram.toml sa_skew -j 5`, and again at fs and tt after the bisection learned to stop on a narrow end):
+
+| corner | BL side (mV) | BLB side (mV) | own offset (mV) | step lead over SAE, STEP0 / STEP1 (ps) |
+|---|---|---|---|---|
+| tt_1p20V_27C | 49.73 | 49.14 | +0.30 | 204.8 / 203.8 |
+| ss_1p08V_m40C | 42.62 | 41.64 | +0.49 | 250.6 / 247.6 |
+| ff_1p32V_85C | 52.87 | 52.25 | +0.31 | 167.9 / 167.7 |
+| sf_1p08V_m40C | 47.06 | 46.20 | +0.43 | 206.5 / 203.0 |
+| fs_1p32V_85C | 48.34 | 47.61 | +0.36 | 199.8 / 199.4 |
+
+At fs the split stepped by 0.85 mV between ends a few femtoseconds apart (the solver's own steps), so the bisection there stops when the end's interval is under 10 fs; before that it ran to its 40 reads.
 
 ## Steps on the way and trials dropped
 
