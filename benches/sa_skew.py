@@ -599,12 +599,12 @@ def main():
     steps = ["xone.xsense.step0", "xzero.xsense.step1"]
     waves = read_wrdata(folder / "step.txt", ["sae", wl, "pre_b"] + [flat_names(n, column_flat_here()) for n in steps])
     waves.update({n: waves[flat_names(n, column_flat_here())] for n in steps})
-    wl_up = crossing(waves["time"], waves[wl], 0.5 * vdd, "rise")
+    wl_up = crossing(waves["time"], waves[wl], 0.1 * vdd, "rise")
     if crossing(waves["time"], waves["pre_b"], 0.9 * vdd, "rise") > wl_up:
         raise MeasureError("the WL rose before the precharge was off")
     sae_edge = crossing(waves["time"], waves["sae"], 0.5 * vdd, "rise")
-    wl_down = crossing(waves["time"], waves[wl], 0.5 * vdd, "fall", wl_up)
-    print(f"sa_skew: WL 50% fall to SAE 50% rise {(sae_edge - wl_down) * 1e12:.0f} ps", flush=True)
+    wl_down = crossing(waves["time"], waves[wl], 0.1 * vdd, "fall", wl_up)
+    print(f"sa_skew: WL 10% fall to SAE 50% rise {(sae_edge - wl_down) * 1e12:.0f} ps", flush=True)
     for node in steps:
         lead = sae_edge - crossing(waves["time"], waves[node], 0.1 * vdd, "fall")
         print(f"sa_skew: {node} at 10% {lead * 1e12:.1f} ps before SAE at 50%", flush=True)
@@ -617,11 +617,15 @@ def main():
         if waves["skew"].max() > 0.1 * vdd:
             raise MeasureError("SKEW rose on a read with CAL low")
         split = sign * split_at_sae(waves["time"], waves[f"x{name}.bl"], waves[f"x{name}.blb"], waves["sae"], vdd)
-        width = pulse_width(waves["time"], waves[wl], 0.5 * vdd)
+        # the WL at the shortest passing end may be a pulse that never reaches half VDD
+        try:
+            shape = f"WL {pulse_width(waves['time'], waves[wl], 0.5 * vdd) * 1e12:.2f} ps at 50%"
+        except MeasureError:
+            shape = f"WL peak {float(waves[wl].max()):.3f} V, under half VDD"
         offsets[data] = split
         side = "BL" if data else "BLB"
         print(f"sa_skew: {side} side (D={data}): end edge {found[f'{name}_pulse'] * 1e12:.2f} ps after PULSE rose, "
-              f"WL {width * 1e12:.2f} ps at 50%, split {split * 1e3:.2f} mV", flush=True)
+              f"{shape}, split {split * 1e3:.2f} mV", flush=True)
         print(f"offset_mv = {split * 1e3:.2f}")
 
     # the amplifier's own offset, which moves the two sides apart
