@@ -118,7 +118,7 @@ The whole run took about 740 CPU-minutes of run time on these terms (723 for the
 
 The search deck costs, in that run, 83 s of CPU for its 12 cycles at tt and 87 s at ss (about 7 s a cycle; the same day's check runs gave 3.9 to 4.7 s a cycle at tt and 5.3 to 5.6 at ss). A search that first passes at code 3 simulates the code 0 deck (preset and 8 accesses, 12 cycles) and three decks of 10 cycles, 42 cycles in all, about 3.5 times today's search: about 4.9 CPU-minutes a `column_margin` sample at tt at that run's rate, some 3.5 minutes more a sample and about 350 CPU-minutes more over the 100 samples, before `macro_cal`'s own search grows by the same factor.
 
-The rows `drift_write_read`, `skew_lead`, `collapse_floor` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
+The rows `drift_write_read`, `skew_lead`, `skew_own_offset`, `collapse_floor` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges and the plan review's runs away from the locked corners; its last record, of commit eed5df2, is the crossings record in `doc/`.
 
