@@ -33,10 +33,10 @@ BENCHES = ("pulse_steps", "sa_skew", "tdw")
 POINTS = (
     ("ss process, 1.32 V, 85 C", "ss_1p08V_m40C", 1.32, 85),
     ("sf process, 1.32 V, 85 C", "sf_1p08V_m40C", 1.32, 85),
-    ("ss process, 1.08 V, 85 C", "ss_1p08V_m40C", None, 85),
+    ("ss process, 1.08 V, 85 C", "ss_1p08V_85C", None, None),
     ("ff process, 1.08 V, -40 C", "ff_1p32V_85C", 1.08, -40),
     ("fs process, 1.08 V, -40 C", "fs_1p32V_85C", 1.08, -40),
-    ("ff process, 1.32 V, -40 C", "ff_1p32V_85C", None, -40),
+    ("ff process, 1.32 V, -40 C", "ff_1p32V_m40C", None, None),
     ("tt process, 1.08 V, -40 C", "tt_1p20V_27C", 1.08, -40),
     ("tt process, 1.32 V, 85 C", "tt_1p20V_27C", 1.32, 85),
     ("ss transistors, bcs passives", "ss_1p08V_m40C_passives_bcs", None, None),
