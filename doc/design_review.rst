@@ -56,7 +56,7 @@ The plan of krecalram was reviewed once before any design work, by working concr
      - Steps of 1.4 and 5.5% leg mismatch put the kept pulse at 2.11 times the need at 2 sigma, and seven bisection steps resolve only 2%.
      - risks pulse_ratio
      - Steps centred on 1.33, leg-ratio sigma at most 1.5%, bisection to 0.5%, pulse_gen mismatch inside ``column_margin``.
-     - ``pulse_steps`` at all five corners and ``column_margin`` with 20 seeds. The first cut missed both rows (the first step at ff, and pulse_ratio because code 0 lies above the cell's need). Since the pulse former was tapered and the legs fitted again (the note on the collapse gain's wordline path in doc/), every step lies within 1.309 to 1.387 at the five corners; pulse_ratio stays on the pending list. ``pulse_steps`` under 20 seeds is not run yet (corner work).
+     - ``pulse_steps`` at all five corners and ``column_margin`` with 20 seeds. The first cut missed both rows (the first step at ff, and pulse_ratio because code 0 lies above the cell's need). With each leg scaled as a whole (gate, switch and mirror) and the legs fitted over the five corners and the ten crossings of the ranges (the note on step 0 at the crossings in doc/), every step lies within 1.3230 to 1.3858 at those fifteen points (``pulse_steps``, schematic blocks, loads probed on the extracted column); pulse_ratio stays on the pending list. ``pulse_steps`` under 20 seeds is not run yet (corner work).
    * - 10
      - Input registers need 0.5 to 1.4 uA at ff, 85 C against 0.4 uA given to control.
      - cost
@@ -220,3 +220,21 @@ Two benches drove the decoder from a kit buffer instead of the macro's own pulse
      - risks skew_offset
      - Halves balanced; reads follow a write cycle.
      - skew_own_offset: 0.30 to 0.49 mV.
+
+Found at the crossings of the ranges
+------------------------------------
+
+``make crossings`` found one case that the five locked corners do not show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 28 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - One 1u switch on every leg: step 0 read 1.2859 at ss_1p08V_85C, 1.4054 at ff_1p32V_m40C.
+     - breaks pulse_step
+     - Each leg scaled whole; legs refitted over fifteen points.
+     - ``pulse_steps`` there: 1.3241, 1.3510.

@@ -42,10 +42,17 @@ XMpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.29u} as={wp*0.29u} pd={2*(
 XM d g vss vss sg13_lv_nmos w={w} l={l} ad={w*0.29u} as={w*0.29u} pd={2*(w+0.29u)} ps={2*(w+0.29u)}
 .ends pulse_mirror
 
-* one code leg, switch over two mirror halves
-.subckt pulse_leg x g nbias vss wl=1u ll=2u
-* 1u on every leg: the timing node sees the same switch drains for every code
-XMsw x g d vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* one code leg, the whole leg scaled with wl: its gate, its switch and its two
+* mirror halves. Every leg then runs at one current density, so the switch's
+* drop, the gate's edge and the charge the switch turns on with are the same
+* fraction of every leg's current over the corners. (A 1u switch on every leg
+* throttled the wide legs and the replica at the slow, hot corners and bent
+* step 0 from 1.286 to 1.405 over the crossings of the ranges.)
+.subckt pulse_leg x selb stb nbias vdd vss wl=1u ll=2u
+* gate: wn wl/4, wp wl, the 0.5u/2u gate of a 2u leg; its edge keeps pace with the switch it drives
+Xg selb stb g vdd vss pulse_nor2 wn={wl/4} wp={wl}
+* switch wl/2: its drop is one fraction of the mirror's Vds at every code
+XMsw x g d vss sg13_lv_nmos w={wl/2} l=0.13u ad={wl/2*0.29u} as={wl/2*0.29u} pd={2*(wl/2+0.29u)} ps={2*(wl/2+0.29u)}
 Xa d nbias vss pulse_mirror w={wl/2} l={ll}
 Xb d nbias vss pulse_mirror w={wl/2} l={ll}
 .ends pulse_leg
@@ -124,39 +131,33 @@ Xs7 C2 C1 C0 SELB7 VDD VSS pulse_nand3
 Xst1 START STB VDD VSS pulse_inv wn=1u wp=2u
 Xst2 STB STD VDD VSS pulse_inv wn=1u wp=2u
 
-* leg gates, the replica's through the same gate
-Xg0 SELB0 STB G0 VDD VSS pulse_nor2 wn=0.5u wp=2u
-Xg1 SELB1 STB G1 VDD VSS pulse_nor2 wn=0.5u wp=2u
-Xg2 SELB2 STB G2 VDD VSS pulse_nor2 wn=0.5u wp=2u
-Xg3 SELB3 STB G3 VDD VSS pulse_nor2 wn=0.5u wp=2u
-Xg4 SELB4 STB G4 VDD VSS pulse_nor2 wn=0.5u wp=2u
-Xg5 SELB5 STB G5 VDD VSS pulse_nor2 wn=0.5u wp=2u
-Xg6 SELB6 STB G6 VDD VSS pulse_nor2 wn=0.5u wp=2u
-Xg7 SELB7 STB G7 VDD VSS pulse_nor2 wn=0.5u wp=2u
-Xgr VSS STB GR VDD VSS pulse_nor2 wn=0.5u wp=2u
-
-* code legs
-* Widths fitted against the far-end WL width (50% points) at the five corners
-* from two runs of pulse_steps, each step centred in 1.3 to 1.4 over the
-* corners. Code 0 sits near 170 ps at tt, not the plan's 50 ps: the detectors,
-* former, PULSE driver and pass gate add a delay that does not scale with the
-* leg current, and the short steps spread apart over the corners below it.
-Xleg0 X G0 NBIAS VSS pulse_leg wl=4.024u
-Xleg1 X G1 NBIAS VSS pulse_leg wl=3.186u
-Xleg2 X G2 NBIAS VSS pulse_leg wl=2.524u
-Xleg3 X G3 NBIAS VSS pulse_leg wl=1.994u
-Xleg4 X G4 NBIAS VSS pulse_leg wl=1.558u
-Xleg5 X G5 NBIAS VSS pulse_leg wl=1.206u
-Xleg6 X G6 NBIAS VSS pulse_leg wl=0.922u
-Xleg7 X G7 NBIAS VSS pulse_leg wl=0.693u
+* code legs, each gated by its select and START
+* Widths fitted against the far-end WL width (50% points) over the five corners
+* and the ten crossings of the ranges, the crossed passives among them: each
+* code's width as a power of its leg's width from two runs (legs as before and
+* 15% narrower), each step centred in 1.3 to 1.4 over all fifteen points, the
+* settled reads and the first read after BIAS_EN alike, then code 0 widened
+* 0.5% to centre step 0 of the first read. Code 0 sits near 170 ps at tt, not
+* the plan's 50 ps: the detectors, former, PULSE driver and pass gate add a
+* delay that does not scale with the leg current.
+Xleg0 X SELB0 STB NBIAS VDD VSS pulse_leg wl=4.453u
+Xleg1 X SELB1 STB NBIAS VDD VSS pulse_leg wl=3.544u
+Xleg2 X SELB2 STB NBIAS VDD VSS pulse_leg wl=2.771u
+Xleg3 X SELB3 STB NBIAS VDD VSS pulse_leg wl=2.139u
+Xleg4 X SELB4 STB NBIAS VDD VSS pulse_leg wl=1.641u
+Xleg5 X SELB5 STB NBIAS VDD VSS pulse_leg wl=1.241u
+Xleg6 X SELB6 STB NBIAS VDD VSS pulse_leg wl=0.926u
+Xleg7 X SELB7 STB NBIAS VDD VSS pulse_leg wl=0.684u
 
 * replica leg starts the pulse, so the gate delays before the timing node cancel
 * 12u/2u: replica ramp about 3 times faster than code 0, at the legs' length
-* so that it tracks them over the corners (a 1u length bent the ff steps)
-Xrleg XR GR NBIAS VSS pulse_leg wl=12u
-* idle switch drains on XR
-XMrd0 XR VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMrd1 XR VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* so that it tracks them over the corners (a 1u length bent the ff steps);
+* gated by START alone
+Xrleg XR VSS STB NBIAS VDD VSS pulse_leg wl=12u
+* idle switch drains on XR: 2.70u beside the replica's 6u, the 8.70u of switch
+* drains that X carries, so both nodes hold the same capacitance
+XMrd0 XR VSS VSS VSS sg13_lv_nmos w=1.35u l=0.13u ad=0.39p as=0.39p pd=3.28u ps=3.28u
+XMrd1 XR VSS VSS VSS sg13_lv_nmos w=1.35u l=0.13u ad=0.39p as=0.39p pd=3.28u ps=3.28u
 
 * timing node and its replica
 XMpre X STD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
