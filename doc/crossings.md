@@ -1,178 +1,183 @@
 # Crossings of the ranges
 
 Written by tools/crossings.py (`make crossings`); edit the script, not this file.
-Run on 2026-12-25 at commit eed5df2, on the drawn column's extraction and the other blocks' schematics, as signoff/krecalram.toml simulates them.
+Run on 2026-12-27 at commit 9200777, on the drawn column's extraction and the other blocks' schematics, as signoff/krecalram.toml simulates them.
 Each entry is one `signoff sim` of the bench at the point, with the figures and row verdicts that it printed.
 
 ## pulse_steps at the crossings
 
 - pulse_steps, ss process, 1.32 V, 85 C (`signoff sim tools/crossings.toml pulse_steps --corner ss_1p08V_m40C -j 1 --out build/crossings/pulse_steps_ss_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
-  - pulse_steps ss_1p08V_m40C temp=85.0 vdd=1.32: bias_ua=15.618, pulse_ps=222.25..1778.6, step_ratio=1.3195..1.36
-  - row pulse_step, met on the schematic: 1.31951 (at least 1.3, at most 1.4) at ss_1p08V_m40C temp=85.0 vdd=1.32; 7 values from 1.3195 to 1.36
+  - pulse_steps ss_1p08V_m40C temp=85.0 vdd=1.32: bias_ua=15.626, pulse_ps=178.24..1566.7, step_ratio=1.3319..1.3761
+  - row pulse_step, met on the schematic: 1.37612 (at least 1.3, at most 1.4) at ss_1p08V_m40C temp=85.0 vdd=1.32; 7 values from 1.3319 to 1.3761
 - pulse_steps, sf process, 1.32 V, 85 C (`signoff sim tools/crossings.toml pulse_steps --corner sf_1p08V_m40C -j 1 --out build/crossings/pulse_steps_sf_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
-  - pulse_steps sf_1p08V_m40C temp=85.0 vdd=1.32: bias_ua=17.414, pulse_ps=160.9..1417.4, step_ratio=1.3453..1.4138
-  - row pulse_step, missed on the schematic: 1.41378 (at least 1.3, at most 1.4) at sf_1p08V_m40C temp=85.0 vdd=1.32; 7 values from 1.3453 to 1.4138, 1 outside
-  - run failed (exit 1): pulse_steps sf_1p08V_m40C temp=85.0 vdd=1.32: bias_ua=17.414, pulse_ps=160.9..1417.4, step_ratio=1.3453..1.4138 / row pulse_step, missed on the schematic: 1.41378 (at least 1.3, at most 1.4) at sf_1p08V_m40C temp=85.0 vdd=1.32; 7 values from 1.3453 to 1.4138, 1 outside / Not a sign-off. Schematic of control, pulse_gen, row_decoder, sg13g2_buf_8, sg13g2_buf_2; runs in build/crossings/pulse_steps_sf_process__1_32_V__85_C/spec
-- pulse_steps, ss process, 1.08 V, 85 C (`signoff sim tools/crossings.toml pulse_steps --corner ss_1p08V_m40C -j 1 --out build/crossings/pulse_steps_ss_process__1_08_V__85_C --at temp=85`)
-  - pulse_steps ss_1p08V_m40C temp=85.0: bias_ua=11.125, pulse_ps=319.25..2285.9, step_ratio=1.2912..1.3462
-  - row pulse_step, missed on the schematic: 1.29122 (at least 1.3, at most 1.4) at ss_1p08V_m40C temp=85.0; 7 values from 1.2912 to 1.3462, 1 outside
-  - run failed (exit 1): pulse_steps ss_1p08V_m40C temp=85.0: bias_ua=11.125, pulse_ps=319.25..2285.9, step_ratio=1.2912..1.3462 / row pulse_step, missed on the schematic: 1.29122 (at least 1.3, at most 1.4) at ss_1p08V_m40C temp=85.0; 7 values from 1.2912 to 1.3462, 1 outside / Not a sign-off. Schematic of control, pulse_gen, row_decoder, sg13g2_buf_8, sg13g2_buf_2; runs in build/crossings/pulse_steps_ss_process__1_08_V__85_C/spec
+  - pulse_steps sf_1p08V_m40C temp=85.0 vdd=1.32: bias_ua=17.445, pulse_ps=145.72..1261.2, step_ratio=1.3379..1.3785
+  - row pulse_step, met on the schematic: 1.3785 (at least 1.3, at most 1.4) at sf_1p08V_m40C temp=85.0 vdd=1.32; 7 values from 1.3379 to 1.3785
+- pulse_steps, ss process, 1.08 V, 85 C (`signoff sim tools/crossings.toml pulse_steps --corner ss_1p08V_85C -j 1 --out build/crossings/pulse_steps_ss_process__1_08_V__85_C`)
+  - pulse_steps ss_1p08V_85C: bias_ua=11.129, pulse_ps=249.96..2073.5, step_ratio=1.3241..1.3651
+  - row pulse_step, met on the schematic: 1.3241 (at least 1.3, at most 1.4) at ss_1p08V_85C; 7 values from 1.3241 to 1.3651
 - pulse_steps, ff process, 1.08 V, -40 C (`signoff sim tools/crossings.toml pulse_steps --corner ff_1p32V_85C -j 1 --out build/crossings/pulse_steps_ff_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
-  - pulse_steps ff_1p32V_85C temp=-40.0 vdd=1.08: bias_ua=16.866, pulse_ps=193.24..1420.5, step_ratio=1.2968..1.4066
-  - row pulse_step, missed on the schematic: 1.40664 (at least 1.3, at most 1.4) at ff_1p32V_85C temp=-40.0 vdd=1.08; 7 values from 1.2968 to 1.4066, 2 outside
-  - run failed (exit 1): pulse_steps ff_1p32V_85C temp=-40.0 vdd=1.08: bias_ua=16.866, pulse_ps=193.24..1420.5, step_ratio=1.2968..1.4066 / row pulse_step, missed on the schematic: 1.40664 (at least 1.3, at most 1.4) at ff_1p32V_85C temp=-40.0 vdd=1.08; 7 values from 1.2968 to 1.4066, 2 outside / Not a sign-off. Schematic of control, pulse_gen, row_decoder, sg13g2_buf_8, sg13g2_buf_2; runs in build/crossings/pulse_steps_ff_process__1_08_V___40_C/spec
+  - pulse_steps ff_1p32V_85C temp=-40.0 vdd=1.08: bias_ua=16.869, pulse_ps=165.3..1293, step_ratio=1.323..1.3591
+  - row pulse_step, met on the schematic: 1.32303 (at least 1.3, at most 1.4) at ff_1p32V_85C temp=-40.0 vdd=1.08; 7 values from 1.323 to 1.3591
 - pulse_steps, fs process, 1.08 V, -40 C (`signoff sim tools/crossings.toml pulse_steps --corner fs_1p32V_85C -j 1 --out build/crossings/pulse_steps_fs_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
-  - pulse_steps fs_1p32V_85C temp=-40.0 vdd=1.08: bias_ua=14.813, pulse_ps=270.77..1854.3, step_ratio=1.2968..1.3318
-  - row pulse_step, missed on the schematic: 1.29675 (at least 1.3, at most 1.4) at fs_1p32V_85C temp=-40.0 vdd=1.08; 7 values from 1.2968 to 1.3318, 1 outside
-  - run failed (exit 1): pulse_steps fs_1p32V_85C temp=-40.0 vdd=1.08: bias_ua=14.813, pulse_ps=270.77..1854.3, step_ratio=1.2968..1.3318 / row pulse_step, missed on the schematic: 1.29675 (at least 1.3, at most 1.4) at fs_1p32V_85C temp=-40.0 vdd=1.08; 7 values from 1.2968 to 1.3318, 1 outside / Not a sign-off. Schematic of control, pulse_gen, row_decoder, sg13g2_buf_8, sg13g2_buf_2; runs in build/crossings/pulse_steps_fs_process__1_08_V___40_C/spec
-- pulse_steps, ff process, 1.32 V, -40 C (`signoff sim tools/crossings.toml pulse_steps --corner ff_1p32V_85C -j 1 --out build/crossings/pulse_steps_ff_process__1_32_V___40_C --at temp=-40`)
-  - pulse_steps ff_1p32V_85C temp=-40.0: bias_ua=23.285, pulse_ps=153.87..1144.5, step_ratio=1.3079..1.3484
-  - row pulse_step, met on the schematic: 1.30786 (at least 1.3, at most 1.4) at ff_1p32V_85C temp=-40.0; 7 values from 1.3079 to 1.3484
+  - pulse_steps fs_1p32V_85C temp=-40.0 vdd=1.08: bias_ua=14.815, pulse_ps=202.71..1666.3, step_ratio=1.3365..1.3772
+  - row pulse_step, met on the schematic: 1.37723 (at least 1.3, at most 1.4) at fs_1p32V_85C temp=-40.0 vdd=1.08; 7 values from 1.3365 to 1.3772
+- pulse_steps, ff process, 1.32 V, -40 C (`signoff sim tools/crossings.toml pulse_steps --corner ff_1p32V_m40C -j 1 --out build/crossings/pulse_steps_ff_process__1_32_V___40_C`)
+  - pulse_steps ff_1p32V_m40C: bias_ua=23.289, pulse_ps=123.83..1020.6, step_ratio=1.3378..1.3584
+  - row pulse_step, met on the schematic: 1.33781 (at least 1.3, at most 1.4) at ff_1p32V_m40C; 7 values from 1.3378 to 1.3584
 - pulse_steps, tt process, 1.08 V, -40 C (`signoff sim tools/crossings.toml pulse_steps --corner tt_1p20V_27C -j 1 --out build/crossings/pulse_steps_tt_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
-  - pulse_steps tt_1p20V_27C temp=-40.0 vdd=1.08: bias_ua=14.24, pulse_ps=256.98..1870, step_ratio=1.31..1.3367
-  - row pulse_step, met on the schematic: 1.31003 (at least 1.3, at most 1.4) at tt_1p20V_27C temp=-40.0 vdd=1.08; 7 values from 1.31 to 1.3367
+  - pulse_steps tt_1p20V_27C temp=-40.0 vdd=1.08: bias_ua=14.243, pulse_ps=206.49..1687.5, step_ratio=1.3398..1.3575
+  - row pulse_step, met on the schematic: 1.33983 (at least 1.3, at most 1.4) at tt_1p20V_27C temp=-40.0 vdd=1.08; 7 values from 1.3398 to 1.3575
 - pulse_steps, tt process, 1.32 V, 85 C (`signoff sim tools/crossings.toml pulse_steps --corner tt_1p20V_27C -j 1 --out build/crossings/pulse_steps_tt_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
-  - pulse_steps tt_1p20V_27C temp=85.0 vdd=1.32: bias_ua=17.955, pulse_ps=173.84..1428.1, step_ratio=1.3304..1.3798
-  - row pulse_step, met on the schematic: 1.37977 (at least 1.3, at most 1.4) at tt_1p20V_27C temp=85.0 vdd=1.32; 7 values from 1.3304 to 1.3798
+  - pulse_steps tt_1p20V_27C temp=85.0 vdd=1.32: bias_ua=17.977, pulse_ps=145.55..1267.4, step_ratio=1.3508..1.3734
+  - row pulse_step, met on the schematic: 1.37339 (at least 1.3, at most 1.4) at tt_1p20V_27C temp=85.0 vdd=1.32; 7 values from 1.3508 to 1.3734
 - pulse_steps, ss transistors, bcs passives (`signoff sim tools/crossings.toml pulse_steps --corner ss_1p08V_m40C_passives_bcs -j 1 --out build/crossings/pulse_steps_ss_transistors__bcs_passives`)
-  - pulse_steps ss_1p08V_m40C_passives_bcs: bias_ua=13.747, pulse_ps=287.61..2233.9, step_ratio=1.2972..1.3663
-  - row pulse_step, missed on the schematic: 1.29722 (at least 1.3, at most 1.4) at ss_1p08V_m40C_passives_bcs; 7 values from 1.2972 to 1.3663, 1 outside
-  - run failed (exit 1): pulse_steps ss_1p08V_m40C_passives_bcs: bias_ua=13.747, pulse_ps=287.61..2233.9, step_ratio=1.2972..1.3663 / row pulse_step, missed on the schematic: 1.29722 (at least 1.3, at most 1.4) at ss_1p08V_m40C_passives_bcs; 7 values from 1.2972 to 1.3663, 1 outside / Not a sign-off. Schematic of control, pulse_gen, row_decoder, sg13g2_buf_8, sg13g2_buf_2; runs in build/crossings/pulse_steps_ss_transistors__bcs_passives/spec
+  - pulse_steps ss_1p08V_m40C_passives_bcs: bias_ua=13.749, pulse_ps=230.55..1998, step_ratio=1.3483..1.3843
+  - row pulse_step, met on the schematic: 1.38428 (at least 1.3, at most 1.4) at ss_1p08V_m40C_passives_bcs; 7 values from 1.3483 to 1.3843
 - pulse_steps, ff transistors, wcs passives (`signoff sim tools/crossings.toml pulse_steps --corner ff_1p32V_85C_passives_wcs -j 1 --out build/crossings/pulse_steps_ff_transistors__wcs_passives`)
-  - pulse_steps ff_1p32V_85C_passives_wcs: bias_ua=18.307, pulse_ps=156.46..1293.7, step_ratio=1.3125..1.3984
-  - row pulse_step, met on the schematic: 1.3984 (at least 1.3, at most 1.4) at ff_1p32V_85C_passives_wcs; 7 values from 1.3125 to 1.3984
+  - pulse_steps ff_1p32V_85C_passives_wcs: bias_ua=18.402, pulse_ps=133.67..1152.3, step_ratio=1.3405..1.3709
+  - row pulse_step, met on the schematic: 1.37094 (at least 1.3, at most 1.4) at ff_1p32V_85C_passives_wcs; 7 values from 1.3405 to 1.3709
 
 ## sa_skew at the crossings
 
 - sa_skew, ss process, 1.32 V, 85 C (`signoff sim tools/crossings.toml sa_skew --corner ss_1p08V_m40C -j 1 --out build/crossings/sa_skew_ss_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
-  - sa_skew ss_1p08V_m40C temp=85.0 vdd=1.32: skew_lead_ps=189.76..191.82, offset_mv=45.56..54.42
-  - row skew_offset, met on the schematic: 45.56 mV (at least 40, at most 60) at ss_1p08V_m40C temp=85.0 vdd=1.32; 2 values from 45.56 to 54.42
-  - row skew_lead, met on the schematic: 189.76 ps (at least 0) at ss_1p08V_m40C temp=85.0 vdd=1.32; 2 values from 189.76 to 191.82
+  - sa_skew ss_1p08V_m40C temp=85.0 vdd=1.32: skew_lead_ps=218.27..219.36, offset_mv=50.75..52, own_offset_mv=0.63
+  - row skew_offset, met on the schematic: 52 mV (at least 40, at most 60) at ss_1p08V_m40C temp=85.0 vdd=1.32; 2 values from 50.75 to 52
+  - row skew_lead, met on the schematic: 218.27 ps (at least 0) at ss_1p08V_m40C temp=85.0 vdd=1.32; 2 values from 218.27 to 219.36
+  - row skew_own_offset, met on the schematic: 0.63 mV (at least -2, at most 2) at ss_1p08V_m40C temp=85.0 vdd=1.32
 - sa_skew, sf process, 1.32 V, 85 C (`signoff sim tools/crossings.toml sa_skew --corner sf_1p08V_m40C -j 1 --out build/crossings/sa_skew_sf_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
-  - sa_skew sf_1p08V_m40C temp=85.0 vdd=1.32: skew_lead_ps=164.61..166.43, offset_mv=45.61..55.28
-  - row skew_offset, met on the schematic: 55.28 mV (at least 40, at most 60) at sf_1p08V_m40C temp=85.0 vdd=1.32; 2 values from 45.61 to 55.28
-  - row skew_lead, met on the schematic: 164.61 ps (at least 0) at sf_1p08V_m40C temp=85.0 vdd=1.32; 2 values from 164.61 to 166.43
-- sa_skew, ss process, 1.08 V, 85 C (`signoff sim tools/crossings.toml sa_skew --corner ss_1p08V_m40C -j 1 --out build/crossings/sa_skew_ss_process__1_08_V__85_C --at temp=85`)
-  - sa_skew ss_1p08V_m40C temp=85.0: skew_lead_ps=257.5..261.78, offset_mv=38.45..44.94
-  - row skew_offset, missed on the schematic: 38.45 mV (at least 40, at most 60) at ss_1p08V_m40C temp=85.0; 2 values from 38.45 to 44.94, 1 outside
-  - row skew_lead, met on the schematic: 257.5 ps (at least 0) at ss_1p08V_m40C temp=85.0; 2 values from 257.5 to 261.78
-  - run failed (exit 1): row skew_offset, missed on the schematic: 38.45 mV (at least 40, at most 60) at ss_1p08V_m40C temp=85.0; 2 values from 38.45 to 44.94, 1 outside / row skew_lead, met on the schematic: 257.5 ps (at least 0) at ss_1p08V_m40C temp=85.0; 2 values from 257.5 to 261.78 / Not a sign-off. Schematic of row_decoder, control; runs in build/crossings/sa_skew_ss_process__1_08_V__85_C/spec
+  - sa_skew sf_1p08V_m40C temp=85.0 vdd=1.32: skew_lead_ps=186.1..186.79, offset_mv=54.08..54.91, own_offset_mv=0.42
+  - row skew_offset, met on the schematic: 54.91 mV (at least 40, at most 60) at sf_1p08V_m40C temp=85.0 vdd=1.32; 2 values from 54.08 to 54.91
+  - row skew_lead, met on the schematic: 186.1 ps (at least 0) at sf_1p08V_m40C temp=85.0 vdd=1.32; 2 values from 186.1 to 186.79
+  - row skew_own_offset, met on the schematic: 0.42 mV (at least -2, at most 2) at sf_1p08V_m40C temp=85.0 vdd=1.32
+- sa_skew, ss process, 1.08 V, 85 C (`signoff sim tools/crossings.toml sa_skew --corner ss_1p08V_85C -j 1 --out build/crossings/sa_skew_ss_process__1_08_V__85_C`)
+  - sa_skew ss_1p08V_85C: skew_lead_ps=297.75..299.35, offset_mv=40.46..41.33, own_offset_mv=0.43
+  - row skew_offset, met on the schematic: 40.46 mV (at least 40, at most 60) at ss_1p08V_85C; 2 values from 40.46 to 41.33
+  - row skew_lead, met on the schematic: 297.75 ps (at least 0) at ss_1p08V_85C; 2 values from 297.75 to 299.35
+  - row skew_own_offset, met on the schematic: 0.43 mV (at least -2, at most 2) at ss_1p08V_85C
 - sa_skew, ff process, 1.08 V, -40 C (`signoff sim tools/crossings.toml sa_skew --corner ff_1p32V_85C -j 1 --out build/crossings/sa_skew_ff_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
-  - sa_skew ff_1p32V_85C temp=-40.0 vdd=1.08: skew_lead_ps=166.59..168.37, offset_mv=40.59..47.26
-  - row skew_offset, met on the schematic: 40.59 mV (at least 40, at most 60) at ff_1p32V_85C temp=-40.0 vdd=1.08; 2 values from 40.59 to 47.26
-  - row skew_lead, met on the schematic: 166.59 ps (at least 0) at ff_1p32V_85C temp=-40.0 vdd=1.08; 2 values from 166.59 to 168.37
+  - sa_skew ff_1p32V_85C temp=-40.0 vdd=1.08: skew_lead_ps=184.76..186.17, offset_mv=46.72..47.9, own_offset_mv=0.59
+  - row skew_offset, met on the schematic: 46.72 mV (at least 40, at most 60) at ff_1p32V_85C temp=-40.0 vdd=1.08; 2 values from 46.72 to 47.9
+  - row skew_lead, met on the schematic: 184.76 ps (at least 0) at ff_1p32V_85C temp=-40.0 vdd=1.08; 2 values from 184.76 to 186.17
+  - row skew_own_offset, met on the schematic: 0.59 mV (at least -2, at most 2) at ff_1p32V_85C temp=-40.0 vdd=1.08
 - sa_skew, fs process, 1.08 V, -40 C (`signoff sim tools/crossings.toml sa_skew --corner fs_1p32V_85C -j 1 --out build/crossings/sa_skew_fs_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
-  - sa_skew fs_1p32V_85C temp=-40.0 vdd=1.08: skew_lead_ps=198.9..202.63, offset_mv=40.78..46.79
-  - row skew_offset, met on the schematic: 40.78 mV (at least 40, at most 60) at fs_1p32V_85C temp=-40.0 vdd=1.08; 2 values from 40.78 to 46.79
-  - row skew_lead, met on the schematic: 198.9 ps (at least 0) at fs_1p32V_85C temp=-40.0 vdd=1.08; 2 values from 198.9 to 202.63
-- sa_skew, ff process, 1.32 V, -40 C (`signoff sim tools/crossings.toml sa_skew --corner ff_1p32V_85C -j 1 --out build/crossings/sa_skew_ff_process__1_32_V___40_C --at temp=-40`)
-  - sa_skew ff_1p32V_85C temp=-40.0: skew_lead_ps=125.06..126.58, offset_mv=49.05..57.98
-  - row skew_offset, met on the schematic: 57.98 mV (at least 40, at most 60) at ff_1p32V_85C temp=-40.0; 2 values from 49.05 to 57.98
-  - row skew_lead, met on the schematic: 125.06 ps (at least 0) at ff_1p32V_85C temp=-40.0; 2 values from 125.06 to 126.58
+  - sa_skew fs_1p32V_85C temp=-40.0 vdd=1.08: the command of bench sa_skew exited with 1: sa_skew failed: side one ended 2.68 mV wide, the latch decides erratically; see build/crossings/sa_skew_fs_process__1_08_V___40_C/spec/sa_skew/fs_1p32V_85C_temp_-40.0_vdd_1.08/command.log
+  - row skew_offset, not measured: 1 of 1 runs gave no value: at fs_1p32V_85C temp=-40.0 vdd=1.08, the command of bench sa_skew exited with 1: sa_skew failed: side one ended 2.68 mV wide, the latch decides erratically; see build/crossings/sa_skew_fs_process__1_08_V___40_C/spec/sa_skew/fs_1p32V_85C_temp_-40.0_vdd_1.08/command.log
+  - row skew_lead, not measured: 1 of 1 runs gave no value: at fs_1p32V_85C temp=-40.0 vdd=1.08, the command of bench sa_skew exited with 1: sa_skew failed: side one ended 2.68 mV wide, the latch decides erratically; see build/crossings/sa_skew_fs_process__1_08_V___40_C/spec/sa_skew/fs_1p32V_85C_temp_-40.0_vdd_1.08/command.log
+  - row skew_own_offset, not measured: 1 of 1 runs gave no value: at fs_1p32V_85C temp=-40.0 vdd=1.08, the command of bench sa_skew exited with 1: sa_skew failed: side one ended 2.68 mV wide, the latch decides erratically; see build/crossings/sa_skew_fs_process__1_08_V___40_C/spec/sa_skew/fs_1p32V_85C_temp_-40.0_vdd_1.08/command.log
+  - run failed (exit 1): row skew_lead, not measured: 1 of 1 runs gave no value: at fs_1p32V_85C temp=-40.0 vdd=1.08, the command of bench sa_skew exited with 1: sa_skew failed: side one ended 2.68 mV wide, the latch decides erratically; see build/crossings/sa_skew_fs_process__1_08_V___40_C/spec/sa_skew/fs_1p32V_85C_temp_-40.0_vdd_1.08/command.log / row skew_own_offset, not measured: 1 of 1 runs gave no value: at fs_1p32V_85C temp=-40.0 vdd=1.08, the command of bench sa_skew exited with 1: sa_skew failed: side one ended 2.68 mV wide, the latch decides erratically; see build/crossings/sa_skew_fs_process__1_08_V___40_C/spec/sa_skew/fs_1p32V_85C_temp_-40.0_vdd_1.08/command.log / Not a sign-off. Schematic of row_decoder, pulse_gen, control; runs in build/crossings/sa_skew_fs_process__1_08_V___40_C/spec
+- sa_skew, ff process, 1.32 V, -40 C (`signoff sim tools/crossings.toml sa_skew --corner ff_1p32V_m40C -j 1 --out build/crossings/sa_skew_ff_process__1_32_V___40_C`)
+  - sa_skew ff_1p32V_m40C: skew_lead_ps=140.29..141.28, offset_mv=57.41..58.24, own_offset_mv=0.41
+  - row skew_offset, met on the schematic: 58.24 mV (at least 40, at most 60) at ff_1p32V_m40C; 2 values from 57.41 to 58.24
+  - row skew_lead, met on the schematic: 140.29 ps (at least 0) at ff_1p32V_m40C; 2 values from 140.29 to 141.28
+  - row skew_own_offset, met on the schematic: 0.41 mV (at least -2, at most 2) at ff_1p32V_m40C
 - sa_skew, tt process, 1.08 V, -40 C (`signoff sim tools/crossings.toml sa_skew --corner tt_1p20V_27C -j 1 --out build/crossings/sa_skew_tt_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
-  - sa_skew tt_1p20V_27C temp=-40.0 vdd=1.08: skew_lead_ps=190.96..194.55, offset_mv=40.58..45.92
-  - row skew_offset, met on the schematic: 40.58 mV (at least 40, at most 60) at tt_1p20V_27C temp=-40.0 vdd=1.08; 2 values from 40.58 to 45.92
-  - row skew_lead, met on the schematic: 190.96 ps (at least 0) at tt_1p20V_27C temp=-40.0 vdd=1.08; 2 values from 190.96 to 194.55
+  - sa_skew tt_1p20V_27C temp=-40.0 vdd=1.08: skew_lead_ps=216.79..218.56, offset_mv=41.85..42.58, own_offset_mv=0.37
+  - row skew_offset, met on the schematic: 41.85 mV (at least 40, at most 60) at tt_1p20V_27C temp=-40.0 vdd=1.08; 2 values from 41.85 to 42.58
+  - row skew_lead, met on the schematic: 216.79 ps (at least 0) at tt_1p20V_27C temp=-40.0 vdd=1.08; 2 values from 216.79 to 218.56
+  - row skew_own_offset, met on the schematic: 0.37 mV (at least -2, at most 2) at tt_1p20V_27C temp=-40.0 vdd=1.08
 - sa_skew, tt process, 1.32 V, 85 C (`signoff sim tools/crossings.toml sa_skew --corner tt_1p20V_27C -j 1 --out build/crossings/sa_skew_tt_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
-  - sa_skew tt_1p20V_27C temp=85.0 vdd=1.32: skew_lead_ps=169.23..170.46, offset_mv=45.55..55.8
-  - row skew_offset, met on the schematic: 55.8 mV (at least 40, at most 60) at tt_1p20V_27C temp=85.0 vdd=1.32; 2 values from 45.55 to 55.8
-  - row skew_lead, met on the schematic: 169.23 ps (at least 0) at tt_1p20V_27C temp=85.0 vdd=1.32; 2 values from 169.23 to 170.46
+  - sa_skew tt_1p20V_27C temp=85.0 vdd=1.32: skew_lead_ps=194.07..194.7, offset_mv=51.74..52.59, own_offset_mv=0.43
+  - row skew_offset, met on the schematic: 52.59 mV (at least 40, at most 60) at tt_1p20V_27C temp=85.0 vdd=1.32; 2 values from 51.74 to 52.59
+  - row skew_lead, met on the schematic: 194.07 ps (at least 0) at tt_1p20V_27C temp=85.0 vdd=1.32; 2 values from 194.07 to 194.7
+  - row skew_own_offset, met on the schematic: 0.43 mV (at least -2, at most 2) at tt_1p20V_27C temp=85.0 vdd=1.32
 - sa_skew, ss transistors, bcs passives (`signoff sim tools/crossings.toml sa_skew --corner ss_1p08V_m40C_passives_bcs -j 1 --out build/crossings/sa_skew_ss_transistors__bcs_passives`)
-  - sa_skew ss_1p08V_m40C_passives_bcs: skew_lead_ps=213.46..217.37, offset_mv=41.03..45.57
-  - row skew_offset, met on the schematic: 41.03 mV (at least 40, at most 60) at ss_1p08V_m40C_passives_bcs; 2 values from 41.03 to 45.57
-  - row skew_lead, met on the schematic: 213.46 ps (at least 0) at ss_1p08V_m40C_passives_bcs; 2 values from 213.46 to 217.37
+  - sa_skew ss_1p08V_m40C_passives_bcs: skew_lead_ps=247.56..250.62, offset_mv=41.18..42.16, own_offset_mv=0.49
+  - row skew_offset, met on the schematic: 41.18 mV (at least 40, at most 60) at ss_1p08V_m40C_passives_bcs; 2 values from 41.18 to 42.16
+  - row skew_lead, met on the schematic: 247.56 ps (at least 0) at ss_1p08V_m40C_passives_bcs; 2 values from 247.56 to 250.62
+  - row skew_own_offset, met on the schematic: 0.49 mV (at least -2, at most 2) at ss_1p08V_m40C_passives_bcs
 - sa_skew, ff transistors, wcs passives (`signoff sim tools/crossings.toml sa_skew --corner ff_1p32V_85C_passives_wcs -j 1 --out build/crossings/sa_skew_ff_transistors__wcs_passives`)
-  - sa_skew ff_1p32V_85C_passives_wcs: skew_lead_ps=148.32..149.03, offset_mv=46.32..57.09
-  - row skew_offset, met on the schematic: 57.09 mV (at least 40, at most 60) at ff_1p32V_85C_passives_wcs; 2 values from 46.32 to 57.09
-  - row skew_lead, met on the schematic: 148.32 ps (at least 0) at ff_1p32V_85C_passives_wcs; 2 values from 148.32 to 149.03
+  - sa_skew ff_1p32V_85C_passives_wcs: skew_lead_ps=167.18..167.35, offset_mv=53.03..53.64, own_offset_mv=0.31
+  - row skew_offset, met on the schematic: 53.64 mV (at least 40, at most 60) at ff_1p32V_85C_passives_wcs; 2 values from 53.03 to 53.64
+  - row skew_lead, met on the schematic: 167.18 ps (at least 0) at ff_1p32V_85C_passives_wcs; 2 values from 167.18 to 167.35
+  - row skew_own_offset, met on the schematic: 0.31 mV (at least -2, at most 2) at ff_1p32V_85C_passives_wcs
 
 ## tdw at the crossings
 
 - tdw, ss process, 1.32 V, 85 C (`signoff sim tools/crossings.toml tdw --corner ss_1p08V_m40C -j 1 --out build/crossings/tdw_ss_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
-  - tdw ss_1p08V_m40C temp=85.0 vdd=1.32: tdw_collapse_ps=66.8, tdw_plain_ps=99.22, collapse_gain_pct=32.68, vddc_floor_v=0.5263
-  - row collapse_gain, met on the schematic: 32.68 % (at least 20) at ss_1p08V_m40C temp=85.0 vdd=1.32
-  - row collapse_floor, met on the schematic: 0.5263 V (at least 0.4, at most 0.7) at ss_1p08V_m40C temp=85.0 vdd=1.32
+  - tdw ss_1p08V_m40C temp=85.0 vdd=1.32: tdw_collapse_ps=77.96, tdw_plain_ps=118.4, collapse_gain_pct=34.16, vddc_floor_v=0.5245
+  - row collapse_gain, met on the schematic: 34.16 % (at least 20) at ss_1p08V_m40C temp=85.0 vdd=1.32
+  - row collapse_floor, met on the schematic: 0.5245 V (at least 0.4, at most 0.7) at ss_1p08V_m40C temp=85.0 vdd=1.32
 - tdw, sf process, 1.32 V, 85 C (`signoff sim tools/crossings.toml tdw --corner sf_1p08V_m40C -j 1 --out build/crossings/tdw_sf_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
-  - tdw sf_1p08V_m40C temp=85.0 vdd=1.32: tdw_collapse_ps=52.04, tdw_plain_ps=82.96, collapse_gain_pct=37.27, vddc_floor_v=0.5124
-  - row collapse_gain, met on the schematic: 37.27 % (at least 20) at sf_1p08V_m40C temp=85.0 vdd=1.32
-  - row collapse_floor, met on the schematic: 0.5124 V (at least 0.4, at most 0.7) at sf_1p08V_m40C temp=85.0 vdd=1.32
-- tdw, ss process, 1.08 V, 85 C (`signoff sim tools/crossings.toml tdw --corner ss_1p08V_m40C -j 1 --out build/crossings/tdw_ss_process__1_08_V__85_C --at temp=85`)
-  - tdw ss_1p08V_m40C temp=85.0: tdw_collapse_ps=110.73, tdw_plain_ps=145, collapse_gain_pct=23.64, vddc_floor_v=0.4914
-  - row collapse_gain, met on the schematic: 23.64 % (at least 20) at ss_1p08V_m40C temp=85.0
-  - row collapse_floor, met on the schematic: 0.4914 V (at least 0.4, at most 0.7) at ss_1p08V_m40C temp=85.0
+  - tdw sf_1p08V_m40C temp=85.0 vdd=1.32: tdw_collapse_ps=61.4, tdw_plain_ps=98.03, collapse_gain_pct=37.37, vddc_floor_v=0.5109
+  - row collapse_gain, met on the schematic: 37.37 % (at least 20) at sf_1p08V_m40C temp=85.0 vdd=1.32
+  - row collapse_floor, met on the schematic: 0.5109 V (at least 0.4, at most 0.7) at sf_1p08V_m40C temp=85.0 vdd=1.32
+- tdw, ss process, 1.08 V, 85 C (`signoff sim tools/crossings.toml tdw --corner ss_1p08V_85C -j 1 --out build/crossings/tdw_ss_process__1_08_V__85_C`)
+  - tdw ss_1p08V_85C: tdw_collapse_ps=130.59, tdw_plain_ps=178.02, collapse_gain_pct=26.64, vddc_floor_v=0.4891
+  - row collapse_gain, met on the schematic: 26.64 % (at least 20) at ss_1p08V_85C
+  - row collapse_floor, met on the schematic: 0.4891 V (at least 0.4, at most 0.7) at ss_1p08V_85C
 - tdw, ff process, 1.08 V, -40 C (`signoff sim tools/crossings.toml tdw --corner ff_1p32V_85C -j 1 --out build/crossings/tdw_ff_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
-  - tdw ff_1p32V_85C temp=-40.0 vdd=1.08: tdw_collapse_ps=55.93, tdw_plain_ps=77.71, collapse_gain_pct=28.03, vddc_floor_v=0.4865
-  - row collapse_gain, met on the schematic: 28.03 % (at least 20) at ff_1p32V_85C temp=-40.0 vdd=1.08
-  - row collapse_floor, met on the schematic: 0.4865 V (at least 0.4, at most 0.7) at ff_1p32V_85C temp=-40.0 vdd=1.08
+  - tdw ff_1p32V_85C temp=-40.0 vdd=1.08: tdw_collapse_ps=66.5, tdw_plain_ps=96.48, collapse_gain_pct=31.07, vddc_floor_v=0.4869
+  - row collapse_gain, met on the schematic: 31.07 % (at least 20) at ff_1p32V_85C temp=-40.0 vdd=1.08
+  - row collapse_floor, met on the schematic: 0.4869 V (at least 0.4, at most 0.7) at ff_1p32V_85C temp=-40.0 vdd=1.08
 - tdw, fs process, 1.08 V, -40 C (`signoff sim tools/crossings.toml tdw --corner fs_1p32V_85C -j 1 --out build/crossings/tdw_fs_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
-  - tdw fs_1p32V_85C temp=-40.0 vdd=1.08: tdw_collapse_ps=75.77, tdw_plain_ps=98.66, collapse_gain_pct=23.2, vddc_floor_v=0.4959
-  - row collapse_gain, met on the schematic: 23.2 % (at least 20) at fs_1p32V_85C temp=-40.0 vdd=1.08
-  - row collapse_floor, met on the schematic: 0.4959 V (at least 0.4, at most 0.7) at fs_1p32V_85C temp=-40.0 vdd=1.08
-- tdw, ff process, 1.32 V, -40 C (`signoff sim tools/crossings.toml tdw --corner ff_1p32V_85C -j 1 --out build/crossings/tdw_ff_process__1_32_V___40_C --at temp=-40`)
-  - tdw ff_1p32V_85C temp=-40.0: tdw_collapse_ps=33.22, tdw_plain_ps=54.34, collapse_gain_pct=38.87, vddc_floor_v=0.5196
-  - row collapse_gain, met on the schematic: 38.87 % (at least 20) at ff_1p32V_85C temp=-40.0
-  - row collapse_floor, met on the schematic: 0.5196 V (at least 0.4, at most 0.7) at ff_1p32V_85C temp=-40.0
+  - tdw fs_1p32V_85C temp=-40.0 vdd=1.08: tdw_collapse_ps=90, tdw_plain_ps=122.84, collapse_gain_pct=26.74, vddc_floor_v=0.4973
+  - row collapse_gain, met on the schematic: 26.74 % (at least 20) at fs_1p32V_85C temp=-40.0 vdd=1.08
+  - row collapse_floor, met on the schematic: 0.4973 V (at least 0.4, at most 0.7) at fs_1p32V_85C temp=-40.0 vdd=1.08
+- tdw, ff process, 1.32 V, -40 C (`signoff sim tools/crossings.toml tdw --corner ff_1p32V_m40C -j 1 --out build/crossings/tdw_ff_process__1_32_V___40_C`)
+  - tdw ff_1p32V_m40C: tdw_collapse_ps=39.61, tdw_plain_ps=65.06, collapse_gain_pct=39.12, vddc_floor_v=0.5218
+  - row collapse_gain, met on the schematic: 39.12 % (at least 20) at ff_1p32V_m40C
+  - row collapse_floor, met on the schematic: 0.5218 V (at least 0.4, at most 0.7) at ff_1p32V_m40C
 - tdw, tt process, 1.08 V, -40 C (`signoff sim tools/crossings.toml tdw --corner tt_1p20V_27C -j 1 --out build/crossings/tdw_tt_process__1_08_V___40_C --at vdd=1.08 --at temp=-40`)
-  - tdw tt_1p20V_27C temp=-40.0 vdd=1.08: tdw_collapse_ps=80.38, tdw_plain_ps=106.11, collapse_gain_pct=24.25, vddc_floor_v=0.5291
-  - row collapse_gain, met on the schematic: 24.25 % (at least 20) at tt_1p20V_27C temp=-40.0 vdd=1.08
-  - row collapse_floor, met on the schematic: 0.5291 V (at least 0.4, at most 0.7) at tt_1p20V_27C temp=-40.0 vdd=1.08
+  - tdw tt_1p20V_27C temp=-40.0 vdd=1.08: tdw_collapse_ps=98.4, tdw_plain_ps=132.07, collapse_gain_pct=25.5, vddc_floor_v=0.529
+  - row collapse_gain, met on the schematic: 25.5 % (at least 20) at tt_1p20V_27C temp=-40.0 vdd=1.08
+  - row collapse_floor, met on the schematic: 0.529 V (at least 0.4, at most 0.7) at tt_1p20V_27C temp=-40.0 vdd=1.08
 - tdw, tt process, 1.32 V, 85 C (`signoff sim tools/crossings.toml tdw --corner tt_1p20V_27C -j 1 --out build/crossings/tdw_tt_process__1_32_V__85_C --at vdd=1.32 --at temp=85`)
-  - tdw tt_1p20V_27C temp=85.0 vdd=1.32: tdw_collapse_ps=48.22, tdw_plain_ps=76.03, collapse_gain_pct=36.58, vddc_floor_v=0.4805
-  - row collapse_gain, met on the schematic: 36.58 % (at least 20) at tt_1p20V_27C temp=85.0 vdd=1.32
-  - row collapse_floor, met on the schematic: 0.4805 V (at least 0.4, at most 0.7) at tt_1p20V_27C temp=85.0 vdd=1.32
+  - tdw tt_1p20V_27C temp=85.0 vdd=1.32: tdw_collapse_ps=55.08, tdw_plain_ps=90.39, collapse_gain_pct=39.07, vddc_floor_v=0.4796
+  - row collapse_gain, met on the schematic: 39.07 % (at least 20) at tt_1p20V_27C temp=85.0 vdd=1.32
+  - row collapse_floor, met on the schematic: 0.4796 V (at least 0.4, at most 0.7) at tt_1p20V_27C temp=85.0 vdd=1.32
 - tdw, ss transistors, bcs passives (`signoff sim tools/crossings.toml tdw --corner ss_1p08V_m40C_passives_bcs -j 1 --out build/crossings/tdw_ss_transistors__bcs_passives`)
-  - tdw ss_1p08V_m40C_passives_bcs: tdw_collapse_ps=113.91, tdw_plain_ps=146.66, collapse_gain_pct=22.33, vddc_floor_v=0.5696
-  - row collapse_gain, met on the schematic: 22.33 % (at least 20) at ss_1p08V_m40C_passives_bcs
-  - row collapse_floor, met on the schematic: 0.5696 V (at least 0.4, at most 0.7) at ss_1p08V_m40C_passives_bcs
+  - tdw ss_1p08V_m40C_passives_bcs: tdw_collapse_ps=140.64, tdw_plain_ps=181.56, collapse_gain_pct=22.54, vddc_floor_v=0.5709
+  - row collapse_gain, met on the schematic: 22.54 % (at least 20) at ss_1p08V_m40C_passives_bcs
+  - row collapse_floor, met on the schematic: 0.5709 V (at least 0.4, at most 0.7) at ss_1p08V_m40C_passives_bcs
 - tdw, ff transistors, wcs passives (`signoff sim tools/crossings.toml tdw --corner ff_1p32V_85C_passives_wcs -j 1 --out build/crossings/tdw_ff_transistors__wcs_passives`)
-  - tdw ff_1p32V_85C_passives_wcs: tdw_collapse_ps=34.26, tdw_plain_ps=59.78, collapse_gain_pct=42.7, vddc_floor_v=0.4334
-  - row collapse_gain, met on the schematic: 42.7 % (at least 20) at ff_1p32V_85C_passives_wcs
-  - row collapse_floor, met on the schematic: 0.4334 V (at least 0.4, at most 0.7) at ff_1p32V_85C_passives_wcs
+  - tdw ff_1p32V_85C_passives_wcs: tdw_collapse_ps=37.55, tdw_plain_ps=70.34, collapse_gain_pct=46.61, vddc_floor_v=0.435
+  - row collapse_gain, met on the schematic: 46.61 % (at least 20) at ff_1p32V_85C_passives_wcs
+  - row collapse_floor, met on the schematic: 0.435 V (at least 0.4, at most 0.7) at ff_1p32V_85C_passives_wcs
 
 ## The plan review's runs at corners
 
 - column_margin, all-0 power-up, tt (`signoff sim tools/crossings.toml column_margin --corner tt_1p20V_27C -j 1 --out build/crossings/column_margin_all_0_power_up__tt --samples 2`)
-  - column_margin tt_1p20V_27C mismatch: rw_fail=0, pulse_ratio=2.066..2.2777(sigma 0.15), tdw_ps=128.04..128.51(sigma 0.332), tdr_ps=81.18..81.92(sigma 0.523), first_pass_code=0, cal_fail=0, guard_lost=0, cal_code=1, split_mv=388.05..446.48(sigma 41.3), pulse_ps=265.5..291.64(sigma 18.5)
+  - column_margin tt_1p20V_27C mismatch: rw_fail=0, pulse_ratio=2.0567..2.0649(sigma 0.0058), tdw_ps=109.48..110.91(sigma 1.01), tdr_ps=77.49..78.31(sigma 0.58), first_pass_code=0, cal_fail=0, guard_lost=0, cal_code=1, split_mv=346.84..347.2(sigma 0.255), pulse_ps=226.05..228.12(sigma 1.46)
   - row mismatch_write_read, met on the schematic: 0 count (at most 0) at tt_1p20V_27C sample 1; 2 values from 0 to 0
-  - row pulse_ratio, missed on the schematic: 2.2777 (at most 2) at tt_1p20V_27C sample 1; 2 values from 2.066 to 2.2777, 2 outside
+  - row pulse_ratio, missed on the schematic: 2.0649 (at most 2) at tt_1p20V_27C sample 1; 2 values from 2.0567 to 2.0649, 2 outside
   - row margin_calibration_no_fail, met on the schematic: 0 count (at most 0) at tt_1p20V_27C sample 1; 2 values from 0 to 0
   - row margin_calibration_guard, met on the schematic: 0 count (at most 0) at tt_1p20V_27C sample 1; 2 values from 0 to 0
   - row margin_calibration_first_pass, met on the schematic: 0 (at most 6) at tt_1p20V_27C sample 1; 2 values from 0 to 0
   - run failed (exit 1): row margin_calibration_guard, met on the schematic: 0 count (at most 0) at tt_1p20V_27C sample 1; 2 values from 0 to 0 / row margin_calibration_first_pass, met on the schematic: 0 (at most 6) at tt_1p20V_27C sample 1; 2 values from 0 to 0 / Not a sign-off. Schematic of row_decoder, pulse_gen, control; runs in build/crossings/column_margin_all_0_power_up__tt/spec
 - column_margin_ones, all-1 power-up, tt (`signoff sim tools/crossings.toml column_margin_ones --corner tt_1p20V_27C -j 1 --out build/crossings/column_margin_ones_all_1_power_up__tt --samples 2`)
-  - column_margin_ones tt_1p20V_27C mismatch: rw_fail=0, pulse_ratio=2.066..2.2777(sigma 0.15), tdw_ps=128.04..128.51(sigma 0.332), tdr_ps=81.18..81.92(sigma 0.523), first_pass_code=0, cal_fail=0, guard_lost=0, cal_code=1, split_mv=388.05..446.48(sigma 41.3), pulse_ps=265.5..291.64(sigma 18.5)
+  - column_margin_ones tt_1p20V_27C mismatch: rw_fail=0, pulse_ratio=2.0567..2.0649(sigma 0.0058), tdw_ps=109.48..110.91(sigma 1.01), tdr_ps=77.49..78.31(sigma 0.58), first_pass_code=0, cal_fail=0, guard_lost=0, cal_code=1, split_mv=346.84..347.2(sigma 0.255), pulse_ps=226.05..228.12(sigma 1.46)
 - column_margin, all-0 power-up, sf (`signoff sim tools/crossings.toml column_margin --corner sf_1p08V_m40C -j 1 --out build/crossings/column_margin_all_0_power_up__sf --samples 2`)
-  - column_margin sf_1p08V_m40C mismatch: rw_fail=0, pulse_ratio=1.9776..2.3863(sigma 0.289), tdw_ps=171.79..174.05(sigma 1.6), tdr_ps=119.59..120.84(sigma 0.884), first_pass_code=0..1(sigma 0.707), cal_fail=0, guard_lost=0, cal_code=1..2(sigma 0.707), split_mv=328.17..402.61(sigma 52.6), pulse_ps=339.74..415.34(sigma 53.5)
+  - column_margin sf_1p08V_m40C mismatch: rw_fail=0, pulse_ratio=1.8526..1.8599(sigma 0.00516), tdw_ps=150.77..151.77(sigma 0.707), tdr_ps=113.33..115.31(sigma 1.4), first_pass_code=0, cal_fail=0, guard_lost=0, cal_code=1, split_mv=268.17..270.52(sigma 1.66), pulse_ps=279.32..282.27(sigma 2.09)
   - row mismatch_write_read, met on the schematic: 0 count (at most 0) at sf_1p08V_m40C sample 1; 2 values from 0 to 0
-  - row pulse_ratio, missed on the schematic: 2.3863 (at most 2) at sf_1p08V_m40C sample 2; 2 values from 1.9776 to 2.3863, 1 outside
+  - row pulse_ratio, met on the schematic: 1.8599 (at most 2) at sf_1p08V_m40C sample 2; 2 values from 1.8526 to 1.8599
   - row margin_calibration_no_fail, met on the schematic: 0 count (at most 0) at sf_1p08V_m40C sample 1; 2 values from 0 to 0
   - row margin_calibration_guard, met on the schematic: 0 count (at most 0) at sf_1p08V_m40C sample 1; 2 values from 0 to 0
-  - row margin_calibration_first_pass, met on the schematic: 1 (at most 6) at sf_1p08V_m40C sample 2; 2 values from 0 to 1
-  - run failed (exit 1): row margin_calibration_guard, met on the schematic: 0 count (at most 0) at sf_1p08V_m40C sample 1; 2 values from 0 to 0 / row margin_calibration_first_pass, met on the schematic: 1 (at most 6) at sf_1p08V_m40C sample 2; 2 values from 0 to 1 / Not a sign-off. Schematic of row_decoder, pulse_gen, control; runs in build/crossings/column_margin_all_0_power_up__sf/spec
+  - row margin_calibration_first_pass, met on the schematic: 0 (at most 6) at sf_1p08V_m40C sample 1; 2 values from 0 to 0
 - column_margin_ones, all-1 power-up, sf (`signoff sim tools/crossings.toml column_margin_ones --corner sf_1p08V_m40C -j 1 --out build/crossings/column_margin_ones_all_1_power_up__sf --samples 2`)
-  - column_margin_ones sf_1p08V_m40C mismatch: rw_fail=0, pulse_ratio=1.9776..2.3863(sigma 0.289), tdw_ps=171.79..174.05(sigma 1.6), tdr_ps=119.59..120.84(sigma 0.884), first_pass_code=0..1(sigma 0.707), cal_fail=0, guard_lost=0, cal_code=1..2(sigma 0.707), split_mv=328.17..402.61(sigma 52.6), pulse_ps=339.74..415.34(sigma 53.5)
+  - column_margin_ones sf_1p08V_m40C mismatch: rw_fail=0, pulse_ratio=1.8526..1.8599(sigma 0.00516), tdw_ps=150.77..151.77(sigma 0.707), tdr_ps=113.33..115.31(sigma 1.4), first_pass_code=0, cal_fail=0, guard_lost=0, cal_code=1, split_mv=268.17..270.52(sigma 1.66), pulse_ps=279.32..282.27(sigma 2.09)
 - standby, bias dropped 0.2 ns after the last access, ss (`signoff sim tools/crossings.toml standby --corner ss_1p08V_m40C -j 1 --out build/crossings/standby_bias_dropped_0_2_ns_after_the_last_access__ss`)
-  - standby ss_1p08V_m40C: leak_control_ua=0.00286..0.00406, leak_pulse_gen_ua=0.00072..0.00087, leak_row_decoder_ua=0.00094..0.00181, leak_sram_column_ua=0.03335..0.03569, leakage_ua=0.03888..0.04141, bit_errors=0
-  - row standby_leakage, met on the schematic: 0.04141 uA (at most 6) at ss_1p08V_m40C; 2 values from 0.03888 to 0.04141
-  - row standby_leakage_typical, met on the schematic: 0.04141 uA (at most 0.1) at ss_1p08V_m40C; 2 values from 0.03888 to 0.04141
+  - standby ss_1p08V_m40C: leak_control_ua=0.00041..0.00045, leak_pulse_gen_ua=0.00048, leak_row_decoder_ua=0.00017, leak_sram_column_ua=0.00145..0.00179, leakage_ua=0.00252..0.00289, leakage_end_ua=0.00249..0.00286, bit_errors=0
+  - row standby_leakage, not measured: leakage_ua is 0.00289 against at most 6 uA, so it seems not to be printed in uA; if it is right, give the [[bench]] as_printed = ["leakage_ua"]
+  - row standby_leakage_typical, met on the schematic: 0.00289 uA (at most 0.1) at ss_1p08V_m40C; 2 values from 0.00252 to 0.00289
   - row standby_retention, met on the schematic: 0 bits (at most 0) at ss_1p08V_m40C
+  - run failed (exit 1): row standby_leakage_typical, met on the schematic: 0.00289 uA (at most 0.1) at ss_1p08V_m40C; 2 values from 0.00252 to 0.00289 / row standby_retention, met on the schematic: 0 bits (at most 0) at ss_1p08V_m40C / Not a sign-off. Schematic of sg13g2_buf_8, control, pulse_gen, row_decoder; runs in build/crossings/standby_bias_dropped_0_2_ns_after_the_last_access__ss/spec
 - sa_skew_light, bitline 25% under the column's, tt_1p20V_27C (`signoff sim tools/crossings.toml sa_skew_light --corner tt_1p20V_27C -j 1 --out build/crossings/sa_skew_light_bitline_25__under_the_column_s__tt_1p20V_27C`)
-  - sa_skew_light tt_1p20V_27C: skew_lead_ps=181.73..184.07, offset_mv=61.12..66.06
+  - sa_skew_light tt_1p20V_27C: skew_lead_ps=205.54..207.05, offset_mv=67.21..68, own_offset_mv=0.4
 - sa_skew_light, bitline 25% under the column's, ss_1p08V_m40C (`signoff sim tools/crossings.toml sa_skew_light --corner ss_1p08V_m40C -j 1 --out build/crossings/sa_skew_light_bitline_25__under_the_column_s__ss_1p08V_m40C`)
-  - sa_skew_light ss_1p08V_m40C: skew_lead_ps=213.58..217.53, offset_mv=56.6..58.87
+  - sa_skew_light ss_1p08V_m40C: skew_lead_ps=248.12..251.02, offset_mv=56.96..57.76, own_offset_mv=0.4
 - sa_skew_light, bitline 25% under the column's, ff_1p32V_85C (`signoff sim tools/crossings.toml sa_skew_light --corner ff_1p32V_85C -j 1 --out build/crossings/sa_skew_light_bitline_25__under_the_column_s__ff_1p32V_85C`)
-  - sa_skew_light ff_1p32V_85C: skew_lead_ps=148.34..149.06, offset_mv=68.1..74.65
+  - sa_skew_light ff_1p32V_85C: skew_lead_ps=168.23..168.35, offset_mv=73.19..73.33, own_offset_mv=-0.07
 - sa_skew_light, bitline 25% under the column's, sf_1p08V_m40C (`signoff sim tools/crossings.toml sa_skew_light --corner sf_1p08V_m40C -j 1 --out build/crossings/sa_skew_light_bitline_25__under_the_column_s__sf_1p08V_m40C`)
-  - sa_skew_light sf_1p08V_m40C: skew_lead_ps=182.38..185.76, offset_mv=56.63..59.69
+  - sa_skew_light sf_1p08V_m40C: skew_lead_ps=202.87..206.56, offset_mv=61.52..62.58, own_offset_mv=0.53
 - sa_skew_light, bitline 25% under the column's, fs_1p32V_85C (`signoff sim tools/crossings.toml sa_skew_light --corner fs_1p32V_85C -j 1 --out build/crossings/sa_skew_light_bitline_25__under_the_column_s__fs_1p32V_85C`)
-  - sa_skew_light fs_1p32V_85C: skew_lead_ps=173.11..174.07, offset_mv=66.03..72.7
+  - sa_skew_light fs_1p32V_85C: skew_lead_ps=198.44..198.79, offset_mv=66.01..66.72, own_offset_mv=0.35
 - sa_skew_heavy, bitline 25% over the column's, tt_1p20V_27C (`signoff sim tools/crossings.toml sa_skew_heavy --corner tt_1p20V_27C -j 1 --out build/crossings/sa_skew_heavy_bitline_25__over_the_column_s__tt_1p20V_27C`)
-  - sa_skew_heavy tt_1p20V_27C: skew_lead_ps=181.56..183.85, offset_mv=32.73..42.02
+  - sa_skew_heavy tt_1p20V_27C: skew_lead_ps=204.71..205.57, offset_mv=39.73..40.19, own_offset_mv=0.23
 - sa_skew_heavy, bitline 25% over the column's, ss_1p08V_m40C (`signoff sim tools/crossings.toml sa_skew_heavy --corner ss_1p08V_m40C -j 1 --out build/crossings/sa_skew_heavy_bitline_25__over_the_column_s__ss_1p08V_m40C`)
-  - sa_skew_heavy ss_1p08V_m40C: skew_lead_ps=212.87..216.96, offset_mv=31.76..37.64
+  - sa_skew_heavy ss_1p08V_m40C: skew_lead_ps=247.55..250.51, offset_mv=33.85..34.67, own_offset_mv=0.41
 - sa_skew_heavy, bitline 25% over the column's, ff_1p32V_85C (`signoff sim tools/crossings.toml sa_skew_heavy --corner ff_1p32V_85C -j 1 --out build/crossings/sa_skew_heavy_bitline_25__over_the_column_s__ff_1p32V_85C`)
-  - sa_skew_heavy ff_1p32V_85C: skew_lead_ps=148.21..148.92, offset_mv=34.2..46.98
+  - sa_skew_heavy ff_1p32V_85C: skew_lead_ps=167.39..167.54, offset_mv=41.72..42.28, own_offset_mv=0.28
 - sa_skew_heavy, bitline 25% over the column's, sf_1p08V_m40C (`signoff sim tools/crossings.toml sa_skew_heavy --corner sf_1p08V_m40C -j 1 --out build/crossings/sa_skew_heavy_bitline_25__over_the_column_s__sf_1p08V_m40C`)
-  - sa_skew_heavy sf_1p08V_m40C: skew_lead_ps=182.95..185.82, offset_mv=31.7..37.97
+  - sa_skew_heavy sf_1p08V_m40C: skew_lead_ps=202.58..206.25, offset_mv=36.29..37.02, own_offset_mv=0.37
 - sa_skew_heavy, bitline 25% over the column's, fs_1p32V_85C (`signoff sim tools/crossings.toml sa_skew_heavy --corner fs_1p32V_85C -j 1 --out build/crossings/sa_skew_heavy_bitline_25__over_the_column_s__fs_1p32V_85C`)
-  - sa_skew_heavy fs_1p32V_85C: skew_lead_ps=173.63..174.7, offset_mv=33.66..46.26
+  - sa_skew_heavy fs_1p32V_85C: skew_lead_ps=199.48..199.79, offset_mv=38.67..39.4, own_offset_mv=0.37
