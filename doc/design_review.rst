@@ -16,7 +16,7 @@ The plan of krecalram was reviewed once before any design work, by working concr
      - A 0.7 fF skew capacitor stepped by VDD gives about 62 mV at ff, 1.32 V. A MOS capacitor that inverts scales with VDD minus Vth and spreads 37 to 73 mV over the corners.
      - blocks skew_offset
      - Overlap-only NMOS skew devices (gate is the step node, source and drain on the bitline). The plan's 0.64 fF grew to 0.72 um wide devices once the StrongARM input pair loaded the bitline, for about 50 mV at tt.
-     - ``sa_skew`` at all five corners, on the slice timed by the control. The repeat with the bitline 25% under and over the column's was run (``sa_skew --bl-scale 0.75`` and ``1.25``, schematic, five corners) and fails: 60.1 to 79.9 mV on the lighter bitline and 35.5 to 40.0 mV on the heavier one at tt, ss and sf, because the offset goes as one over the bitline capacitance; the note on the skew offset's bitline spread in doc/ has the table. The row holds from about 0.93 to 1.12 times the schematic column's bitline (an estimate from those runs), so the drawn bitline has to stay in that band. ``make crossings`` on commit eed5df2 (extracted column, the crossings record in doc/) ran both again at the five corners: 56.6 to 74.7 mV on the lighter bitline (over 60 at tt, ff and fs) and 31.7 to 47.0 mV on the heavier one (under 40 at every corner), and ``sa_skew`` at the ten crossings met the row at nine and missed it at the ss process, 1.08 V, 85 C (38.45 mV); both stay on the pending list as ``skew_offset_range``.
+     - ``sa_skew`` at all five corners, on the slice timed by the control. The repeat with the bitline 25% under and over the column's was run (``sa_skew --bl-scale 0.75`` and ``1.25``, schematic, five corners) and fails: 60.1 to 79.9 mV on the lighter bitline and 35.5 to 40.0 mV on the heavier one at tt, ss and sf, because the offset goes as one over the bitline capacitance; the note on the skew offset's bitline spread in doc/ has the table. The row holds from about 0.93 to 1.12 times the schematic column's bitline (an estimate from those runs), so the drawn bitline has to stay in that band. ``make crossings`` on commit 9200777 (extracted column with the amplifier's halves balanced, the crossings record in doc/) ran both again at the five corners: 56.96 to 73.33 mV on the lighter bitline (over 60 at tt, ff, sf and fs) and 33.85 to 42.28 mV on the heavier one (under 40 at tt, ss, sf and fs), and ``sa_skew`` at the ten crossings met the row at nine (40.46 to 58.24 mV) and stopped with no figure at the fs process, 1.08 V, -40 C, where the splits jump 2.68 mV between ends 7 fs apart; both stay on the pending list as ``skew_offset_range``.
    * - 2
      - With one skew device, an amplifier with -28 mV own offset calibrates on a split that is too small for the discharging direction with the skew off, so about half its reads fail.
      - risks mismatch_write_read
@@ -41,12 +41,12 @@ The plan of krecalram was reviewed once before any design work, by working concr
      - A cell that already holds the first pattern never flips in the search, so the kept code can lie below the untried write direction and depends on power-up data.
      - risks calibrated_bit_errors
      - Before code 0, write the inverse of the first patterns at code 7 with collapse.
-     - ``macro_cal`` and ``column_margin`` run the preset. The controller bench with unequal TDWs is not built yet (controller work). ``make crossings`` on commit eed5df2 ran ``column_margin`` from all-0 and from all-1 contents on the same two dies at tt and at sf (extracted column): each die passed first at the same code (0 at tt; 0 and 1 at sf) and kept the same code from both starts, with rw_fail 0. The margin, TDR and TDW figures are the same from both starts because those decks set their own cell states.
+     - ``macro_cal`` and ``column_margin`` run the preset. The controller bench with unequal TDWs is not built yet (controller work). ``make crossings`` on commit 9200777 ran ``column_margin`` from all-0 and from all-1 contents on the same two dies at tt and at sf (extracted column): each die passed first at code 0 and kept code 1 from both starts, with rw_fail 0. The margin, TDR and TDW figures are the same from both starts because those decks set their own cell states.
    * - 7
      - BIAS_EN falling 0.13 to 0.39 ns after the last edge starves the legs before the pulse ends, so WL and COLLAPSE stay high and the array draws up to 1 mA.
      - risks standby_leakage
      - The bias is held from the access edge until precharge returns, and a bias-independent maximum width ends the pulse.
-     - ``standby`` drops BIAS_EN 0.2 ns after the last write and after the last read, at ff and tt. ``make crossings`` on commit eed5df2 ran it at ss_1p08V_m40C (extracted column, the bench's window of that commit, 20 to 220 ns after the gap's edge): 0.039 to 0.041 uA and 0 bit errors on read-back.
+     - ``standby`` drops BIAS_EN 0.2 ns after the last write and after the last read, at ff and tt. ``make crossings`` on commit 9200777 ran it at ss_1p08V_m40C (extracted column): 0.0025 to 0.0029 uA and 0 bit errors on read-back. signoff gave the 6 uA row no verdict there: it took a figure that far under the limit for one printed in other units.
    * - 8
      - At about 19 s a cycle, macro_cal takes 42 minutes a corner and column_margin 5 to 7 minutes a sample.
      - cost
@@ -141,7 +141,7 @@ Held when the column had been drawn, extracted and returned to the macro (main a
      - The drawn sense amplifier has an offset of its own: the two skew sides differ by 4.5 mV at ss and 10.8 mV at ff on the extraction, against 0.2 to 0.7 mV on the schematic (DRAIN0 7.79 against DRAIN1 7.34 fF, their coupling to TAIL 1.905 and 1.626 fF, PRE_B into BL 0.084 and BLB 0.228 fF).
      - risks skew_offset and every die's offset in mismatch_write_read
      - Balance the drawn halves; ``sa_skew`` prints the amplifier's own offset, half the difference of the two sides, with a project row of at most 2 mV.
-     - ``sa_skew``, reading after a write cycle with the WL through the macro's own pulse path, prints ``own_offset_mv`` against the project row skew_own_offset (at most 2 mV either way): 0.30 to 0.49 mV at the five corners on the balanced drawing, where it was -1.32 to -5.91 mV (the note on the amplifier's own offset in doc/). At the crossing of the ss process, 1.08 V and 85 C it reads 0.47 mV, and the BLB side 39.70 mV stays under ``skew_offset_range`` on the pending list; the other crossings were not run again.
+     - ``sa_skew``, reading after a write cycle with the WL through the macro's own pulse path, prints ``own_offset_mv`` against the project row skew_own_offset (at most 2 mV either way): 0.30 to 0.49 mV at the five corners on the balanced drawing, where it was -1.32 to -5.91 mV (the note on the amplifier's own offset in doc/). In ``make crossings`` on 9200777 it reads 0.31 to 0.63 mV at nine of the ten crossings; at the fs process, 1.08 V, -40 C the bench stops with no figure (``skew_offset_range`` on the pending list).
    * - 21
      - The slices loaded the control nets and the WLs with constants that predate the present sizing: per column the extraction loads a WL with 1.66 fF (benches 1.25), COLLAPSE with 5.6 to 11.7 fF (5.1), SAE with 10.5 to 20 fF (7.2), and ``tdw`` drove COLLAPSE from a kit buffer with a fixed lead.
      - risks collapse_gain, mismatch_write_read and pulse_step

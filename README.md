@@ -120,7 +120,7 @@ The search deck costs, in that run, 83 s of CPU for its 12 cycles at tt and 87 s
 
 The rows `drift_write_read`, `skew_lead`, `skew_own_offset`, `collapse_floor` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
 
-`make crossings` runs each block's shortest bench at the crossings of the ranges and the plan review's runs away from the locked corners; its last record, of commit eed5df2, is the crossings record in `doc/`.
+`make crossings` runs each block's shortest bench at the crossings of the ranges and the plan review's runs away from the locked corners; its last record, of commit 9200777, is the crossings record in `doc/`.
 
 ## Files
 

@@ -41,3 +41,5 @@ The whole leg (gate, switch and mirror halves) scales with its width, and the le
 | `column_margin`, 3 samples | pulse_ratio | 2.0567 to 2.1517 | 1.7551 to 1.8630 | 2.2103 to 2.3154 | 1.8526 to 1.9725 | 2.2739 to 2.3462 |
 
 At the crossings, step 0 reads 1.3510 at ff_1p32V_m40C and 1.3241 at ss_1p08V_85C. Every die of `column_margin` still passed first at code 0 and kept code 1 with rw_fail 0. Against the run before the repair (3 samples a corner: 2.1611 at tt, 1.8836 at ss, 2.2410 at ff, 1.9541 at sf and 2.3627 at fs), the worst pulse_ratio fell at tt, ss and fs and rose 3.3% at ff and 0.9% at sf; the worst over the corners fell from 2.3627 to 2.3462.
+
+`make crossings` on 9200777 (the crossings record in doc/) met pulse_step at all ten crossings, 1.3230 to 1.3843, and collapse_gain, collapse_floor, skew_lead and skew_own_offset wherever its benches gave figures. Its `sa_skew` at the fs process, 1.08 V, -40 C stopped with no figure: both sides' splits jump 2.68 mV between read ends 7 fs apart, where the former's shortest WL pulse appears, over the bench's 2 mV. On d8c9b53, before this repair, the same run gave 45.04 and 49.61 mV there (own offset 2.28 mV); the scaled legs moved the start of the pulse by 15 ps there (PULSE 541 ps after START against 526), and the bench places its read ends from that edge, so its bisection tried other ends. It stays under `skew_offset_range` on the pending list.
