@@ -26,21 +26,21 @@ The circuits are hand-written SPICE at transistor level in `spice/`, one block a
 
 ## Results
 
-The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/table.md`) when `.ci/run` ran on a clean clone of commit 5cc09c9 on 2026-12-25, with an empty HOME and no other work on the machine. Every bench simulates the drawn column's capacitance-only extraction in all 16 places and the other blocks' schematics with estimated wire loads; the slices load the row and the control lines with the other columns as a probe of that extraction gives them at each corner (see the note on the slice loads in doc/). signoff's status words 'on the schematic' refer to the blocks other than the column. The model and controller rows are not built yet, and the missed rows are on `signoff/pending` with their reasons. The macro's sign-off ended in SIGNOFF OPEN, as did the drawn column's, and the whole `.ci/run` took 96.8 minutes on 8 cores (exit 0), against CI's 120 and the architecture's 75. Against the run of 73049cf before it, the probed loads moved TDW without collapse up by 11 to 18% (collapse_gain 25.58% at ss), the skew lead up and pulse_step's step 0 at ff from 1.463 to 1.468; every die of `column_margin` is a new draw of its pulse generator (see the note on the sign-off's CPU profile), and `column_margin` now writes each cell once a sample (see Benches).
+The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/table.md`) when `.ci/run` ran on a clean clone of commit 1d73c17 on 2026-12-27, with an empty HOME and no other work on the machine. Every bench simulates the drawn column's capacitance-only extraction in all 16 places and the other blocks' schematics with estimated wire loads; the slices load the row and the control lines with the other columns as a probe of that extraction gives them at each corner (see the note on the slice loads in doc/). signoff's status words 'on the schematic' refer to the blocks other than the column. The model and controller rows are not built yet, and the missed rows are on `signoff/pending` with their reasons. The macro's sign-off ended in SIGNOFF OPEN, as did the drawn column's, and the whole `.ci/run` took 131.3 minutes on 8 cores (exit 0), against CI's 120 and the architecture's 75. Since the run of 5cc09c9 that this table showed before, `tdw` and `sa_skew` drive the WL through the macro's own pulse generator, former and decoder instead of a kit buffer, so collapse_gain reads 22.72% at ss where the kit buffer gave 25.58%; the pulse former is tapered; the sense amplifier's halves are balanced in the drawing (skew_own_offset); and each leg of the pulse generator is scaled as a whole, with the legs fitted over the five corners and the ten crossings of the ranges, so pulse_step is met (1.3279 to 1.3858) where step 0 read 1.468 at ff (the notes on the collapse gain's wordline path, the amplifier's own offset and step 0 at the crossings in doc/).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Bit errors, every row written and read at a pin-set code, 50 MHz | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | Bit errors on the full 16-row pattern after start-up calibration | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
-| Read access time, clock to data out, at the calibrated code (extracted column) | at most 6 | 3.4491 | ns | ss_1p08V_m40C | 1.5777 | 3.4491 | met on the schematic |
+| Read access time, clock to data out, at the calibrated code (extracted column) | at most 6 | 3.4297 | ns | ss_1p08V_m40C | 1.5634 | 3.4297 | met on the schematic |
 | Failed write or read-back at the calibrated code, skew off, collapse on (extracted column) | at most 0 | 0 | count | tt_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
-| Calibrated pulse over the larger of worst TDW without collapse and worst TDR | at most 2 | 2.5333 |  | fs_1p32V_85C sample 14 | 1.6208 | 2.5333 | missed on the schematic |
-| TDW shortening by cell-supply collapse | at least 20 | 25.58 | % | ss_1p08V_m40C | 25.58 | 25.58 | met on the schematic |
-| Designed sense-amplifier offset with the calibration skew device on | at least 40, at most 60 | 40.88 | mV | ss_1p08V_m40C | 40.88 | 56.54 | met on the schematic |
-| Ratio of each wordline pulse width to the one of the code below | at least 1.3, at most 1.4 | 1.4681 |  | ff_1p32V_85C | 1.3008 | 1.4681 | missed on the schematic |
-| Energy per access, mean of one read and one write of a checkerboard word, controller excluded | at most 8 | 4.6479 | pJ | tt_1p20V_27C | 4.6479 | 4.6479 | met on the schematic |
-| Standby current of array and periphery, clocks stopped, pulse generator bias off | at most 6 | 3.283 | uA | ff_1p32V_85C | 3.2716 | 3.283 | met on the schematic |
-| Standby current at typical, 27 C | at most 0.1 | 0.05378 | uA | tt_1p20V_27C | 0.05366 | 0.05378 | met on the schematic (stretch) |
+| Calibrated pulse over the larger of worst TDW without collapse and worst TDR | at most 2 | 2.3662 |  | fs_1p32V_85C sample 20 | 1.5738 | 2.3662 | missed on the schematic |
+| TDW shortening by cell-supply collapse | at least 20 | 22.72 | % | ss_1p08V_m40C | 22.72 | 22.72 | met on the schematic |
+| Designed sense-amplifier offset with the calibration skew device on | at least 40, at most 60 | 42.28 | mV | ss_1p08V_m40C | 42.28 | 53.56 | met on the schematic |
+| Ratio of each wordline pulse width to the one of the code below | at least 1.3, at most 1.4 | 1.3858 |  | ss_1p08V_m40C | 1.3279 | 1.3858 | met on the schematic |
+| Energy per access, mean of one read and one write of a checkerboard word, controller excluded | at most 8 | 4.8489 | pJ | tt_1p20V_27C | 4.8489 | 4.8489 | met on the schematic |
+| Standby current of array and periphery, clocks stopped, pulse generator bias off | at most 6 | 3.3593 | uA | ff_1p32V_85C | 3.348 | 3.3593 | met on the schematic |
+| Standby current at typical, 27 C | at most 0.1 | 0.05523 | uA | tt_1p20V_27C | 0.0551 | 0.05523 | met on the schematic (stretch) |
 | Model access time against the extracted column's, at the calibrated code | at most 15 |  | % |  |  |  | not measured |
 | Failed checks of the controller's self-checking bench around the model | at most 0 |  | count |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  | count |  |  |  | not measured |
@@ -55,14 +55,15 @@ The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/
 | First passing code of a die with mismatch | at most 6 | 0 |  | tt_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
 | Bit errors reading the pattern back after the standby gaps | at most 0 | 0 | bits | ff_1p32V_85C | 0 | 0 | met on the schematic |
 | Failed write or read-back after calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C, skew off, collapse on | at most 0 | 0 | count | ss_1p08V_m40C sample 1 | 0 | 0 | met on the schematic |
-| Lead of the calibration skew step over the sense enable: step node at 10% of VDD to SAE at 50%, column slice timed by the control | at least 0 | 166.52 | ps | ff_1p32V_85C | 166.52 | 255.54 | met on the schematic |
-| Lowest column cell supply while COLLAPSE is high, in a collapsed write with the WL held 3 ns | at least 0.4, at most 0.7 | 0.4316 | V | ff_1p32V_85C | 0.4316 | 0.5715 | met on the schematic |
+| Lead of the calibration skew step over the sense enable: step node at 10% of VDD to SAE at 50%, column slice timed by the control | at least 0 | 168.56 | ps | ff_1p32V_85C | 168.56 | 250.58 | met on the schematic |
+| Sense amplifier's own offset, half the BL skew side less the BLB side, drawn column | at least -2, at most 2 | 0.49 | mV | ss_1p08V_m40C | 0.3 | 0.49 | met on the schematic |
+| Lowest column cell supply while COLLAPSE is high, in a collapsed write with the WL held 3 ns | at least 0.4, at most 0.7 | 0.435 | V | ff_1p32V_85C | 0.435 | 0.5709 | met on the schematic |
 
 The drawn column's own configuration, `signoff/sram_column.toml`, in the same run (extracted column):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bitline capacitance of the drawn column, BL at the read state | at least 14, at most 18 | 20.317 | fF | sf_1p08V_m40C | 20.018 | 20.317 | missed |
+| Bitline capacitance of the drawn column, BL at the read state | at least 14, at most 18 | 20.486 | fF | sf_1p08V_m40C | 20.183 | 20.486 | missed |
 | N+ Activ in the PWell farther than LU.b (20 um) from a substrate tie | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
 | P+ Activ in an NWell farther than LU.a (20 um) from a tie in that NWell | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
 | Metal1 to Metal5 spacings under M1.e, M1.f, Mn.e or Mn.f beside a wide line | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
@@ -99,24 +100,24 @@ Every input but BIAS_EN is registered at the rising edge of CLK (0.5 ns setup, 0
 
 ## Benches
 
-Each bench below runs at every corner that its rows name. Each ngspice run takes one core, so the CPU time of a run is the time from its first file to its last in the run folders of the sign-off run named under Results (5cc09c9), where eight runs shared the eight cores and nothing else ran. The plan column is the budget of the architecture.
+Each bench below runs at every corner that its rows name. Each ngspice run takes one core, so the CPU time of a run is the time from its first file to its last in the run folders of the sign-off run named under Results (1d73c17), where eight runs shared the eight cores and nothing else ran. The plan column is the budget of the architecture.
 
 | Bench | Form | What it does | CPU at tt | Slowest corner | Plan |
 |---|---|---|---|---|---|
-| `macro_rw` | deck | krecalram at code 4 by pin, the 16 rows written with a 2-D checkerboard and read back | 14.7 min | tt only | 15 min |
-| `macro_cal` | command | the calibration search by pin, the checkerboard at the kept code, one write and one read for energy | 23.4 min | 34.8 min at ss | 30 min |
-| `column_margin` | command | one column of a die with mismatch: calibration on rows 0 and 15; rows 1 to 14 each started from the inverse of its target and written once with collapse and read once with the skew off, the targets alternating down the column and between seeds; TDR and TDW | 6.3 min a sample | 6.3 min a sample at ss | 3 min a sample |
-| `column_drift` | command | `column_margin` calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C, writes and reads only | none | 2.7 min a sample at ss | none |
-| `tdw` | command | TDW of the nominal column with and without collapse, the WL through the macro's own pulse generator (its end detector on a timed edge), former and decoder, read at the far end; COLLAPSE, PRE_B and WE_INT from control_timing; the collapse floor | 3.2 min | 3.4 min at ss | 90 s |
-| `sa_skew` | command | split that flips the sense amplifier with each skew device on, read after a write cycle of the same row, the WL through the macro's own pulse generator, former and decoder, on the slice timed by the control; the amplifier's own offset | 4.0 min | 4.0 min at tt | 3 min |
-| `pulse_steps` | command | control, pulse_gen, row_decoder and one row loaded as the probe of the extracted column gives it, all 8 codes | 1.6 min | 1.6 min at fs | 2 min |
-| `standby` | deck | two standby gaps of 3 us with BIAS_EN dropped 0.2 ns after the last access, the current averaged from 2.8 to 3.0 us after the access's edge, where it has settled, then every row read back | 8.3 min | 8.3 min at tt (7.7 min at ff) | 10 min |
+| `macro_rw` | deck | krecalram at code 4 by pin, the 16 rows written with a 2-D checkerboard and read back | 19.2 min | tt only | 15 min |
+| `macro_cal` | command | the calibration search by pin, the checkerboard at the kept code, one write and one read for energy | 26.4 min | 40.3 min at ss | 30 min |
+| `column_margin` | command | one column of a die with mismatch: calibration on rows 0 and 15; rows 1 to 14 each started from the inverse of its target and written once with collapse and read once with the skew off, the targets alternating down the column and between seeds; TDR and TDW | 7.1 min a sample | 7.3 min a sample at sf | 3 min a sample |
+| `column_drift` | command | `column_margin` calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C, writes and reads only | none | 4.6 min a sample at ss | none |
+| `tdw` | command | TDW of the nominal column with and without collapse, the WL through the macro's own pulse generator (its end detector on a timed edge), former and decoder, read at the far end; COLLAPSE, PRE_B and WE_INT from control_timing; the collapse floor | 5.8 min | 6.0 min at ss | 90 s |
+| `sa_skew` | command | split that flips the sense amplifier with each skew device on, read after a write cycle of the same row, the WL through the macro's own pulse generator, former and decoder, on the slice timed by the control; the amplifier's own offset | 5.9 min | 6.5 min at sf | 3 min |
+| `pulse_steps` | command | control, pulse_gen, row_decoder and one row loaded as the probe of the extracted column gives it, all 8 codes | 2.8 min | 2.8 min at sf | 2 min |
+| `standby` | deck | two standby gaps of 3 us with BIAS_EN dropped 0.2 ns after the last access, the current averaged from 2.8 to 3.0 us after the access's edge, where it has settled, then every row read back | 12.8 min | 12.8 min at tt | 10 min |
 
 A `column_margin` sample writes each cell of rows 1 to 14 one way only: the cell starts at the inverse of its target by `.ic`, so the one write flips it, and the read that follows moves Q. The target of row r is all-1 when r plus the sample's seed is odd, so each of the 20 seeds of a corner writes every row the other way from the seed before, and every row is written both ways ten times at every corner. This halves the margin cycles (30 in place of 58); a die no longer shows one cell taking both values in one sample, which is why the targets turn over between seeds. The slice decks keep the rows that no access selects, the registers whose pin holds one level and the held Q-load flops in lighter forms, each checked against the full slice within 1% (the note on the sign-off's CPU profile in doc/).
 
-The whole run took about 740 CPU-minutes of run time on these terms (723 for the benches, 17 for the planted fault), of which `column_margin` took 505 (100 samples), against the architecture's 550 for both configurations, and 96.8 minutes on 8 cores against its 75; `run_cost` stays on `signoff/pending`. The machine's speed moved during that run: the margins deck at tt took 113 to 205 s of ngspice analysis for about the same 25,000 Newton iterations, and 13 of the 100 samples ran one deck again with tighter settings after a too-small time step. A `column_margin` sample at tt averaged 83 s for the search, 171 s for the 30 margin cycles, 61 s for the two TDR reads and 59 s for the six TDW bisections (the CPU time that the bench logs for each deck); earlier the same day, with 8 to 11 runs on the machine, the same sample took 4.2 minutes where the bench before these cuts took 6.6.
+The whole run took about 1009 CPU-minutes of run time on these terms (976 for the benches, 33 for the macro's planted fault; the column's took 2 s), of which `column_margin` took 677 (100 samples), against the architecture's 550 for both configurations, and 131.3 minutes on 8 cores against its 75; `run_cost` stays on `signoff/pending`. A `column_margin` sample at tt averaged 76 s for the search, 204 s for the 30 margin cycles, 72 s for the two TDR reads and 65 s for the six TDW bisections (the CPU time that the bench logs for each deck); 2 of the 100 samples ran a deck again with tighter settings after a too-small time step. The machine ran slower than in the run of 5cc09c9: `macro_rw`, whose deck changed only in the pulse generator's leg sizes, took 19.2 min of CPU against 14.7.
 
-The search deck costs, in that run, 83 s of CPU for its 12 cycles at tt and 87 s at ss (about 7 s a cycle; the same day's check runs gave 3.9 to 4.7 s a cycle at tt and 5.3 to 5.6 at ss). A search that first passes at code 3 simulates the code 0 deck (preset and 8 accesses, 12 cycles) and three decks of 10 cycles, 42 cycles in all, about 3.5 times today's search: about 4.9 CPU-minutes a `column_margin` sample at tt at that run's rate, some 3.5 minutes more a sample and about 350 CPU-minutes more over the 100 samples, before `macro_cal`'s own search grows by the same factor.
+The search deck costs, in that run, 76 s of CPU for its 12 cycles at tt and 79 s at ss (about 6.4 and 6.6 s a cycle). A search that first passes at code 3 simulates the code 0 deck (preset and 8 accesses, 12 cycles) and three decks of 10 cycles, 42 cycles in all, about 3.5 times today's search: some 3.2 CPU-minutes more a `column_margin` sample at tt at that run's rate and about 318 CPU-minutes more over the 100 samples, before `macro_cal`'s own search grows by the same factor.
 
 The rows `drift_write_read`, `skew_lead`, `skew_own_offset`, `collapse_floor` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
 
