@@ -155,7 +155,7 @@ Xleg7 X SELB7 STB NBIAS VDD VSS pulse_leg wl=0.684u
 * gated by START alone
 Xrleg XR VSS STB NBIAS VDD VSS pulse_leg wl=12u
 * idle switch drains on XR: 2.70u beside the replica's 6u, the 8.70u of switch
-* drains that X carries, so both nodes hold the same capacitance
+* drains that X carries, so both nodes carry the same switch-drain width
 XMrd0 XR VSS VSS VSS sg13_lv_nmos w=1.35u l=0.13u ad=0.39p as=0.39p pd=3.28u ps=3.28u
 XMrd1 XR VSS VSS VSS sg13_lv_nmos w=1.35u l=0.13u ad=0.39p as=0.39p pd=3.28u ps=3.28u
 
