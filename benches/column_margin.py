@@ -11,8 +11,8 @@ from pathlib import Path
 from krecalram import calibration, loads, sequences
 from krecalram.deck import (OPTIONS, TIMING_REGISTERS, bench_deck, cell_ic, column_is_flat, column_net, control_ic,
                             idle_row_loads, latch_ic, pin_waves, run_deck, stdcells_path)
-from krecalram.light import light_control_timing, light_row_decoder
-from krecalram.measure import (MeasureError, pulse_ratio, pulse_width, split_at_sae,
+from krecalram.light import light_control_timing, light_pulse_gen, light_row_decoder
+from krecalram.measure import (MeasureError, crossing, pulse_ratio, pulse_width, split_at_sae,
                                tdr_from_read, worst)
 from krecalram.readback import check_reads
 from krecalram.spice import parse_figures, read_wrdata
@@ -138,19 +138,38 @@ def slice_forms(accesses):
     return rows, constant
 
 
-def slice_body(rows, constant):
+def held_code(accesses, constant):
+    """The code that the pulse generator holds through the accesses, or None.
+
+    The code holds where all three code registers hold their pins and
+    BIAS_EN stays high through the deck.
+    """
+    registers = [HOLDING_REGISTERS[f"CODE{bit}"] for bit in range(3)]
+    if not all(r in constant for r in registers) or not all(a.bias for a in accesses):
+        return None
+    return sum(constant[r] << bit for bit, r in enumerate(registers))
+
+
+def slice_body(rows, constant, code=None):
     """Column, pulse generator, decoder, the control's timing and one data register: one column of a die.
 
     The column and the pulse generator come first, so that their mismatch
     draws are the same in every slice deck of a die whatever lighter forms
     follow. Rows that no access selects, and registers whose pin holds one
-    level, are in their lighter forms (krecalram/light.py) unless FULL_SLICE.
+    level, are in their lighter forms (krecalram/light.py) unless FULL_SLICE,
+    and so is the pulse generator where BIAS_EN and the code hold (`code`):
+    its kick timer and code decoder are left out.
     """
     netlist = os.environ["SIGNOFF_NETLIST"]
     ctl = (["CLK", "EN", "WE", "CAL"] + [f"A{i}" for i in range(4)] + [f"CODE{i}" for i in range(3)]
            + ["PEND"] + [f"AR{i}" for i in range(4)] + [f"CR{i}" for i in range(3)]
            + ["CK", "CKB", "ACT", "START", "PRE_B", "WE_INT", "COLLAPSE", "SAE", "SKEW", "VDD", "0"])
-    out = column_line() + ["", "* pulse generator", "xpg START ACT BIAS_EN CR0 CR1 CR2 PULSE PEND VDD 0 pulse_gen"]
+    generator = "pulse_gen"
+    out = column_line() + ["", "* pulse generator"]
+    if not FULL_SLICE[0] and code is not None:
+        generator = "pulse_gen_holding"
+        out += light_pulse_gen(netlist, code, generator)
+    out += [f"xpg START ACT BIAS_EN CR0 CR1 CR2 PULSE PEND VDD 0 {generator}"]
     decoder, control = "row_decoder", "control_timing"
     if not FULL_SLICE[0] and len(rows) < ROWS:
         decoder = "row_decoder_idle_rows"
@@ -185,10 +204,11 @@ def alias(waves, saves):
 def run_slice(name, accesses, contents, saves, folder, latch=0):
     """Simulate accesses on the slice from the given row contents (bit 0 of each word) and output latch."""
     rows, constant = slice_forms(accesses)
+    code = held_code(accesses, constant)
     start_state = (cell_ic(contents, COLUMN, columns=[0]) + latch_ic(latch, COLUMN, columns=[0])
                    + control_ic("", slice_registers(constant)))
     deck = folder / f"{name}.sp"
-    deck.write_text(bench_deck(f"column margin, {name}", includes(), slice_body(rows, constant), accesses,
+    deck.write_text(bench_deck(f"column margin, {name}", includes(), slice_body(rows, constant, code), accesses,
                                start_state, saves, period=PERIOD, q_columns=[0],
                                stdcells=stdcells_path(), unused_pins=UNUSED_PINS,
                                light_q_load=not FULL_SLICE[0], profile=True))
@@ -199,7 +219,7 @@ def run_slice(name, accesses, contents, saves, folder, latch=0):
     return waves
 
 
-def calibrate(folder, vdd, contents):
+def calibrate(folder, vdd, contents, preset=False):
     cal_nodes = [f"v({column_net(COLUMN, f'xcell{r}.q', column_is_flat())})" for r in (0, 15)]
 
     def run_code(code, accesses, contents):
@@ -211,8 +231,11 @@ def calibrate(folder, vdd, contents):
             after[r] = int(waves[cal_nodes[(0, 15).index(r)]][-1] > 0.5 * vdd)
         return result["bit_errors"], after
 
+    # Without `preset` the die starts from the contents that the preset writes
+    # leave, set by .ic, and the preset's two writes at code 7 are not simulated
     return calibration.search(run_code, contents,
-                              lambda code, errors: log(f"code {code}: {errors} calibration read errors"))
+                              lambda code, errors: log(f"code {code}: {errors} calibration read errors"),
+                              preset=preset)
 
 
 def held_idles(accesses):
@@ -239,25 +262,46 @@ def seed():
     return int(os.environ.get("SIGNOFF_SEED") or 0)
 
 
+# Rows 1 to 14 fall in MARGIN_GROUPS groups of rows four apart; a sample
+# writes and reads one group, the group turning over every second seed
+MARGIN_GROUPS = 4
+
+
 def margin_word(row, sample_seed):
-    """Target word of a row in the margins: alternating down the column and between seeds."""
-    return 0xFFFF if (row + sample_seed) % 2 else 0x0000
+    """Target word of a row in the margins: alternating between blocks of four rows and between seeds.
+
+    Rows 1 to 4 form the first block, 5 to 8 the second, and so on; a
+    sample's rows (margin_rows) take one row of each block, so their targets
+    alternate.
+    """
+    return 0xFFFF if ((row - 1) // MARGIN_GROUPS + sample_seed) % 2 else 0x0000
 
 
-MARGIN_ROWS = range(1, ROWS - 1)
+def margin_rows(sample_seed):
+    """Rows of rows 1 to 14 that the sample writes and reads: one group of rows four apart.
+
+    Seeds 1 and 2 take the group of row 1 (1, 5, 9, 13), seeds 3 and 4 that of
+    row 2, seeds 5 and 6 that of row 3 (3, 7, 11), seeds 7 and 8 that of row
+    4, and so on round, so the two seeds of a pair, of other parity, write
+    each of their rows both ways, and the 20 seeds of a corner write every
+    row of 1 to 14 both ways two or three times.
+    """
+    group = ((sample_seed - 1) // 2) % MARGIN_GROUPS
+    return [r for r in range(1, ROWS - 1) if (r - 1) % MARGIN_GROUPS == group]
 
 
 def margin_accesses(code, sample_seed):
-    """Rows 1 to 14 each written once with collapse and read once with the skew off.
+    """The sample's rows of 1 to 14 each written once with collapse and read once with the skew off.
 
     Every cell starts at the inverse of its target (margin_contents), so each
-    write flips it; neighbouring rows hold opposite targets, so each read
+    write flips it; its rows, one in each block of four, hold alternating targets, so each read
     moves Q. A seed of the other parity writes every row the other way, so
     each row is written both ways at every corner of the sign-off.
     """
-    words = {r: margin_word(r, sample_seed) for r in MARGIN_ROWS}
-    cycles = [sequences.write(r, words[r], code) for r in MARGIN_ROWS]
-    cycles += [sequences.read(r, words[r], code) for r in MARGIN_ROWS]
+    rows = margin_rows(sample_seed)
+    words = {r: margin_word(r, sample_seed) for r in rows}
+    cycles = [sequences.write(r, words[r], code) for r in rows]
+    cycles += [sequences.read(r, words[r], code) for r in rows]
     idle = Access(en=0, code=code)
     return [idle] + cycles + [idle]
 
@@ -268,22 +312,47 @@ def margin_contents(sample_seed):
 
 
 def margins(folder, vdd, code):
-    """Failed accesses, the smallest split at SAE and the WL width at the kept code."""
+    """Failed accesses, the smallest split at SAE, the WL width at the kept code and each read's TDR.
+
+    The TDR of a read is the time from its far-end WL's 50% rise to a 100 mV
+    split between BL and BLB, taken in the read itself: the kept pulse is
+    longer than that time, and SAE fires after the WL falls, so until then
+    the bitlines move as in a long read. A read whose split reaches 100 mV
+    only after its WL falls gives None, and the die's TDR then comes from the
+    long reads (tdr_all).
+    """
     sample_seed = seed()
     accesses = margin_accesses(code, sample_seed)
-    saves = pin_waves([0]) + [f"v({COLUMN}.bl)", f"v({COLUMN}.blb)", "v(sae)", "v(wl1_far)"]
+    rows = margin_rows(sample_seed)
+    saves = (pin_waves([0]) + [f"v({COLUMN}.bl)", f"v({COLUMN}.blb)", "v(sae)"]
+             + [f"v(wl{r}_far)" for r in rows])
     # the latch starts at the inverse of the first read's target, so that read moves Q too
-    latch = sequences.inverse(margin_word(MARGIN_ROWS[0], sample_seed)) & 1
+    latch = sequences.inverse(margin_word(rows[0], sample_seed)) & 1
     waves = run_slice("margins", accesses, margin_contents(sample_seed), saves, folder, latch=latch)
     result = check_reads(waves, accesses, vdd, period=PERIOD, columns=[0])
     splits = []
+    tdr = {}
     for k, access in enumerate(accesses):
         if access.is_read:
             edge = (k + 1) * PERIOD
-            split = split_at_sae(waves["time"], waves[f"{COLUMN}.bl"], waves[f"{COLUMN}.blb"], waves["sae"], vdd, edge)
+            bl, blb = waves[f"{COLUMN}.bl"], waves[f"{COLUMN}.blb"]
+            split = split_at_sae(waves["time"], bl, blb, waves["sae"], vdd, edge)
             splits.append(split if access.expect & 1 else -split)
-    pulse = pulse_width(waves["time"], waves["wl1_far"], 0.5 * vdd, 1.5 * PERIOD)
-    return result["bit_errors"], min(splits), pulse
+            tdr[access.address] = read_tdr(waves["time"], waves[f"wl{access.address}_far"], bl, blb, vdd,
+                                           access.expect & 1, edge)
+    pulse = pulse_width(waves["time"], waves[f"wl{rows[0]}_far"], 0.5 * vdd, 1.5 * PERIOD)
+    return result["bit_errors"], min(splits), pulse, tdr
+
+
+def read_tdr(time, wl, bl, blb, vdd, stored, edge):
+    """TDR of one read at the kept code, or None where the split reaches 100 mV only after the WL falls."""
+    try:
+        value = tdr_from_read(time, wl, bl, blb, vdd, stored, after=edge)
+    except MeasureError:
+        return None
+    rise = crossing(time, wl, 0.5 * vdd, "rise", edge)
+    fall = crossing(time, wl, 0.5 * vdd, "fall", rise)
+    return value if rise + value <= fall else None
 
 
 def driven_lines(sources, vdd_net="VDDIO"):
@@ -304,8 +373,13 @@ def step(points, t, value):
     points += [(t, points[-1][1]), (t + EDGE, value)]
 
 
+def need_value(row, sample_seed):
+    """The value whose TDR and TDW a sample takes for a cell: alternating down the column and between seeds."""
+    return (row + sample_seed) % 2
+
+
 def tdr_deck(stored, vdd):
-    """One long read of every cell of the column holding `stored`."""
+    """One long read of every cell of the column, row r holding stored[r]."""
     slot = 4e-9
     begin = 2e-9
     sources = {net: [(0.0, 0)] for net in ("XRB", "WE_INT", "COLLAPSE", "SAE", "SKEW", "DR0",
@@ -325,8 +399,8 @@ def tdr_deck(stored, vdd):
         step(sources["PRE_B"], t + 2.8e-9, 0)
     stop = begin + ROWS * slot
     saves = [f"v({COLUMN}.bl)", f"v({COLUMN}.blb)"] + [f"v(wl{r}_far)" for r in range(ROWS)]
-    contents = [0xFFFF if stored else 0] * ROWS
-    out = [f"column long reads, cells at {stored}"] + [f".include {p}" for p in includes()]
+    contents = [0xFFFF if value else 0 for value in stored]
+    out = ["column long reads, rows at " + "".join(str(value) for value in stored)] + [f".include {p}" for p in includes()]
     out += [f".include {stdcells_path()}", OPTIONS, "", "VVDD VDD 0 {vdd}", "VDDIO VDDIO 0 {vdd}", ""]
     out += column_and_rows() + other_column_loads(data=False) + driven_lines(sources)
     out += ["", "* the pulse generator's own former and PULSE driver", "xformer XD XRB PULSE VDD 0 pulse_former"]
@@ -337,17 +411,27 @@ def tdr_deck(stored, vdd):
 
 
 def tdr_all(folder, vdd):
-    values = []
-    for stored in (1, 0):
-        text, saves, begin, slot = tdr_deck(stored, vdd)
-        deck = folder / f"tdr{stored}.sp"
-        deck.write_text(text)
-        run_timed(deck, folder)
-        waves = alias(read_wrdata(folder / "waves.txt", saves), saves)
-        for r in range(ROWS):
-            values.append(tdr_from_read(waves["time"], waves[f"wl{r}_far"], waves[f"{COLUMN}.bl"],
-                                        waves[f"{COLUMN}.blb"], vdd, stored, after=begin + r * slot))
-        log(f"TDR, cells at {stored}: worst {max(values) * 1e12:.1f} ps")
+    """TDR of every cell of the column from long reads, each cell holding the value that need_value gives it.
+
+    One deck reads the 16 cells, each one way: a seed of the other parity
+    reads each cell the other way. The cells of the sample's margin rows hold
+    their margin targets, so that their long reads compare with the reads of
+    the margins deck.
+    """
+    sample_seed = seed()
+    stored = [need_value(r, sample_seed) for r in range(ROWS)]
+    for r in margin_rows(sample_seed):
+        stored[r] = margin_word(r, sample_seed) & 1
+    text, saves, begin, slot = tdr_deck(stored, vdd)
+    deck = folder / "tdr.sp"
+    deck.write_text(text)
+    run_timed(deck, folder)
+    waves = alias(read_wrdata(folder / "waves.txt", saves), saves)
+    values = [tdr_from_read(waves["time"], waves[f"wl{r}_far"], waves[f"{COLUMN}.bl"], waves[f"{COLUMN}.blb"],
+                            vdd, stored[r], after=begin + r * slot) for r in range(ROWS)]
+    for value in (1, 0):
+        worst_value = max(v for r, v in enumerate(values) if stored[r] == value)
+        log(f"TDR, cells at {value}: worst {worst_value * 1e12:.1f} ps")
     return values
 
 
@@ -356,17 +440,24 @@ def tdr_all(folder, vdd):
 TDW_LOW = 5e-12
 TDW_HIGH = 2e-9
 TDW_BRACKET = 1.15
+# The first bisection of a die is bracketed around its kept pulse over
+# KEPT_OVER_TDW, within KEPT_BRACKET either way: kept pulses of 1.5 to 2.6
+# times the die's TDW (the sign-off's dies lie within 1.57 to 2.37), where the
+# edge separation and the far-end WL width agree within about 1 ps
+KEPT_OVER_TDW = 2.0
+KEPT_BRACKET = 1.3
 
 
-def tdw_deck(row, value, vdd, guess=None):
+def tdw_deck(row, value, vdd, guess=None, bracket=TDW_BRACKET):
     """A write of `value` into `row` without collapse, the PULSE width bisected in ngspice.
 
     Each trial alters the delay of the end edge's pulse source and runs again
     from the same .ic state.
 
-    With a guess (the edge separation found for another cell of the die) the
-    bisection starts from guess / TDW_BRACKET to guess * TDW_BRACKET, and
-    widens to the full range wherever that bracket does not hold the threshold.
+    With a guess (the edge separation found for another cell of the die, or
+    one from the die's kept pulse) the bisection starts from guess / bracket
+    to guess * bracket, and widens to the full range wherever that bracket
+    does not hold the threshold.
     """
     begin = 1e-9
     sources = {net: [(0.0, 0)] for net in ("PRE_B", "WE_INT")}
@@ -412,7 +503,7 @@ def tdw_deck(row, value, vdd, guess=None):
     if guess is None:
         low, high = TDW_LOW, TDW_HIGH
     else:
-        low, high = max(guess / TDW_BRACKET, TDW_LOW), min(guess * TDW_BRACKET, TDW_HIGH)
+        low, high = max(guess / bracket, TDW_LOW), min(guess * bracket, TDW_HIGH)
     out += ["", ".control", f"save {node} v(wl{row}_far)",
             f"let low = {low:.6g}", f"let high = {high:.6g}", "let count = 0",
             # Vectors made before the first run live in the const plot, which every later run still sees
@@ -448,21 +539,27 @@ def tdw_deck(row, value, vdd, guess=None):
     return "\n".join(out) + "\n"
 
 
-def tdw_all(folder, vdd):
-    """TDW of each cell in TDW_ROWS and each value; the first bisection brackets the others."""
+def tdw_all(folder, vdd, pulse):
+    """TDW of each cell in TDW_ROWS to the value that need_value gives it.
+
+    The first bisection is bracketed around the die's kept pulse `pulse`, and
+    the others around the first result. A seed of the other parity writes
+    each of these cells the other way, so every one is written both ways at
+    every corner of the sign-off.
+    """
     values = []
-    guess = None
+    guess, bracket = pulse / KEPT_OVER_TDW, KEPT_BRACKET
     for row in TDW_ROWS:
-        for value in (1, 0):
-            deck = folder / f"tdw_row{row}_{value}.sp"
-            deck.write_text(tdw_deck(row, value, vdd, guess))
-            figures = parse_figures(run_timed(deck, folder))
-            if figures.get("top_flips") != [1.0]:
-                raise MeasureError(f"row {row} never takes {value} even at a 2 ns pulse")
-            if guess is None:
-                guess = figures["width_s"][-1]
-            values.append(figures["tdw_s"][-1])
-            log(f"TDW row {row} to {value}: {values[-1] * 1e12:.1f} ps in {figures['steps'][-1]:.0f} steps")
+        value = need_value(row, seed())
+        deck = folder / f"tdw_row{row}_{value}.sp"
+        deck.write_text(tdw_deck(row, value, vdd, guess, bracket))
+        figures = parse_figures(run_timed(deck, folder))
+        if figures.get("top_flips") != [1.0]:
+            raise MeasureError(f"row {row} never takes {value} even at a 2 ns pulse")
+        if bracket == KEPT_BRACKET:
+            guess, bracket = figures["width_s"][-1], TDW_BRACKET
+        values.append(figures["tdw_s"][-1])
+        log(f"TDW row {row} to {value}: {values[-1] * 1e12:.1f} ps in {figures['steps'][-1]:.0f} steps")
     return values
 
 
@@ -470,10 +567,14 @@ def main():
     parser = argparse.ArgumentParser(description="One die's column under mismatch.")
     parser.add_argument("--calibrate-at", type=condition, help="supply and temperature of the calibration, as 1.32,85")
     parser.add_argument("--operate-at", type=condition, help="supply and temperature after calibration, as 1.08,-40")
-    parser.add_argument("--power-up", type=int, choices=(0, 1), default=0,
-                        help="the value that every cell holds at power-up")
+    parser.add_argument("--power-up", type=int, choices=(0, 1),
+                        help="the value that every cell holds at power-up; with it the search simulates the preset "
+                             "writes from those contents, without it the die starts from the preset's contents")
     parser.add_argument("--full-slice", action="store_true",
                         help="every part of the slice decks in its full form, for the check of the lighter forms")
+    parser.add_argument("--long-reads", action="store_true",
+                        help="also take TDR from long reads of every cell, for the check of the TDR taken in the "
+                             "margin reads against them")
     parser.add_argument("--margins-only", action="store_true",
                         help="leave out the die's need (TDR and TDW), and so pulse_ratio, for a run that judges only "
                              "the writes and reads")
@@ -483,21 +584,32 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # calibration of this die on rows 0 and 15
-    contents = [0xFFFF * arguments.power_up] * ROWS
-    first_pass, _ = calibrate(folder, phase_vdd(), contents)
+    contents = [0xFFFF * (arguments.power_up or 0)] * ROWS
+    first_pass, _ = calibrate(folder, phase_vdd(), contents, preset=arguments.power_up is not None)
     code, fail, guard_lost = sequences.keep_code(first_pass)
     log(f"kept code {code}")
 
     # rows 1 to 14, skew off, collapse on, and the need, all where the die operates
     PHASE[0] = "operate"
     vdd = phase_vdd()
-    failures, split, pulse = margins(folder, vdd, code)
+    failures, split, pulse, tdr_reads = margins(folder, vdd, code)
 
     print(f"rw_fail = {failures}")
     if not arguments.margins_only:
-        # the need: TDR from long reads, TDW without collapse by bisection
-        tdr = tdr_all(folder, vdd)
-        tdw = tdw_all(folder, vdd)
+        # the need: TDR from the margin reads (from long reads where a read's
+        # split comes after its WL falls, or with --long-reads), TDW without
+        # collapse by bisection
+        for row, value in sorted(tdr_reads.items()):
+            log(f"TDR row {row} in the margins: " + ("after the WL fell" if value is None else f"{value * 1e12:.1f} ps"))
+        tdr = list(tdr_reads.values())
+        if arguments.long_reads or None in tdr:
+            long_reads = tdr_all(folder, vdd)
+            for row, value in sorted(tdr_reads.items()):
+                log(f"TDR row {row}: long read {long_reads[row] * 1e12:.1f} ps")
+            print(f"tdr_long_ps = {worst(long_reads) * 1e12:.2f}")
+            if None in tdr:
+                tdr = long_reads
+        tdw = tdw_all(folder, vdd, pulse)
         print(f"pulse_ratio = {pulse_ratio(pulse, tdw, tdr):.4f}")
         print(f"tdw_ps = {worst(tdw) * 1e12:.2f}")
         print(f"tdr_ps = {worst(tdr) * 1e12:.2f}")

@@ -1,5 +1,8 @@
 """Write time of the column, with and without cell-supply collapse, and the collapse floor.
 
+With --floor-only the bench runs the timing run and the collapse floor's
+held write alone, without the two bisections.
+
 Two columns at the far end of row 0's WL are written on one WL, one 1 over 0
 and one 0 over 1, so every trial writes both ways. The WL comes through the
 macro's own pulse generator, former and row decoder, with the end detector's
@@ -167,8 +170,9 @@ def control_start(vdd, cal_level):
             f"let cal_level = {cal_level}"]
 
 
-def deck(lines, vdd):
-    """One session: the timing run, then a bisection of the pulse's end for each collapse setting."""
+def deck(lines, vdd, modes=None):
+    """One session: the timing run, then a bisection of the pulse's end for each collapse setting in `modes`."""
+    modes = MODES if modes is None else modes
     save = "wrdata {0}.txt v(pulse) v(wl0_far) v(collapse) v(xone.vddc) v(xone.xcell0.q) v(xzero.xcell0.q)"
     lines = list(lines) + control_start(vdd, "vdd") + [
         "let low = 0",
@@ -187,7 +191,7 @@ def deck(lines, vdd):
         "destroy all",
         "",
     ]
-    for label, collapse in MODES:
+    for label, collapse in modes:
         lines += [
             f"* bisect with collapse={collapse}: the widest write must flip both cells, and times the",
             "* end path, so that an end which leaves no pulse bounds the bisection from below",
@@ -294,6 +298,7 @@ def run(path, text, folder):
 
 
 def main():
+    floor_only = "--floor-only" in sys.argv[1:]
     header, netlist, folder, vdd = environment()
     folder.mkdir(parents=True, exist_ok=True)
     print("tdw: probing one extracted column's loads", flush=True)
@@ -303,14 +308,19 @@ def main():
     lines = netlist_lines(header, netlist, vdd, column)
     print("tdw: finding the starting state", flush=True)
     guesses = loads.start_guesses(lines, folder)
-    print("tdw: bisecting the pulse's end with and without collapse", flush=True)
-    found = run(folder / "tdw.sp", deck(lines + guesses + [""], vdd), folder)
+    if floor_only:
+        # the timing run alone, which the held write's pulse is placed from
+        print("tdw: timing PULSE's rise", flush=True)
+        found = run(folder / "tdw.sp", deck(lines + guesses + [""], vdd, modes=()), folder)
+    else:
+        print("tdw: bisecting the pulse's end with and without collapse", flush=True)
+        found = run(folder / "tdw.sp", deck(lines + guesses + [""], vdd), folder)
 
     if not 0 < found.get("start_up", 0) < found.get("pulse_up", 0) < CLOCK_EDGE + LATE_END:
         raise MeasureError(f"PULSE did not rise after START within {LATE_END * 1e9:g} ns of the clock")
     print(f"tdw: START rose {(found['start_up'] - CLOCK_EDGE) * 1e12:.0f} ps after the clock source's edge, "
           f"PULSE {(found['pulse_up'] - found['start_up']) * 1e12:.0f} ps after START", flush=True)
-    for label in ("collapse", "plain"):
+    for label in () if floor_only else ("collapse", "plain"):
         if found.get(f"{label}_top_fails"):
             raise MeasureError(f"no write with {label} even with the end {HIGH_END * 1e9:g} ns after PULSE rose")
         if f"{label}_end" not in found:
@@ -321,7 +331,7 @@ def main():
             raise MeasureError(f"{found[f'{label}_disturbed']:.0f} unselected cells lost their data with {label}")
 
     tdw = {}
-    for label, collapse in MODES:
+    for label, collapse in () if floor_only else MODES:
         tdw[label], peak, lead, level = wl_width(folder / f"{label}.txt", vdd)
         print(f"tdw: {label}: end edge {found[f'{label}_end'] * 1e12:.2f} ps after PULSE rose "
               f"(fails {found[f'{label}_low'] * 1e12:.2f} ps, {found[f'{label}_steps']:.0f} trials), "
@@ -353,6 +363,12 @@ def main():
     floor = float(vddc[high].min())
     print(f"tdw: VDDC lowest {floor:.3f} V while COLLAPSE is high in the {floor_found['floor_wl'] * 1e9:.2f} ns "
           f"collapsed write, {float(vddc.min()):.3f} V as COLLAPSE falls", flush=True)
+
+    if floor_only:
+        print(f"vddc_floor_v = {floor:.4f}")
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"tdw: ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s", flush=True)
+        return
 
     # the shortening's bracket: each TDW lies within its bisection's last step
     # (the end edge and the far-end width move together)

@@ -152,3 +152,56 @@ def light_control_timing(netlist, constant, name, control="control_timing", regi
         raise ValueError(f"{control} has no register {sorted(missing)}")
     lines.append(f".ends {name}")
     return lines
+
+
+# Instances of pulse_gen that a deck with BIAS_EN high and the code held leaves
+# out: the start-up kick's timer and switch (KICK low once the bias has been on
+# for about 10 ns) and the code decoder (each leg's select held at its level).
+# The bias's NOR stays: ACT, which moves every access, couples into BOFF
+# through it. The kick's mirror and its series device stay, off, for the gate
+# capacitance they put on NBIAS.
+PULSE_GEN_HELD = ("xbon", "xmkpre", "xmkdis", "xmkcap", "xkd1", "xkd2", "xkn", "xki", "xmksw",
+                  "xrk1", "xrk2", "xrk3", "xrk4", "xc0", "xc1", "xc2") + tuple(f"xs{k}" for k in range(8))
+
+
+def light_pulse_gen(netlist, code, name, cell="pulse_gen", held=PULSE_GEN_HELD, kept_driven=("nbias", "boff")):
+    """Subcircuit `name`, pulse_gen with BIAS_EN high and the code `code` held through the deck.
+
+    The instances in `held` are left out, KICK is tied low, and the select of
+    leg k is tied low for the held code and high for every other.
+    A net that a left-out instance shares with a kept one must be a port, a
+    tied net or one of `kept_driven` (NBIAS, which the reference holds, and
+    BOFF, which the bias NOR drives), else
+    it is an error, as is a left-out instance that is not there.
+    """
+    if code not in range(8):
+        raise ValueError(f"code {code} is not 0 to 7")
+    ports, body = subckt_lines(netlist, cell)
+    vss = ports[-1]
+    vdd = ports[-2]
+    ties = {"kick": vss}
+    ties.update({f"selb{k}": vss if k == code else vdd for k in range(8)})
+    kept, dropped = [], set()
+    for words in body:
+        key = words[0].lower()
+        if key in held:
+            dropped.add(key)
+            continue
+        kept.append([words[0]] + [ties.get(w.lower(), w) if "=" not in w else w for w in words[1:]])
+    missing = set(held) - dropped
+    if missing:
+        raise ValueError(f"{cell} has no instance {sorted(missing)}")
+    # every net of a left-out instance must be a port, a tied net or a net of a kept instance
+    kept_nets = {w.lower() for words in kept for w in words[1:] if "=" not in w}
+    for words in body:
+        if words[0].lower() not in held:
+            continue
+        nets, _ = _instance(words)
+        for net in nets:
+            if net in kept_nets and net not in ports and net not in ties and net not in kept_driven:
+                raise ValueError(f"{words[0]} of {cell} drives {net}, which a kept device uses and which is not held")
+    lines = [f".subckt {name} " + " ".join(ports),
+             f"* {cell} with BIAS_EN high and code {code} held: kick timer and code decoder left out"]
+    lines += [" ".join(words) for words in kept]
+    lines.append(f".ends {name}")
+    return lines

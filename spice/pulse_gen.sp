@@ -71,8 +71,7 @@ Xdrv p2 pulse vdd vss pulse_inv wn=8u wp=24u
 
 .subckt pulse_gen START ACT BIAS_EN C0 C1 C2 PULSE PEND VDD VSS
 
-* bias on with BIAS_EN or ACT
-Xbor BIAS_EN ACT BOFF VDD VSS pulse_nor2 wn=0.3u wp=0.6u
+* bias on with BIAS_EN or ACT (BOFF low; its NOR is at the end)
 XMbsw rtop BOFF VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 * 60u: 16 uA at tt, under 25 uA at ff 1.32 V
 XRref rtop NBIAS VSS rppd w=0.5u l=60u b=0
@@ -80,52 +79,6 @@ XRref rtop NBIAS VSS rppd w=0.5u l=60u b=0
 Xref1 NBIAS NBIAS VSS pulse_mirror w=0.5u
 Xref2 NBIAS NBIAS VSS pulse_mirror w=0.5u
 XMboff NBIAS BOFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.16u ps=1.16u
-
-* start-up kick
-* The leg gates hold about 0.8 pF, which the reference alone charges in some
-* 20 ns. For about 10 ns a copy of the reference four times as strong
-* runs beside it. Its target is the same gate voltage, so the kick can end late
-* without overshoot.
-Xbon BOFF BON VDD VSS pulse_inv wn=0.3u wp=0.6u
-XMkpre KD BON VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* 0.3u/10u into 2u/2u: KD falls about 10 ns after the bias turns on at tt
-XMkdis KD BON VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.087p as=0.087p pd=1.16u ps=1.16u
-XMkcap VSS KD VSS VSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-Xkd1 KD KDB VDD VSS pulse_inv wn=0.3u wp=0.6u
-Xkd2 KDB KDD VDD VSS pulse_inv wn=0.3u wp=0.6u
-Xkn BON KDD KB VDD VSS pulse_nand2 wn=0.6u wp=0.6u
-Xki KB KICK VDD VSS pulse_inv wn=0.6u wp=1.2u
-* 4u: four times the reference switch
-XMksw ktop KB VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-* four reference resistors in parallel
-XRk1 ktop NBIAS VSS rppd w=0.5u l=60u b=0
-XRk2 ktop NBIAS VSS rppd w=0.5u l=60u b=0
-XRk3 ktop NBIAS VSS rppd w=0.5u l=60u b=0
-XRk4 ktop NBIAS VSS rppd w=0.5u l=60u b=0
-* 2u: carries the copy's 64 uA with little drop, else NBIAS overshoots
-XMkdd NBIAS KICK KDR VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-* eight units: four times the reference diode
-Xkm1 KDR NBIAS VSS pulse_mirror w=0.5u
-Xkm2 KDR NBIAS VSS pulse_mirror w=0.5u
-Xkm3 KDR NBIAS VSS pulse_mirror w=0.5u
-Xkm4 KDR NBIAS VSS pulse_mirror w=0.5u
-Xkm5 KDR NBIAS VSS pulse_mirror w=0.5u
-Xkm6 KDR NBIAS VSS pulse_mirror w=0.5u
-Xkm7 KDR NBIAS VSS pulse_mirror w=0.5u
-Xkm8 KDR NBIAS VSS pulse_mirror w=0.5u
-
-* decode the registered code
-Xc0 C0 C0B VDD VSS pulse_inv wn=0.3u wp=0.6u
-Xc1 C1 C1B VDD VSS pulse_inv wn=0.3u wp=0.6u
-Xc2 C2 C2B VDD VSS pulse_inv wn=0.3u wp=0.6u
-Xs0 C2B C1B C0B SELB0 VDD VSS pulse_nand3
-Xs1 C2B C1B C0 SELB1 VDD VSS pulse_nand3
-Xs2 C2B C1 C0B SELB2 VDD VSS pulse_nand3
-Xs3 C2B C1 C0 SELB3 VDD VSS pulse_nand3
-Xs4 C2 C1B C0B SELB4 VDD VSS pulse_nand3
-Xs5 C2 C1B C0 SELB5 VDD VSS pulse_nand3
-Xs6 C2 C1 C0B SELB6 VDD VSS pulse_nand3
-Xs7 C2 C1 C0 SELB7 VDD VSS pulse_nand3
 
 * buffer START
 Xst1 START STB VDD VSS pulse_inv wn=1u wp=2u
@@ -184,5 +137,59 @@ Xformer XD XRB PULSE VDD VSS pulse_former
 * end flag, held while START is high
 Xpe STD XB PEB VDD VSS pulse_nand2 wn=0.6u wp=0.6u
 Xpe2 PEB PEND VDD VSS pulse_inv wn=0.6u wp=1.2u
+
+* The bias's NOR, the start-up kick and the code decoder come last, so that
+* every other device draws the same mismatch in the slice decks' lighter form
+* (krecalram/light.py), which leaves the kick's timer and the decoder out where
+* BIAS_EN and the code hold
+
+* bias on with BIAS_EN or ACT
+Xbor BIAS_EN ACT BOFF VDD VSS pulse_nor2 wn=0.3u wp=0.6u
+
+* start-up kick
+* The leg gates hold about 0.8 pF, which the reference alone charges in some
+* 20 ns. For about 10 ns a copy of the reference four times as strong
+* runs beside it. Its target is the same gate voltage, so the kick can end late
+* without overshoot.
+Xbon BOFF BON VDD VSS pulse_inv wn=0.3u wp=0.6u
+XMkpre KD BON VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* 0.3u/10u into 2u/2u: KD falls about 10 ns after the bias turns on at tt
+XMkdis KD BON VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.087p as=0.087p pd=1.16u ps=1.16u
+XMkcap VSS KD VSS VSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+Xkd1 KD KDB VDD VSS pulse_inv wn=0.3u wp=0.6u
+Xkd2 KDB KDD VDD VSS pulse_inv wn=0.3u wp=0.6u
+Xkn BON KDD KB VDD VSS pulse_nand2 wn=0.6u wp=0.6u
+Xki KB KICK VDD VSS pulse_inv wn=0.6u wp=1.2u
+* 4u: four times the reference switch
+XMksw ktop KB VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* four reference resistors in parallel
+XRk1 ktop NBIAS VSS rppd w=0.5u l=60u b=0
+XRk2 ktop NBIAS VSS rppd w=0.5u l=60u b=0
+XRk3 ktop NBIAS VSS rppd w=0.5u l=60u b=0
+XRk4 ktop NBIAS VSS rppd w=0.5u l=60u b=0
+* 2u: carries the copy's 64 uA with little drop, else NBIAS overshoots
+XMkdd NBIAS KICK KDR VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* eight units: four times the reference diode
+Xkm1 KDR NBIAS VSS pulse_mirror w=0.5u
+Xkm2 KDR NBIAS VSS pulse_mirror w=0.5u
+Xkm3 KDR NBIAS VSS pulse_mirror w=0.5u
+Xkm4 KDR NBIAS VSS pulse_mirror w=0.5u
+Xkm5 KDR NBIAS VSS pulse_mirror w=0.5u
+Xkm6 KDR NBIAS VSS pulse_mirror w=0.5u
+Xkm7 KDR NBIAS VSS pulse_mirror w=0.5u
+Xkm8 KDR NBIAS VSS pulse_mirror w=0.5u
+
+* decode the registered code
+Xc0 C0 C0B VDD VSS pulse_inv wn=0.3u wp=0.6u
+Xc1 C1 C1B VDD VSS pulse_inv wn=0.3u wp=0.6u
+Xc2 C2 C2B VDD VSS pulse_inv wn=0.3u wp=0.6u
+Xs0 C2B C1B C0B SELB0 VDD VSS pulse_nand3
+Xs1 C2B C1B C0 SELB1 VDD VSS pulse_nand3
+Xs2 C2B C1 C0B SELB2 VDD VSS pulse_nand3
+Xs3 C2B C1 C0 SELB3 VDD VSS pulse_nand3
+Xs4 C2 C1B C0B SELB4 VDD VSS pulse_nand3
+Xs5 C2 C1B C0 SELB5 VDD VSS pulse_nand3
+Xs6 C2 C1 C0B SELB6 VDD VSS pulse_nand3
+Xs7 C2 C1 C0 SELB7 VDD VSS pulse_nand3
 
 .ends pulse_gen

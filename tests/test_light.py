@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from krecalram.light import light_control_timing, light_row_decoder
+from krecalram.light import light_control_timing, light_pulse_gen, light_row_decoder
 
 CASES = Path(__file__).parent / "cases"
 NETLIST = CASES / "light_forms.spice"
@@ -57,3 +57,40 @@ def test_a_register_that_is_not_there_is_an_error():
 def test_an_instance_that_is_not_a_register_is_an_error():
     with pytest.raises(ValueError):
         light_control_timing(NETLIST, {"xuse": 1}, "ctl_light")
+
+
+PULSE_GEN = CASES / "light_pulse_gen.spice"
+PULSE_GEN_HELD = ("xki", "xs0", "xs1")
+
+
+def test_a_held_code_ties_each_leg_select_and_leaves_the_decoder_out():
+    lines = light_pulse_gen(PULSE_GEN, 1, "pg_held", held=PULSE_GEN_HELD)
+    assert lines[0] == ".subckt pg_held start act bias_en c0 c1 c2 pulse pend vdd vss"
+    assert "Xleg0 X vdd STB NBIAS VDD VSS pulse_leg wl=4u" in lines
+    assert "Xleg1 X vss STB NBIAS VDD VSS pulse_leg wl=3u" in lines
+    assert "XMbsw rtop BOFF VDD VDD sg13_lv_pmos w=1u l=0.13u" in lines
+    assert "Xbor BIAS_EN ACT BOFF VDD VSS pulse_nor2" in lines
+    assert "XMkdd NBIAS vss KDR VSS sg13_lv_nmos w=2u l=0.13u" in lines
+    assert not [line for line in lines if line.split()[0] in ("Xki", "Xs0", "Xs1")]
+    assert "Xodd C2 X VDD VSS pulse_inv" in lines
+    assert lines[-1] == ".ends pg_held"
+
+
+def test_a_left_out_instance_that_drives_a_kept_net_is_an_error():
+    # Xodd drives X, which the legs and XMcap use and which no level holds
+    with pytest.raises(ValueError):
+        light_pulse_gen(PULSE_GEN, 1, "pg_held", held=PULSE_GEN_HELD + ("xodd",))
+
+
+def test_a_left_out_instance_that_is_not_there_is_an_error():
+    with pytest.raises(ValueError):
+        light_pulse_gen(PULSE_GEN, 1, "pg_held", held=PULSE_GEN_HELD + ("xnone",))
+
+
+def test_the_product_pulse_gen_keeps_its_legs_first_in_the_lighter_form():
+    netlist = Path(__file__).resolve().parent.parent / "spice" / "pulse_gen.sp"
+    lines = light_pulse_gen(netlist, 0, "pg_held")
+    names = [line.split()[0].lower() for line in lines[2:-1]]
+    assert "xs0" not in names and "xbon" not in names and "xbor" in names and "xkm1" in names
+    assert names.index("xleg0") < names.index("xkm1")
+    assert "Xleg0 X vss STB NBIAS VDD VSS pulse_leg wl=4.453u" in lines

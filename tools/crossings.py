@@ -27,7 +27,7 @@ RECORD = ROOT / "doc/crossings.md"
 
 # the shortest bench of each block: pulse_gen, row_decoder and control; the sense
 # amplifier; the cell and the write driver
-BENCHES = ("pulse_steps", "sa_skew", "tdw")
+BENCHES = ("pulse_steps", "sa_skew", "tdw", "collapse_floor")
 
 # (label, corner, supply, temperature); None keeps the corner's own
 POINTS = (
@@ -49,9 +49,9 @@ POINTS = (
 # bias dropped after the last access at the slow corner; the skew offset with
 # the bitline 25% under and over the column's own at every corner
 REVIEW_RUNS = (
-    ("column_margin", "all-0 power-up, tt", "tt_1p20V_27C", 2),
+    ("column_margin_zeros", "all-0 power-up, tt", "tt_1p20V_27C", 2),
     ("column_margin_ones", "all-1 power-up, tt", "tt_1p20V_27C", 2),
-    ("column_margin", "all-0 power-up, sf", "sf_1p08V_m40C", 2),
+    ("column_margin_zeros", "all-0 power-up, sf", "sf_1p08V_m40C", 2),
     ("column_margin_ones", "all-1 power-up, sf", "sf_1p08V_m40C", 2),
     ("standby", "bias dropped 0.2 ns after the last access, ss", "ss_1p08V_m40C", None),
 ) + tuple((bench, f"bitline {label}, {corner}", corner, None)
