@@ -441,9 +441,10 @@ TDW_LOW = 5e-12
 TDW_HIGH = 2e-9
 TDW_BRACKET = 1.15
 # The first bisection of a die is bracketed around its kept pulse over
-# KEPT_OVER_TDW, within KEPT_BRACKET either way: kept pulses of 1.5 to 2.6
-# times the die's TDW (the sign-off's dies lie within 1.57 to 2.37), where the
-# edge separation and the far-end WL width agree within about 1 ps
+# KEPT_OVER_TDW, within KEPT_BRACKET either way: kept pulses of 1.54 to 2.6
+# times the die's TDW (the sign-off's dies lie within 1.61 to 2.42), where the
+# edge separation and the far-end WL width agree within about 1 ps; a die
+# outside it widens the bracket to the full range
 KEPT_OVER_TDW = 2.0
 KEPT_BRACKET = 1.3
 

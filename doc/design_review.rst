@@ -21,7 +21,7 @@ The plan of krecalram was reviewed once before any design work, by working concr
      - With one skew device, an amplifier with -28 mV own offset calibrates on a split that is too small for the discharging direction with the skew off, so about half its reads fail.
      - risks mismatch_write_read
      - Two skew devices per amplifier. On a calibration read, the one on the side that the expected data says stays high steps, and D carries the expected word.
-     - ``column_margin`` reads rows 1 to 14 in both values with the skew off at every corner. The planted unbalanced-pair fault is not built yet (corner work).
+     - ``column_margin`` reads every row of 1 to 14 in both values with the skew off at every corner, over the 20 dies of the corner (a group of three or four rows a die). The planted unbalanced-pair fault is not built yet (corner work).
    * - 3
      - Equal 0.15 um access and pull-up devices give an access over pull-up current of 0.98 at sf, cold, so calibration writes without collapse fail at every code.
      - blocks pulse_ratio
@@ -41,7 +41,7 @@ The plan of krecalram was reviewed once before any design work, by working concr
      - A cell that already holds the first pattern never flips in the search, so the kept code can lie below the untried write direction and depends on power-up data.
      - risks calibrated_bit_errors
      - Before code 0, write the inverse of the first patterns at code 7 with collapse.
-     - ``macro_cal`` and ``column_margin`` run the preset. The controller bench with unequal TDWs is not built yet (controller work). ``make crossings`` on commit 9200777 ran ``column_margin`` from all-0 and from all-1 contents on the same two dies at tt and at sf (extracted column): each die passed first at code 0 and kept code 1 from both starts, with rw_fail 0. The margin, TDR and TDW figures are the same from both starts because those decks set their own cell states.
+     - ``macro_cal`` runs the preset. ``column_margin`` starts each die from the contents that the preset leaves, set by ``.ic``, and runs the preset writes themselves with ``--power-up``, as ``make crossings`` does. The controller bench with unequal TDWs is not built yet (controller work). ``make crossings`` on commit 9200777 ran ``column_margin`` from all-0 and from all-1 contents on the same two dies at tt and at sf (extracted column): each die passed first at code 0 and kept code 1 from both starts, with rw_fail 0. The margin, TDR and TDW figures are the same from both starts because those decks set their own cell states.
    * - 7
      - BIAS_EN falling 0.13 to 0.39 ns after the last edge starves the legs before the pulse ends, so WL and COLLAPSE stay high and the array draws up to 1 mA.
      - risks standby_leakage
@@ -111,7 +111,7 @@ The first cut was reviewed once it had landed, against its netlists, benches, no
      - No bench holds the collapse floor of 0.4 to 0.7 V.
      - risks retention during writes
      - ``tdw`` prints the VDDC floor at every corner it runs, with a project row.
-     - ``tdw`` prints ``vddc_floor_v`` (the lowest VDDC while COLLAPSE is high, in a collapsed write with the WL held 3 ns, with no unselected cell flipped) at all five corners, and the project row collapse_floor holds it to 0.4 to 0.7 V. Schematic, ``signoff sim``: 0.491 V at tt, 0.556 at ss, 0.426 at ff, 0.548 at sf, 0.438 at fs. The lowest is ff, not fs as the review expected.
+     - ``collapse_floor`` (``tdw`` without its bisections) prints ``vddc_floor_v`` (the lowest VDDC while COLLAPSE is high, in a collapsed write with the WL held 3 ns, with no unselected cell flipped) at all five corners, and the project row collapse_floor holds it to 0.4 to 0.7 V. Schematic, ``signoff sim``: 0.491 V at tt, 0.556 at ss, 0.426 at ff, 0.548 at sf, 0.438 at fs. The lowest is ff, not fs as the review expected.
    * - 18
      - ``signoff run`` takes about three times its budget.
      - blocks every later landing
@@ -156,7 +156,7 @@ Held when the column had been drawn, extracted and returned to the macro (main a
      - The clean-clone run of 73049cf took 117 of CI's 120 minutes (about 894 CPU-minutes, ``column_margin`` 678 at 6.2 a sample) while the calibration still passed at code 0; a searching ladder and the controller, flow and model would not fit.
      - blocks every later landing
      - Rows 1 to 14 started by ``.ic`` at the inverse of their targets and written and read once a sample, targets alternating down the column and between seeds. A sample therefore writes each cell one way only, to halve the margin cycles (30 in place of 58); the seeds of other parity write every row the other way, so each row is written both ways ten times at every corner, while a single die no longer shows one cell taking both values; rows that no access reaches, registers that hold a level and the held Q-load flops in lighter forms, each checked against the full slice within 1%.
-     - The clean-clone run of 5cc09c9 (``.ci/run``, extracted column): green, 96.8 minutes on 8 cores against the 75 aimed at, about 740 CPU-minutes against 550, ``column_margin`` 6.3 CPU-minutes a sample at tt against 3, on a machine that ran slower than in the same day's checks (the margins deck's ngspice time spread from 113 to 205 s for the same iterations). Every row met before stayed met; every die still passed at code 0. The lighter forms' checks against the full slice (within 1%) and the run's profile are in the note on the sign-off's CPU profile in doc/; ``run_cost`` stays on the pending list.
+     - The clean-clone run of 5cc09c9 (``.ci/run``, extracted column): green, 96.8 minutes on 8 cores against the 75 aimed at, about 740 CPU-minutes against 550, ``column_margin`` 6.3 CPU-minutes a sample at tt against 3, on a machine that ran slower than in the same day's checks (the margins deck's ngspice time spread from 113 to 205 s for the same iterations). Every row met before stayed met; every die still passed at code 0. The lighter forms' checks against the full slice (within 1%) and the run's profile are in the note on the sign-off's CPU profile in doc/; ``run_cost`` stays on the pending list. The run of 1d73c17 then took 131.3 minutes, and a die now writes one group of rows (the case of that run under 'Found in the sign-off's own runs').
    * - 24
      - Four forms of the edge design with the code in the leg current failed step 0 in ``pulse_steps`` (1.367 to 1.519 at the best): legs on before the release sag the timing node by a code-dependent current, legs switched at the release lift it by a code-dependent channel charge.
      - blocks pulse_step and pulse_ratio
@@ -166,7 +166,7 @@ Held when the column had been drawn, extracted and returned to the macro (main a
 Found in the sign-off's own runs
 --------------------------------
 
-A clean-clone run of the sign-off found one more case after the first cut's review. It is not numbered, so that the numbers above stay those of the reviews.
+The sign-off's own runs found three more cases after the first cut's review. They are not numbered, so that the numbers above stay those of the reviews.
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +180,14 @@ A clean-clone run of the sign-off found one more case after the first cut's revi
      - breaks mismatch_write_read and the calibration rows
      - The clock drivers of ``control_timing`` from 1.5u/3u to 6u/12u (CK 0.15 ns after the CLK pin at ss); see the note on the control registers' hold time in doc/.
      - The search deck of seed 1 at ss rerun with the new sizes: the register took the right data (see the note). ``column_margin`` at ss_1p08V_m40C on seven other dies (``signoff sim --seed``, mismatch seeds 10001, 40001, 50001, 110001, 120001, 130001 and 200001), extracted column: each calibrated and kept code 1 with rw_fail 0. In the clean-clone run of 5ca9104 (``.ci/run``) every one of the 100 dies of ``column_margin``, seeds 1 to 20 at each corner, calibrated (first passing code 0 or 1) with rw_fail 0, and the six dies of ``column_drift`` passed.
+   * - The clean-clone ``.ci/run`` of 1d73c17 took 131.3 minutes on 8 cores (about 1009 CPU-minutes, ``column_margin`` 677 of them), over CI's 120, and did not land.
+     - blocks every landing
+     - ``column_margin`` writes and reads one group of three or four rows a die (every row both ways over a corner's 20 dies), takes TDR in those reads and TDW one way a cell, and calibrates from the preset's contents; the pulse generator's kick timer and code decoder drop out where BIAS_EN and the code hold; ``tdw``'s bisections run at ss only. See the note on the sign-off's CPU profile in doc/.
+     - The clean-clone ``.ci/run`` of 82a9b62: exit 0 in 76.3 minutes on 8 cores (about 527 CPU-minutes, ``column_margin`` 224 at 2.4 a sample at tt), 1.3 minutes over the architecture's 75, so ``run_cost`` stays on the pending list. Every die calibrated at code 0 and kept code 1 with rw_fail 0; every row met before is met. The lighter pulse generator's check and the TDR check are in the note.
+   * - A read whose D differs from the cycle before: DR0 turns over as PRE_B releases, and the write driver's pull-down gates couple 38 mV into the bitlines against the read at tt; the cell takes 22 to 26% longer to reach a 100 mV split.
+     - costs read margin
+     - Hold the pull-down gates low while WE is low, or register D only on writes. Not built: it changes the drawn column.
+     - ``column_margin``'s TDR, taken in the margin reads, shows it on the first read of each die of even seed (the note on the write driver's data coupling in doc/). No row holds it yet.
 
 Supply and temperature drift after calibration
 -----------------------------------------------

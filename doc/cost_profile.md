@@ -2,7 +2,47 @@
 
 The architecture first held `signoff run` of every configuration to 300 CPU-minutes and `column_margin` to 2 CPU-minutes a sample; after the drawn column came back it holds the whole `.ci/run` to 75 minutes on 8 cores, `signoff run` of both configurations to 550 CPU-minutes and `column_margin` to 3 CPU-minutes a sample at tt and 3.5 at ss. This note keeps the profile behind the README's CPU table, what was tried to cut it, and the check of each lighter form against the full slice. Every figure is from ngspice's own `rusage`, from the CPU time that the bench logs for each deck, or from the run folders' file times, on the drawn column's extraction with the other blocks' schematics, tt_1p20V_27C, sample 1 unless it says otherwise.
 
+## The run that CI stopped, and what came out of each sample
+
+The clean-clone `.ci/run` of 1d73c17 took 131.3 minutes on 8 cores, about 1009 CPU-minutes of run time (976 for the benches, 33 for the macro's planted fault), and CI stopped the landing at its 120. `column_margin` took 677 of them: at tt a sample averaged 76 s for the search, 204 s for the 30 margin cycles, 72 s for the two long-read TDR decks and 65 s for the six TDW bisections (the CPU time that the bench logs for each deck). `tdw` took 5.6 to 6.0 CPU-minutes at each of five corners, four of which only the collapse floor's row read. A sample now does this:
+
+- **One group of rows.** The margins deck writes and reads one group of rows of 1 to 14, rows four apart (1, 5, 9, 13; 2, 6, 10, 14; 3, 7, 11; 4, 8, 12), one in each block of four rows, whose targets alternate between blocks and between seeds, so every read still moves Q. The group turns over every second seed, so the two seeds of a pair write each of their rows both ways, and the 20 seeds of a corner write and read every row of 1 to 14 both ways two or three times (rows 1, 2, 5, 6, 9, 10, 13 and 14 three times). The deck is 8 or 10 cycles in place of 30. What a die no longer shows is the cells of the rows outside its group; mismatch_write_read is still judged on every write and read of every die, and each die flips and reads back every cell it writes.
+- **The search from the preset's contents.** The die starts from the contents that the preset's two writes at code 7 leave, set by `.ic`, so the search deck at code 0 is 10 cycles in place of 12 and holds one code and one CAL level, which lets the control's CODE and CAL registers take their lighter form there too. `macro_cal` still runs the preset, and `column_margin --power-up 0` or `1` runs it from those power-up contents (`make crossings` does both).
+- **TDR in the margin reads.** Each read of the margins deck gives its cell's TDR, the time from the far-end WL's 50% rise to a 100 mV split: the kept pulse is longer than that time at every corner, and SAE fires after the WL falls, so until then the bitlines move as in a long read. The long-read deck runs only where a read's split comes after its WL falls, or with `--long-reads`. A die's worst TDR is now over the three or four cells it reads, where the long reads took all 16; TDW without collapse sets every die's need in these runs, so pulse_ratio does not move by it.
+- **TDW one way a cell.** Rows 0, 7 and 15 are each written one way, alternating down the column and between seeds (three bisections in place of six), and the first bisection is bracketed around the die's kept pulse over 2, within 1.3 times either way (7 bisection steps in place of 12).
+- **The pulse generator's held parts.** Where BIAS_EN and the code hold through a deck (the search and the margins decks), the generator's kick timer and switch and its code decoder are left out (`light_pulse_gen` in krecalram/light.py): KICK low, each leg's select tied to its level. The bias's NOR stays, since ACT couples into BOFF through it, and so do the kick's mirror and series device for their gate capacitance on NBIAS. These parts now come last in pulse_gen, so every other device draws the same mismatch in both forms; this gave every die of `column_margin` a new draw of its pulse generator once more. The search and margins decks went from 2520 and 2562 circuit equations to 2255 and 2297.
+- **`tdw` at ss.** The bisections run where collapse_gain is held; `collapse_floor`, the same bench with `--floor-only`, runs the timing run and the held write at all five corners (44 s of CPU at ff against about 340 s for the whole `tdw`, the same 0.4350 V).
+
+Checks, on the extracted column with the other blocks' schematics:
+
+TDR in the margin reads against long reads of the same cells, each cell holding its margin target in the long read (`signoff sim` of a scratch configuration that adds `--long-reads`, 4 samples at tt_1p20V_27C and at ss_1p08V_m40C, before the pulse generator's lighter form): 28 of the 32 reads agree within -1.6 to +2.6 ps (-1.7 to +2.8%, +0.6% on average). The other four, the first read of each die of even seed, read 17.9 to 31.2 ps (22 to 26%) later: there the data register turns over as the bitlines are released (the note on the write driver's data coupling in doc/), which a read of the macro meets as well.
+
+The pulse generator's lighter form against the full slice on the same dies (`signoff sim` of the bench and of a scratch configuration that adds `--full-slice`, 2 samples at tt and at ss):
+
+| Corner, sample | rw_fail | Kept pulse, full / light | Split at SAE, full / light | pulse_ratio, full / light |
+|---|---|---|---|---|
+| tt, 1 | 0 both | 223.57 / 222.81 ps (-0.34%) | 362.51 / 360.85 mV | 2.0936 / 2.0826 |
+| tt, 2 | 0 both | 232.86 / 231.86 ps (-0.43%) | 344.83 / 340.87 mV | 2.1008 / 2.0918 |
+| ss, 1 | 0 both | 334.19 / 327.91 ps (-1.88%) | 276.18 / 275.19 mV | 1.7948 / 1.7628 |
+| ss, 2 | 0 both | 347.97 / 349.62 ps (+0.47%) | 261.22 / 256.59 mV | 1.7901 / 1.7949 |
+
+The ss die 1 is over 1% on the sign-off's settings, so its first write was run again to 24 ns in both forms with reltol 1e-4, abstol 1e-12, vntol 1e-6, trtol 1 and a 50 ps largest step: the kept pulse is 329.40 ps in the full form and 327.91 ps in the lighter one (-0.45%). The full form's 334.19 ps on the sign-off's settings lies 1.45% above its own converged width, the time-step scatter of about 1.3% found below, so the form was taken. A first lighter form that also tied BOFF low read 327.32 ps there (-0.63%) and was not taken, because ACT reaches BOFF through the NOR.
+
+The clean-clone `.ci/run` of 82a9b62 (empty HOME, shared/ beside it, nothing else on the machine) then exited 0 after 76.3 minutes on 8 cores, both sign-offs SIGNOFF OPEN with only pending rows failing, about 527 CPU-minutes of run time (benches 493, planted fault 34). By the CPU time that the bench logs for each deck, a `column_margin` sample averaged, in seconds:
+
+| Corner | Search, 10 cycles | Margins, 8 or 10 cycles | TDW, 3 bisections | Sample |
+|---|---|---|---|---|
+| tt | 55.4 | 51.8 | 32.7 | 2.4 min |
+| ss | 51.4 | 48.2 | 32.9 | 2.3 min |
+| ff | 47.6 | 43.7 | 30.5 | 2.1 min |
+| sf | 52.0 | 48.2 | 32.7 | 2.3 min |
+| fs | 47.1 | 44.5 | 29.4 | 2.1 min |
+
+against 76, 204, 72 (TDR) and 65 s at tt in the run of 1d73c17; `column_margin` took 224 CPU-minutes where it took 677. No die needed the long reads or a rerun with tighter settings; every die passed first at code 0 and kept code 1 with rw_fail 0, and TDR was at most 0.89 of the die's TDW. The run was still 1.3 minutes over the 75: the benches ended 68.6 minutes in, `standby` running alone on two cores for the last 8.7 of them because its locked rows come after `column_margin`'s in the sign-off's order, and the planted fault's five `sa_skew` runs took 7.3 minutes after that. `macro_rw`, unchanged but for the order of the pulse generator's lines, took 21.8 CPU-minutes against 19.2 in the run of 1d73c17, so the machine was about 13% slower than then. `run_cost` stays on the pending list with these figures.
+
 ## Margins once a sample, and lighter slices
+
+This section and those after it describe the bench before the cuts above (rows 1 to 14 every sample, TDR from long reads, six TDW bisections), with the runs of that time.
 
 A slice cycle costs in proportion to the devices that ngspice evaluates (see the profile of a sample below: matrix load is about 92% of a deck), so the cuts are in cycles and devices, not in tolerances.
 
