@@ -26,7 +26,7 @@ The circuits are hand-written SPICE at transistor level in `spice/`, one block a
 
 ## Results
 
-The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/table.md`) when `.ci/run` ran on a clean clone of commit 82a9b62 on 2026-12-27, with an empty HOME and no other work on the machine. Every bench simulates the drawn column's capacitance-only extraction in all 16 places and the other blocks' schematics with estimated wire loads; the slices load the row and the control lines with the other columns as a probe of that extraction gives them at each corner (see the note on the slice loads in doc/). signoff's status words 'on the schematic' refer to the blocks other than the column. The model and controller rows are not built yet, and the missed rows are on `signoff/pending` with their reasons. The macro's sign-off ended in SIGNOFF OPEN, as did the drawn column's, and the whole `.ci/run` took 76.3 minutes on 8 cores (exit 0), against CI's 120 and the architecture's 75. Since the run of 1d73c17 that this table showed before, which took 131.3 minutes and did not land, `column_margin` writes and reads one group of three or four rows a die, takes TDR in those reads and TDW one way a cell, and calibrates from the preset's contents, and its slice decks leave out the pulse generator's kick timer and code decoder where BIAS_EN and the code hold; that change also gave every die a new draw of its pulse generator, and pulse_ratio now reads 1.6080 to 2.4246 where it read 1.5738 to 2.3662. `tdw`'s bisections run at ss and the collapse floor's held write at every corner as `collapse_floor`. Every other figure is as in that run (the note on the sign-off's CPU profile in doc/).
+The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/table.md`) when `.ci/run` ran on a clean clone of commit 82a9b62 on 2026-12-27, with an empty HOME and no other work on the machine. Every bench simulates the drawn column's capacitance-only extraction in all 16 places and the other blocks' schematics with estimated wire loads; the slices load the row and the control lines with the other columns as a probe of that extraction gives them at each corner (see the note on the slice loads in doc/). signoff's status words 'on the schematic' refer to the blocks other than the column. The model and controller rows are not built yet, and the missed rows are on `signoff/pending` with their reasons. The macro's sign-off ended in SIGNOFF OPEN, as did the drawn column's, and the whole `.ci/run` took 76.3 minutes on 8 cores (exit 0), against CI's 120 and the architecture's 75. Since the run of 1d73c17 that this table showed before, which took 131.3 minutes and did not land, `column_margin` writes and reads one group of three or four rows a die, takes TDR in those reads and TDW one way a cell, and calibrates from the preset's contents, and its slice decks leave out the pulse generator's kick timer and code decoder where BIAS_EN and the code hold; that change also gave every die a new draw of its pulse generator, and pulse_ratio now reads 1.6080 to 2.4246 where it read 1.5738 to 2.3662. `tdw`'s bisections run at ss and the collapse floor's held write at every corner as `collapse_floor`. Every other figure is as in that run (the note on the sign-off's CPU profile in doc/). A second clean-clone run, of cff1ebb, whose code is that of 82a9b62 but for one comment, wrote the same two tables and took 69.5 minutes (exit 0), the machine running faster.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
