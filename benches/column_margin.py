@@ -345,14 +345,22 @@ def margins(folder, vdd, code):
 
 
 def read_tdr(time, wl, bl, blb, vdd, stored, edge):
-    """TDR of one read at the kept code, or None where the split reaches 100 mV only after the WL falls."""
+    """TDR of one read at the kept code, or None (with its reason logged) where the read gives none.
+
+    A read gives none where the split reaches 100 mV only after the WL
+    falls, or where tdr_from_read finds no such split at all.
+    """
     try:
         value = tdr_from_read(time, wl, bl, blb, vdd, stored, after=edge)
-    except MeasureError:
+    except MeasureError as error:
+        log(f"no TDR in the read after {edge * 1e9:g} ns: {error}")
         return None
     rise = crossing(time, wl, 0.5 * vdd, "rise", edge)
     fall = crossing(time, wl, 0.5 * vdd, "fall", rise)
-    return value if rise + value <= fall else None
+    if rise + value > fall:
+        log(f"no TDR in the read after {edge * 1e9:g} ns: the split reaches 100 mV after the WL falls")
+        return None
+    return value
 
 
 def driven_lines(sources, vdd_net="VDDIO"):
@@ -550,14 +558,14 @@ def tdw_all(folder, vdd, pulse):
     """
     values = []
     guess, bracket = pulse / KEPT_OVER_TDW, KEPT_BRACKET
-    for row in TDW_ROWS:
+    for index, row in enumerate(TDW_ROWS):
         value = need_value(row, seed())
         deck = folder / f"tdw_row{row}_{value}.sp"
         deck.write_text(tdw_deck(row, value, vdd, guess, bracket))
         figures = parse_figures(run_timed(deck, folder))
         if figures.get("top_flips") != [1.0]:
             raise MeasureError(f"row {row} never takes {value} even at a 2 ns pulse")
-        if bracket == KEPT_BRACKET:
+        if index == 0:
             guess, bracket = figures["width_s"][-1], TDW_BRACKET
         values.append(figures["tdw_s"][-1])
         log(f"TDW row {row} to {value}: {values[-1] * 1e12:.1f} ps in {figures['steps'][-1]:.0f} steps")
@@ -601,7 +609,7 @@ def main():
         # split comes after its WL falls, or with --long-reads), TDW without
         # collapse by bisection
         for row, value in sorted(tdr_reads.items()):
-            log(f"TDR row {row} in the margins: " + ("after the WL fell" if value is None else f"{value * 1e12:.1f} ps"))
+            log(f"TDR row {row} in the margins: " + ("none" if value is None else f"{value * 1e12:.1f} ps"))
         tdr = list(tdr_reads.values())
         if arguments.long_reads or None in tdr:
             long_reads = tdr_all(folder, vdd)

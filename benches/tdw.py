@@ -364,22 +364,17 @@ def main():
     print(f"tdw: VDDC lowest {floor:.3f} V while COLLAPSE is high in the {floor_found['floor_wl'] * 1e9:.2f} ns "
           f"collapsed write, {float(vddc.min()):.3f} V as COLLAPSE falls", flush=True)
 
-    if floor_only:
-        print(f"vddc_floor_v = {floor:.4f}")
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"tdw: ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s", flush=True)
-        return
+    if not floor_only:
+        # the shortening's bracket: each TDW lies within its bisection's last step
+        # (the end edge and the far-end width move together)
+        step = {label: found[f"{label}_end"] - found[f"{label}_low"] for label, _ in MODES}
+        least = collapse_gain_pct(tdw["collapse"], tdw["plain"] - step["plain"])
+        most = collapse_gain_pct(tdw["collapse"] - step["collapse"], tdw["plain"])
+        print(f"tdw: shortening by collapse between {least:.2f} and {most:.2f}%", flush=True)
 
-    # the shortening's bracket: each TDW lies within its bisection's last step
-    # (the end edge and the far-end width move together)
-    step = {label: found[f"{label}_end"] - found[f"{label}_low"] for label, _ in MODES}
-    least = collapse_gain_pct(tdw["collapse"], tdw["plain"] - step["plain"])
-    most = collapse_gain_pct(tdw["collapse"] - step["collapse"], tdw["plain"])
-    print(f"tdw: shortening by collapse between {least:.2f} and {most:.2f}%", flush=True)
-
-    print(f"tdw_collapse_ps = {tdw['collapse'] * 1e12:.2f}")
-    print(f"tdw_plain_ps = {tdw['plain'] * 1e12:.2f}")
-    print(f"collapse_gain_pct = {collapse_gain_pct(tdw['collapse'], tdw['plain']):.2f}")
+        print(f"tdw_collapse_ps = {tdw['collapse'] * 1e12:.2f}")
+        print(f"tdw_plain_ps = {tdw['plain'] * 1e12:.2f}")
+        print(f"collapse_gain_pct = {collapse_gain_pct(tdw['collapse'], tdw['plain']):.2f}")
     print(f"vddc_floor_v = {floor:.4f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"tdw: ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s", flush=True)

@@ -191,7 +191,7 @@ def light_pulse_gen(netlist, code, name, cell="pulse_gen", held=PULSE_GEN_HELD, 
     missing = set(held) - dropped
     if missing:
         raise ValueError(f"{cell} has no instance {sorted(missing)}")
-    # every net of a left-out instance must be a port, a tied net or a net of a kept instance
+    # a net that a left-out instance shares with a kept one must be a port, a tied net or kept-driven
     kept_nets = {w.lower() for words in kept for w in words[1:] if "=" not in w}
     for words in body:
         if words[0].lower() not in held:
