@@ -183,7 +183,7 @@ The sign-off's own runs found three more cases after the first cut's review. The
    * - The clean-clone ``.ci/run`` of 1d73c17 took 131.3 minutes on 8 cores (about 1009 CPU-minutes, ``column_margin`` 677 of them), over CI's 120, and did not land.
      - blocks every landing
      - ``column_margin`` writes and reads one group of three or four rows a die (every row both ways over a corner's 20 dies), takes TDR in those reads and TDW one way a cell, and calibrates from the preset's contents; the pulse generator's kick timer and code decoder drop out where BIAS_EN and the code hold; ``tdw``'s bisections run at ss only. See the note on the sign-off's CPU profile in doc/.
-     - The clean-clone ``.ci/run`` of 82a9b62: exit 0 in 76.3 minutes on 8 cores (about 527 CPU-minutes, ``column_margin`` 224 at 2.4 a sample at tt), 1.3 minutes over the architecture's 75, and 69.5 minutes for the same code in a second run (cff1ebb), so ``run_cost`` stays on the pending list. Every die calibrated at code 0 and kept code 1 with rw_fail 0; every row met before is met. The lighter pulse generator's check and the TDR check are in the note.
+     - The clean-clone ``.ci/run`` of 82a9b62: exit 0 in 76.3 minutes on 8 cores (about 527 CPU-minutes, ``column_margin`` 224 at 2.4 a sample at tt), 1.3 minutes over the architecture's 75, 69.5 minutes for the same code in a second run (cff1ebb) and 78.3 in a third (7af5287), so ``run_cost`` stays on the pending list. Every die calibrated at code 0 and kept code 1 with rw_fail 0; every row met before is met. The lighter pulse generator's check and the TDR check are in the note.
    * - A read whose D differs from the cycle before: DR0 turns over as PRE_B releases, and the write driver's pull-down gates couple 38 mV into the bitlines against the read at tt; the cell takes 22 to 26% longer to reach a 100 mV split.
      - costs read margin
      - Hold the pull-down gates low while WE is low, or register D only on writes. Not built: it changes the drawn column.

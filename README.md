@@ -26,7 +26,7 @@ The circuits are hand-written SPICE at transistor level in `spice/`, one block a
 
 ## Results
 
-The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/table.md`) when `.ci/run` ran on a clean clone of commit 82a9b62 on 2026-12-27, with an empty HOME and no other work on the machine. Every bench simulates the drawn column's capacitance-only extraction in all 16 places and the other blocks' schematics with estimated wire loads; the slices load the row and the control lines with the other columns as a probe of that extraction gives them at each corner (see the note on the slice loads in doc/). signoff's status words 'on the schematic' refer to the blocks other than the column. The model and controller rows are not built yet, and the missed rows are on `signoff/pending` with their reasons. The macro's sign-off ended in SIGNOFF OPEN, as did the drawn column's, and the whole `.ci/run` took 76.3 minutes on 8 cores (exit 0), against CI's 120 and the architecture's 75. Since the run of 1d73c17 that this table showed before, which took 131.3 minutes and did not land, `column_margin` writes and reads one group of three or four rows a die, takes TDR in those reads and TDW one way a cell, and calibrates from the preset's contents, and its slice decks leave out the pulse generator's kick timer and code decoder where BIAS_EN and the code hold; that change also gave every die a new draw of its pulse generator, and pulse_ratio now reads 1.6080 to 2.4246 where it read 1.5738 to 2.3662. `tdw`'s bisections run at ss and the collapse floor's held write at every corner as `collapse_floor`. Every other figure is as in that run (the note on the sign-off's CPU profile in doc/). A second clean-clone run, of cff1ebb, whose code is that of 82a9b62 but for one comment, wrote the same two tables and took 69.5 minutes (exit 0), the machine running faster.
+The table is the one that `signoff run signoff/krecalram.toml` wrote (its `spec/table.md`) when `.ci/run` ran on a clean clone of commit 7af5287 on 2026-12-27, with an empty HOME and no other work on the machine. Every bench simulates the drawn column's capacitance-only extraction in all 16 places and the other blocks' schematics with estimated wire loads; the slices load the row and the control lines with the other columns as a probe of that extraction gives them at each corner (see the note on the slice loads in doc/). signoff's status words 'on the schematic' refer to the blocks other than the column. The model and controller rows are not built yet, and the missed rows are on `signoff/pending` with their reasons. The macro's sign-off ended in SIGNOFF OPEN, as did the drawn column's, and the whole `.ci/run` took 78.3 minutes on 8 cores (exit 0), against CI's 120 and the architecture's 75. Since the run of 1d73c17 that this table showed before, which took 131.3 minutes and did not land, `column_margin` writes and reads one group of three or four rows a die, takes TDR in those reads and TDW one way a cell, and calibrates from the preset's contents, and its slice decks leave out the pulse generator's kick timer and code decoder where BIAS_EN and the code hold; that change also gave every die a new draw of its pulse generator, and pulse_ratio now reads 1.6080 to 2.4246 where it read 1.5738 to 2.3662. `tdw`'s bisections run at ss and the collapse floor's held write at every corner as `collapse_floor`. Every other figure is as in that run (the note on the sign-off's CPU profile in doc/). 7af5287 differs from 82a9b62, the commit of these changes, only in the order of `tdw`'s prints, a log line and comments; clean-clone runs of 82a9b62 and of cff1ebb (one comment apart) wrote the same two tables in 76.3 and 69.5 minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -100,25 +100,25 @@ Every input but BIAS_EN is registered at the rising edge of CLK (0.5 ns setup, 0
 
 ## Benches
 
-Each bench below runs at every corner that its rows name. Each ngspice run takes one core, so the CPU time of a run is the time from its first file to its last in the run folders of the sign-off run named under Results (82a9b62), where eight runs shared the eight cores and nothing else ran. The plan column is the budget of the architecture.
+Each bench below runs at every corner that its rows name. Each ngspice run takes one core, so the CPU time of a run is the time from its first file to its last in the run folders of the sign-off run named under Results (7af5287), where eight runs shared the eight cores and nothing else ran. The plan column is the budget of the architecture.
 
 | Bench | Form | What it does | CPU at tt | Slowest corner | Plan |
 |---|---|---|---|---|---|
-| `macro_rw` | deck | krecalram at code 4 by pin, the 16 rows written with a 2-D checkerboard and read back | 21.8 min | tt only | 15 min |
-| `macro_cal` | command | the calibration search by pin, the checkerboard at the kept code, one write and one read for energy | 29.4 min | 42.9 min at ss | 30 min |
-| `column_margin` | command | one column of a die with mismatch: calibration on rows 0 and 15 from the preset's contents; one group of three or four rows of 1 to 14 (one in each block of four, the group turning over every second seed), each started from the inverse of its target and written once with collapse and read once with the skew off; TDR from those reads, TDW on rows 0, 7 and 15, each cell one way | 2.4 min a sample | 2.4 min a sample at tt | 3 min a sample |
-| `column_drift` | command | `column_margin` calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C, writes and reads only | none | 1.9 min a sample at sf | none |
+| `macro_rw` | deck | krecalram at code 4 by pin, the 16 rows written with a 2-D checkerboard and read back | 22.6 min | tt only | 15 min |
+| `macro_cal` | command | the calibration search by pin, the checkerboard at the kept code, one write and one read for energy | 30.6 min | 44.1 min at ss | 30 min |
+| `column_margin` | command | one column of a die with mismatch: calibration on rows 0 and 15 from the preset's contents; one group of three or four rows of 1 to 14 (one in each block of four, the group turning over every second seed), each started from the inverse of its target and written once with collapse and read once with the skew off; TDR from those reads, TDW on rows 0, 7 and 15, each cell one way | 2.6 min a sample | 2.6 min a sample at tt | 3 min a sample |
+| `column_drift` | command | `column_margin` calibrating at 1.32 V, 85 C and operating at 1.08 V, -40 C, writes and reads only | none | 2.0 min a sample at ss | none |
 | `tdw` | command | TDW of the nominal column with and without collapse, the WL through the macro's own pulse generator (its end detector on a timed edge), former and decoder, read at the far end; COLLAPSE, PRE_B and WE_INT from control_timing; at ss, where collapse_gain is held | none | 6.7 min at ss | 90 s |
-| `collapse_floor` | command | `tdw`'s timing run and its collapsed write with the WL held 3 ns, without the bisections: the collapse floor at every corner | 0.9 min | 1.0 min at ss | none |
-| `sa_skew` | command | split that flips the sense amplifier with each skew device on, read after a write cycle of the same row, the WL through the macro's own pulse generator, former and decoder, on the slice timed by the control; the amplifier's own offset | 5.6 min | 5.9 min at sf | 3 min |
-| `pulse_steps` | command | control, pulse_gen, row_decoder and one row loaded as the probe of the extracted column gives it, all 8 codes | 2.5 min | 2.7 min at fs | 2 min |
-| `standby` | deck | two standby gaps of 3 us with BIAS_EN dropped 0.2 ns after the last access, the current averaged from 2.8 to 3.0 us after the access's edge, where it has settled, then every row read back | 12.8 min | 12.8 min at tt | 10 min |
+| `collapse_floor` | command | `tdw`'s timing run and its collapsed write with the WL held 3 ns, without the bisections: the collapse floor at every corner | 0.9 min | 0.9 min at ss | none |
+| `sa_skew` | command | split that flips the sense amplifier with each skew device on, read after a write cycle of the same row, the WL through the macro's own pulse generator, former and decoder, on the slice timed by the control; the amplifier's own offset | 6.0 min | 6.3 min at sf | 3 min |
+| `pulse_steps` | command | control, pulse_gen, row_decoder and one row loaded as the probe of the extracted column gives it, all 8 codes | 2.5 min | 2.8 min at ss | 2 min |
+| `standby` | deck | two standby gaps of 3 us with BIAS_EN dropped 0.2 ns after the last access, the current averaged from 2.8 to 3.0 us after the access's edge, where it has settled, then every row read back | 12.0 min | 12.0 min at tt | 10 min |
 
 A `column_margin` sample writes and reads one group of rows of 1 to 14, rows four apart (1, 5, 9, 13; 2, 6, 10, 14; 3, 7, 11; 4, 8, 12), the group turning over every second seed. Each cell starts at the inverse of its target by `.ic`, so the one write flips it; the targets alternate between the blocks of four rows, so each read moves Q, and between seeds, so the two seeds of a pair write each of their rows both ways and the 20 seeds of a corner write and read every row of 1 to 14 both ways two or three times. This cuts the margin cycles to 8 or 10 (30 before, 58 before that); a die no longer shows the rows outside its group. Each read gives its cell's TDR, the time from the far-end WL's 50% rise to a 100 mV split, so the long-read deck runs only where a split comes after its WL falls; TDW is bisected on rows 0, 7 and 15, each cell one way, the first bisection bracketed around the die's kept pulse. The die calibrates from the contents that the preset writes leave, set by `.ic`; `macro_cal` runs the preset, and `--power-up` makes `column_margin` run it. The slice decks keep the rows that no access selects, the registers whose pin holds one level, the pulse generator's kick timer and code decoder where BIAS_EN and the code hold, and the held Q-load flops in lighter forms, each checked against the full slice (the note on the sign-off's CPU profile in doc/).
 
-The whole run took about 527 CPU-minutes of run time on these terms (493 for the benches, 34 for the macro's planted fault, whose `sa_skew` ran at the five corners; the column's took 2 s), of which `column_margin` took 224 (100 samples), against the architecture's 550 for both configurations, and 76.3 minutes on 8 cores against its 75; `run_cost` stays on `signoff/pending`. The benches ended 68.6 minutes after they began: `standby`, whose rows come late in the sign-off's order, started at 55.8 minutes and ran alone on two cores for its last 8.7, and the planted fault took 7.3 minutes after them. A `column_margin` sample at tt averaged 55 s for the search, 52 s for the margins and 33 s for the three TDW bisections (at ss 51, 48 and 33 s; the CPU time that the bench logs for each deck); no sample ran a deck again with tighter settings, and none needed the long reads. `macro_rw`, whose deck is unchanged but for the order of the pulse generator's lines, took 21.8 min of CPU against 19.2 in the run of 1d73c17, so the machine ran about 13% slower than then.
+The whole run took about 547 CPU-minutes of run time on these terms (513 for the benches, 34 for the macro's planted fault, whose `sa_skew` ran at the five corners; the column's took 2 s), of which `column_margin` took 236 (100 samples), against the architecture's 550 for both configurations, and 78.3 minutes on 8 cores against its 75; `run_cost` stays on `signoff/pending`. The benches ended 70.3 minutes after they began: `standby`, whose rows come late in the sign-off's order, started at 58.4 minutes and ran alone on two cores for its last 7.9, and the planted fault took 7.6 minutes after them. A `column_margin` sample at tt averaged 58 s for the search, 54 s for the margins and 36 s for the three TDW bisections (at ss 54, 51 and 35 s; the CPU time that the bench logs for each deck). `macro_rw`, unchanged, took 22.6 min of CPU against 21.8 and 19.4 in the runs of 82a9b62 and cff1ebb: the machine's speed alone moves the whole run by several minutes.
 
-The search deck costs, in that run, 55 s of CPU for its 10 cycles at tt and 51 s at ss (about 5.5 and 5.1 s a cycle). A search that first passes at code 3 simulates the code 0 deck and three more decks of 10 cycles, 40 cycles in all, four times today's search: some 2.8 CPU-minutes more a `column_margin` sample at tt at that run's rate and about 250 CPU-minutes more over the 100 samples, before `macro_cal`'s own search grows by the same factor.
+The search deck costs, in that run, 58 s of CPU for its 10 cycles at tt and 54 s at ss (about 5.8 and 5.4 s a cycle). A search that first passes at code 3 simulates the code 0 deck and three more decks of 10 cycles, 40 cycles in all, four times today's search: some 2.9 CPU-minutes more a `column_margin` sample at tt at that run's rate and about 270 CPU-minutes more over the 100 samples, before `macro_cal`'s own search grows by the same factor.
 
 The rows `drift_write_read`, `skew_lead`, `skew_own_offset`, `collapse_floor` and the three calibration rows on `column_margin` and `macro_cal` are the project's own, in `signoff/krecalram.toml`; the rest are the specification's.
 

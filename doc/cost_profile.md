@@ -38,7 +38,7 @@ The clean-clone `.ci/run` of 82a9b62 (empty HOME, shared/ beside it, nothing els
 | sf | 52.0 | 48.2 | 32.7 | 2.3 min |
 | fs | 47.1 | 44.5 | 29.4 | 2.1 min |
 
-against 76, 204, 72 (TDR) and 65 s at tt in the run of 1d73c17; `column_margin` took 224 CPU-minutes where it took 677. No die needed the long reads or a rerun with tighter settings; every die passed first at code 0 and kept code 1 with rw_fail 0, and TDR was at most 0.89 of the die's TDW. The run was still 1.3 minutes over the 75: the benches ended 68.6 minutes in, `standby` running alone on two cores for the last 8.7 of them because its locked rows come after `column_margin`'s in the sign-off's order, and the planted fault's five `sa_skew` runs took 7.3 minutes after that. `macro_rw`, unchanged but for the order of the pulse generator's lines, took 21.8 CPU-minutes against 19.2 in the run of 1d73c17, so the machine was about 13% slower than then. A second clean-clone run of the same code (cff1ebb, one comment apart) wrote the same tables in 69.5 minutes (benches about 446 CPU-minutes, fault 32, `column_margin` 202 at 2.2 a sample at tt, `macro_rw` 19.4), so the 75 is met or missed by the machine's speed alone; `run_cost` stays on the pending list with both runs.
+against 76, 204, 72 (TDR) and 65 s at tt in the run of 1d73c17; `column_margin` took 224 CPU-minutes where it took 677. No die needed the long reads or a rerun with tighter settings; every die passed first at code 0 and kept code 1 with rw_fail 0, and TDR was at most 0.89 of the die's TDW. The run was still 1.3 minutes over the 75: the benches ended 68.6 minutes in, `standby` running alone on two cores for the last 8.7 of them because its locked rows come after `column_margin`'s in the sign-off's order, and the planted fault's five `sa_skew` runs took 7.3 minutes after that. `macro_rw`, unchanged but for the order of the pulse generator's lines, took 21.8 CPU-minutes against 19.2 in the run of 1d73c17, so the machine was about 13% slower than then. A second clean-clone run of the same code (cff1ebb, one comment apart) wrote the same tables in 69.5 minutes (benches about 446 CPU-minutes, fault 32, `column_margin` 202 at 2.2 a sample at tt, `macro_rw` 19.4), so the 75 is met or missed by the machine's speed alone; A third, of 7af5287 (the same figures' code but for the order of `tdw`'s prints, a log line and comments), wrote the same tables in 78.3 minutes (benches about 513 CPU-minutes, fault 34, `column_margin` 236, `macro_rw` 22.6 min). `run_cost` stays on the pending list with the three runs.
 
 ## Margins once a sample, and lighter slices
 
